@@ -1,0 +1,41 @@
+PYTHON_VERSION ?= 3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := ev_inv_1
+CONFIG := signoff/evwell.toml
+
+.PHONY: all cells cell lef extract test signoff venv clean
+
+all: cells
+
+# PYTHON ENVIRONMENT
+$(VENV)/done: requirements.txt
+	python$(PYTHON_VERSION) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
+# LAYOUT AND LEF
+cells: venv
+	$(PY) -m evwell.build $(CELLS)
+
+cell: venv
+	$(PY) -m evwell.build $(CELL)
+
+lef: cells
+	cp build/lef/*.lef lef/
+
+# SIGN-OFF
+extract: cells
+	signoff extract $(CONFIG)
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: cells
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

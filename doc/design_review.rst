@@ -1,0 +1,79 @@
+Design review table
+===================
+
+Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The kit platform's ``config.mk`` assigns ``PLACE_SITE``, the tie cells, the smallest buffer and the ABC driver after the design's config, so the block would be floorplanned on kit rows with kit tie cells. ``[routed]`` named a path that ORFS does not write.
+     - high
+     - Our platform copy replaces those lines, and ``[routed]`` names ORFS's result files.
+     - signoff's routed check, and the block's DEF with only ``evwell_site`` rows and ev\_ cells. Issue: the routed block.
+   * - R2
+     - Global placement's ``remove_buffers`` and the floorplan's repair step delete ev_buf_2 or swap drives, so the block no longer uses every cell.
+     - high
+     - Every block instance is dont_touch before floorplan.
+     - The routed check's ``uses/`` items. Issue: the routed block.
+   * - R3
+     - Magic's sg13_lv_nmos and sg13_lv_pmos defaults put a gate contact at both ends and Via1 on every terminal, which shorts the gate to a rail and lands Metal2 beside the VNW track.
+     - high
+     - ``evwell/magic_devices.py`` always passes topc and botc towards the middle of the cell and viasrc, viadrn and viagate 0, and logs them.
+     - ``tests/test_magic_devices.py`` on the rendered script; signoff drc and lvs on ev_inv_1 in CI.
+   * - R4
+     - A one-site ev_fill_1 with two contacted ring sides leaves a 0.18 µm Activ notch (Act.b 0.21 µm).
+     - medium
+     - Fill and a one-site tap draw solid tap bands across their width.
+     - signoff drc and abutment on ev_fill_1. Issue: ev_tap_bias and ev_fill_1.
+   * - R5
+     - Without a ``ports`` key signoff's lvs compares the LEF pin order with the ``.subckt`` order, so a writer that sorts pins fails every cell.
+     - medium
+     - ``evwell/lef.py`` writes pins in the CDL's ``.subckt`` order.
+     - ``tests/test_lef.py`` compares the two orders for ev_inv_1; signoff lvs item ``ev_inv_1/port_order``.
+   * - R6
+     - LU.d and LU.d1 allow 6.00 µm of tie Activ beyond a contact. An upper ntap side under VDD could carry no contact, so a cell wider than about 7 µm fails drc once the height is frozen.
+     - high
+     - The upper ntap side lies below the VDD rail with its own contacts. Every ring side carries contacts, and a contact slot at both edges and every 4.80 µm is kept free of crossings. The height is 13 tracks.
+     - ``tests/test_rings.py`` measures a 28-site template ring and a bar just past 6.00 µm; the kit's deck on the 28-site template (``doc/template.md``); signoff drc on ev_dff_qqn later.
+   * - R7
+     - VNW had no window and nothing orders it at power-up. With VDD up and VNW at 0 every PMOS source junction is forward-biased by 1.2 V.
+     - high
+     - VNW stays within VDD − 0.3 V and VDD + 0.3 V, power-up included, stated in ``doc/template.md``, the README, every datasheet and the Liberty header. The 0.5 V trial at VNW = 0 is a study outside the window.
+     - The template note states it now. A pytest on the datasheet generator and the Liberty writer comes with the Liberty and the datasheet issues.
+   * - R8
+     - A fault patch to the generator with no build step is judged on the unpatched GDS, so the faults check fails.
+     - medium
+     - Each fault's ``build`` redraws the patched cell alone.
+     - signoff's faults check catches vnw_strapped by lvs (``make cell CELL=ev_inv_1``). ring_gap and mux_swapped come with their parts.
+   * - R9
+     - signoff reads only ``evwell:`` rows, so a stale ``todo:`` or ``match:`` row, or a failing case with no ``miss:`` row, passes unseen.
+     - medium
+     - ``evwell/rows.py`` checks our own rows against the configuration, the built files, the last report and the cases marked miss.
+     - ``tests/test_rows.py``, with the planted stale row in ``tests/cases/rows/pending_stale``.
+   * - R10
+     - The critical-charge hand check C·ΔV misses a correct simulation by 3 to 6 times at τ_fall = 50 ps, because the restoring current acts during the pulse.
+     - medium
+     - The hand comparison uses τ_fall = 1 ps against C·(VDD − V_trip).
+     - The study's one-node comparison. Issue: the 0.3 hardening study.
+   * - R11
+     - One ngspice process per point with 7 × 7 constraint grids needs about 5,900 runs and does not fit the budget on 2 cores.
+     - high
+     - One process per table, the kit's 4 × 4 constraint grid, brackets started from the neighbour's result.
+     - The characteriser's run count and time per table. Issue: Liberty.
+   * - R12
+     - The thesis-bench hand models miss by several times, because crowbar energy dominates power at the bench's slew and the input ramp sets the delay.
+     - high
+     - Hand models follow the bench as run: crowbar energy from our Liberty, ramp time to the DC switching level plus RC.
+     - The one-point comparisons of pavg_nw and delay_rise_ns. Issues: sizing, thesis bench.
+   * - R13
+     - The thesis's 45 ns and 6 µW bounds sit 90 to 350 times above SG13G2 figures, so a cell ten times too slow passes.
+     - medium
+     - Locked binding rows hold delay and power to twice the kit cell's in the same run.
+     - signoff spec rows inv_delay_vs_kit_bound, inv_pavg_vs_kit_bound, dff_delay_vs_kit_bound, dff_pavg_vs_kit_bound. Issues: thesis bench, flip-flop.

@@ -1,0 +1,83 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from evwell import rows
+
+CASES = Path("tests/cases/rows")
+
+
+def copy_pending(tmp_path, extra):
+    path = tmp_path / "pending"
+    path.write_text(Path("signoff/pending").read_text() + extra)
+    return path
+
+
+def test_project_rows_agree():
+    assert rows.stale(".") == []
+
+
+def test_planted_stale_row_fails():
+    problems = rows.stale(".", pending=CASES / "pending_stale")
+    assert len(problems) == 1
+    assert "todo:0.1:cell:ev_inv_1 names a cell that is built" in problems[0]
+
+
+def test_todo_row_of_unbuilt_cell_passes(tmp_path):
+    pending = copy_pending(tmp_path, "todo:0.2:cell:ev_nokit_9        not built yet\n")
+    assert rows.stale(".", pending=pending) == []
+
+
+def test_failing_case_without_row_fails():
+    problems = rows.stale(".", tests=CASES / "marked")
+    assert any("listed_case has no miss:listed_case row" in problem for problem in problems)
+
+
+def test_miss_row_without_case_fails(tmp_path):
+    pending = copy_pending(tmp_path, "miss:listed_case                a case kept in the suite\n")
+    problems = rows.stale(".", pending=pending, tests=CASES / "unmarked")
+    assert any("miss:listed_case names no test case marked miss" in problem for problem in problems)
+
+
+def test_miss_row_with_case_passes(tmp_path):
+    pending = copy_pending(tmp_path, "miss:listed_case                a case kept in the suite\n")
+    assert rows.stale(".", pending=pending, tests=CASES / "marked") == []
+
+
+@pytest.mark.parametrize("row", ["todo:0.1:widget:ev_inv_9       not built yet", "todo:0.1          not built yet",
+                                 "wish:ev_inv_1                   a row of no kind"])
+def test_garbled_row_fails(tmp_path, row):
+    pending = copy_pending(tmp_path, row + "\n")
+    assert rows.stale(".", pending=pending)
+
+
+def test_short_reason_fails(tmp_path):
+    pending = copy_pending(tmp_path, "todo:0.1:cell:ev_inv_9          two words\n")
+    with pytest.raises(rows.RowError, match="three words or more"):
+        rows.stale(".", pending=pending)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(rows.RowError, match="no pending list"):
+        rows.stale(".", pending=tmp_path / "none")
+
+
+# MATCH ROWS AGAINST THE LAST REPORT
+# ckdiff_skew is a stretch row with max = 10 ps.
+@pytest.mark.parametrize("values, ok", [((12.0, 8.0), True), ((8.0, 12.0), True), ((8.0, 9.0), False), ((10.0,), False),
+                                        ((10.01,), True)])
+def test_match_row_follows_report(tmp_path, values, ok):
+    report = tmp_path / "report.json"
+    figures = {f"ckdiff_skew.skew_abs_ps@{corner}": value for corner, value in zip(("tt", "ss"), values)}
+    report.write_text(json.dumps({"figures": figures}))
+    pending = copy_pending(tmp_path, "match:ev_ckdiff_2:skew_abs_ps   skew of the clock pair is over its goal\n")
+    problems = rows.stale(".", pending=pending, report=report)
+    assert (problems == []) == ok
+
+
+def test_match_row_without_report_fails(tmp_path):
+    pending = copy_pending(tmp_path, "match:ev_ckdiff_2:skew_abs_ps   skew of the clock pair is over its goal\n")
+    problems = rows.stale(".", pending=pending, report=tmp_path / "none.json")
+    assert any("needs the last report" in problem for problem in problems)
+

@@ -1,0 +1,100 @@
+# Cell template
+
+Every evwell cell is a whole number of 0.48 µm sites wide and 13 Metal1 tracks (5.46 µm) tall. The NMOS sit in a closed ptap ring tied to VSS and the PMOS in a closed ntap ring tied to VNW, which runs on its own Metal2 track. `evwell/template.py` holds every number below and derives the stack from the kit's rule values, so a rule change moves the bands and, if needed, the height.
+
+| item | value | note |
+|---|---|---|
+| site | `evwell_site`, 0.48 × 5.46 µm | our own LEF site, rows never abut kit cells |
+| height | 13 tracks of 0.42 µm, 5.46 µm | fixed by the stack below |
+| VDD, VSS rails | Metal1, 0.44 µm, centred on the top and bottom edges | abutted rows share one rail |
+| VNW track | Metal2, 0.30 µm, 2.46 to 2.76 µm | pin of use POWER with SHAPE ABUTMENT, continuous across the cell |
+| ring Activ | 0.30 µm wide | one Cont with Cnt.c on each side |
+| ring Metal1 | 0.26 µm over each contact row | Cont with the M1.c1 endcap |
+| ring contacts | every side, 0.36 µm pitch, a reserved slot every 4.80 µm | see below |
+| NWell | 2.22 µm up to 0.24 µm past the top edge, 0.39 µm past each side | NW.e around the ntap ring |
+| pSD | ptap ring plus 0.03 µm (pSD.c1), and the PMOS devices' own pSD | |
+| boundary | prBoundary 189/4 on the cell outline | |
+| pins | signals on Metal1 (8/2, text 8/25), VNW on Metal2 (10/2, text 10/25) | |
+
+## Vertical stack
+
+The bands are derived from the bottom edge upwards. Each band sits at the least distance that the rules in the last column allow.
+
+| band | bottom (µm) | top (µm) | set by |
+|---|---|---|---|
+| VSS rail, Metal1 | −0.22 | 0.22 | rail width |
+| lower ptap side, contacted to VSS | −0.15 | 0.15 | shared with the row below |
+| NMOS Activ (0.74 µm band) | 0.48 | 1.22 | pSD.c1 + pSD.j from the ring |
+| NMOS gate pad, Metal1 | 1.36 | 1.52 | Cnt.e, the device generator's pad |
+| upper ptap side | 1.68 | 1.98 | ring Metal1 at M1.b from the pad, Gat.d from the pad's poly |
+| NWell lower edge | 2.22 | | NW.f |
+| lower ntap side, under the VNW track | 2.46 | 2.76 | NW.e |
+| PMOS gate pad, Metal1 | 2.92 | 3.08 | M1.b from the ring Metal1 |
+| PMOS Activ (1.12 µm band) | 3.22 | 4.34 | Cnt.e |
+| upper ntap side | 4.67 | 4.97 | pSD.i of the PMOS gate + pSD.d1 |
+| VDD rail, Metal1 | 5.24 | 5.68 | M1.b from the ring Metal1 (4.95 µm) |
+
+The VDD rail must start at least 0.18 µm above the upper ntap side's Metal1, which ends at 4.95 µm, so the rail centre lies at 5.35 µm or higher. Twelve tracks (5.04 µm) are too low and 13 tracks (5.46 µm) leave 0.11 µm of slack. The upper ntap side cannot move under the VDD rail, because every ring side carries contacts and a contact there would short VNW to VDD.
+
+A device is placed with its Activ top on the NMOS band top, or its Activ bottom on the PMOS band bottom, so that its gate pad lands on the pad band. Narrower devices leave room for a horizontal Metal1 track below the NMOS or above the PMOS.
+
+## Horizontal rules
+
+The vertical ring sides straddle the left and right cell edges, with their contacts centred on the edge, and merge with the neighbour's. Inside the cell:
+
+| keep-out from a cell edge | µm | rule |
+|---|---|---|
+| NMOS Activ | 0.36 | pSD.d from the ring's pSD |
+| PMOS Activ | 0.36 | Act.b from the ring |
+| NMOS gate | 0.48 | pSD.j |
+| signal Metal1 | 0.31 | M1.b from the ring's Metal1 |
+
+A contact of a horizontal ring side sits on the edge or at least 0.17 µm from it, and a Via1 at least 0.205 µm from it, so that it clears the neighbour's cuts. No Via1 is placed on an edge, because it would leave the Metal2 track of a cell at the end of a row.
+
+## Ring contacts
+
+Gates cannot cross between the halves, because poly over the ring's Activ would form a transistor. Every input therefore has a pad in each half, joined in Metal1, and that Metal1 crosses the upper ptap side and the lower ntap side where they carry no contact. A source strap to VDD crosses the upper ntap side in the same way.
+
+The kit's LU.d and LU.d1 allow 6.00 µm of tie Activ beyond a contact. The generator keeps a contact at both cell edges and at every 4.80 µm in between, and refuses a Metal1 crossing that would take one of these slots. No point of a ring is then more than 2.40 µm along the ring from a contact, whatever the crossings.
+
+`evwell/rings.py` measures the distance inside the tie Activ from every point to the nearest contact. The test suite draws a 13.44 µm (28-site) template with crossings at every site outside the slots and finds no point beyond 6.00 µm. The same width drawn without slots and with one long crossing fails the measurement, as does a straight bar 6.01 µm long.
+
+We drew the same 28-site template once with `python -m evwell.studies.wide_ring` and ran the kit's KLayout deck with the maximal rules on it (`run_drc.py --path=build/study/ev_wide_ring.gds --topcell=ev_wide_ring --mp=2`, 2026-12-20). The result is given in the table of results below. The kit's own LU.d verdict on a real wide cell comes from signoff's drc on the flip-flop.
+
+## Column sketch of the flip-flop and the mux
+
+No layout of these cells is drawn yet. We checked on paper that their densest column fits the same 13-track stack, with the kit's sg13g2_dfrbp_1 and sg13g2_mux2_1 netlists as the guide. Their latch devices are 0.42 µm wide and their drivers at most 0.74 µm (NMOS) and 1.12 µm (PMOS), so every device fits its band.
+
+The densest column of the flip-flop is the master latch: the input transmission gate and the clocked feedback inverter share node M, and the clock pair CLK and CLKB drives one gate in each half of each stage. Read from the bottom:
+
+| band | what the column holds |
+|---|---|
+| VSS rail | feedback inverter source strap |
+| below the NMOS (0.40 to 0.56 µm, free for devices of 0.55 µm or less) | node M from the transmission gate to its crossing |
+| NMOS row | one diffusion strip: VSS, FB gate, CLK gate, M, CLKB gate, D' |
+| NMOS pad band | pads FB, CLK, CLKB; CLK and CLKB arrive along the band from the strip ends |
+| upper ptap side | crossings of FB and M, no contacts there |
+| middle track (2.14 to 2.30 µm) | one horizontal net between crossings |
+| lower ntap side, VNW track | crossings of FB and M, Via1 only outside them |
+| PMOS pad band | pads FB, CLKB, CLK |
+| PMOS row | VDD, FB gate, CLKB gate, M, CLK gate, D' |
+| above the PMOS (4.35 to 4.51 µm, free for devices of 1.02 µm or less) | node D' to its crossing |
+| VDD rail | source strap |
+
+The column needs five horizontal Metal1 channels (below the NMOS, both pad bands, the middle track and above the PMOS), two crossings and two pads for each clock net. All of them lie within the bands above, so the height does not grow. The cost is width: a node that rises between two gates of one strip needs a gate pitch of 0.88 µm instead of 0.48 µm, because its strap must clear both pads by M1.b. The mux has the same structure with S and its complement in place of the clock pair and no feedback, so it fits the same column. We expect the flip-flop near 28 sites (13.4 µm), which is the width that the ring-contact check above covers.
+
+The height is frozen at 13 tracks.
+
+## VNW window
+
+VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up included. Below that window the PMOS source junctions are forward-biased by more than 0.3 V. A block must sequence or clamp its VNW source. Latch-up is not judged by our simulations, because the PSP model gives the junction current but not the parasitic thyristor.
+
+## Results
+
+| figure | value | run |
+|---|---|---|
+| ev_inv_1 size | 4 sites, 1.92 × 5.46 µm | `make cells` |
+| ev_inv_1 area | 10.483 µm² | `signoff run signoff/evwell.toml`, figure ev_inv_1.area_um2, 2026-12-20 |
+| sg13g2_inv_1 area | 5.4432 µm² (1.44 × 3.78 µm) | the kit's LEF |
+| ratio | 1.93 | |
+| 28-site template, kit DRC with maximal rules | see below | the study above, 2026-12-20 |
