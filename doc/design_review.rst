@@ -77,3 +77,18 @@ Each finding of the plan's design review is listed with the case that fails, its
      - medium
      - Locked binding rows hold delay and power to twice the kit cell's in the same run.
      - signoff spec rows inv_delay_vs_kit_bound, inv_pavg_vs_kit_bound, dff_delay_vs_kit_bound, dff_pavg_vs_kit_bound. Issues: thesis bench, flip-flop.
+   * - C1
+     - Liberty, signoff's arcs and its logic check all take VNW = VDD, but the window lets a user trim VNW by 0.3 V. At ss, VNW = VDD + 0.3 V raises the PMOS threshold by 45 mV and slows the rising output of ev_inv_1 by 10 %, so a path closed with a few percent of slack fails. Flip-flop setup, hold and delay are never measured at a trimmed bias.
+     - high
+     - Characterise every cell at VNW = VDD − 0.3 V and VDD + 0.3 V at both corners, constraints included, and ship the results as Liberty views or derates, on a reduced grid if CI time requires.
+     - ``tests/test_review_cases.py::test_timing_covers_trimmed_vnw``, listed as ``miss:review_vnw_trim`` until trimmed views exist. Issue: Liberty.
+   * - C2
+     - The thesis bench's 3 ns edges and self-loaded cell hide a slow inverter. An inverter 5.6 times slower than sg13g2_inv_1 with 50 ps edges and equal loads scores 1.30 on delay_vs_kit and passes the bound of 2.0.
+     - medium
+     - Keep the 3 ns pulse for the thesis figures. Take delay_vs_kit in the same run from a second pulse with 50 ps edges and equal fixed loads on both cells.
+     - ``tests/test_review_cases.py::test_delay_vs_kit_catches_a_five_times_slower_cell``, listed as ``miss:review_thesis_edges``. When the thesis bench is written, the case runs that bench with the slow inverter in place of ev_inv_1. Issue: thesis bench.
+   * - C3
+     - Bisection on "Q captures D" converges where CLK-to-Q is pushed out. For sg13g2_dfrbp_1 at tt the least capturing setup is 94.7 ps with CLK-to-Q 2.3 times its normal value, while CLK-to-Q is only 10 % late at 117.0 ps. The delay tables assume the normal CLK-to-Q, so a path that just meets setup is timed too early.
+     - high
+     - A constraint point passes only when Q and QN capture and CLK-to-Q and CLK-to-QN stay within 10 % of their values at ample setup and hold. A bracket that does not span the limit stops the cell with an error.
+     - ``tests/test_review_cases.py::test_setup_by_capture_keeps_clk_to_q``, listed as ``miss:review_setup_pushout``; the characteriser's own test replaces it. Issue: Liberty, with the flip-flop's constraints.

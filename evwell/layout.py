@@ -46,7 +46,7 @@ class Cell:
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
         self.layers = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
-        self.pins = []    # (net, layer key, box)
+        self.pins = []    # (net, layer key, box, whole net)
         self.devices = {}
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -152,9 +152,9 @@ def place_pmos(cell, source, generated, device, gate_x):
 
 def _place(cell, source, generated, device, geometry, dx, dy, pad_band):
     dx, dy = tp.snap(dx), tp.snap(dy)
-    moved = {key: _shift(value, dx, dy) for key, value in geometry.items() if key == "activ" or key == "pad"}
-    moved["gates"] = [_shift(each, dx, dy) for each in geometry["gates"]]
-    moved["terminals"] = [_shift(each, dx, dy) for each in geometry["terminals"]]
+    moved = {"activ": _shift(geometry["activ"], dx, dy), "pad": _shift(geometry["pad"], dx, dy),
+             "gates": [_shift(each, dx, dy) for each in geometry["gates"]],
+             "terminals": [_shift(each, dx, dy) for each in geometry["terminals"]]}
     pad = moved["pad"]
     if abs(pad[1] - pad_band.bottom) > 1e-6 or abs(pad[3] - pad_band.top) > 1e-6:
         raise LayoutError(f"{device.name}: the gate pad lands at {pad[1]:.3f} to {pad[3]:.3f}, "

@@ -10,4 +10,4 @@ def pytest_collection_modifyitems(items):
     for item in items:
         mark = item.get_closest_marker("miss")
         if mark:
-            item.add_marker(pytest.mark.xfail(strict=True, reason=f"miss:{mark.args[0]} in signoff/pending"))
+            item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"miss:{mark.args[0]} in signoff/pending"))

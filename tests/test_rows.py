@@ -8,9 +8,9 @@ from evwell import rows
 CASES = Path("tests/cases/rows")
 
 
-def copy_pending(tmp_path, extra):
+def copy_pending(tmp_path, extra, whole=True):
     path = tmp_path / "pending"
-    path.write_text(Path("signoff/pending").read_text() + extra)
+    path.write_text((Path("signoff/pending").read_text() if whole else "") + extra)
     return path
 
 
@@ -18,8 +18,9 @@ def test_project_rows_agree():
     assert rows.stale(".") == []
 
 
-def test_planted_stale_row_fails():
-    problems = rows.stale(".", pending=CASES / "pending_stale")
+def test_planted_stale_row_fails(tmp_path):
+    pending = copy_pending(tmp_path, (CASES / "stale_row").read_text())
+    problems = rows.stale(".", pending=pending)
     assert len(problems) == 1
     assert "todo:0.1:cell:ev_inv_1 names a cell that is built" in problems[0]
 
@@ -29,9 +30,10 @@ def test_todo_row_of_unbuilt_cell_passes(tmp_path):
     assert rows.stale(".", pending=pending) == []
 
 
-def test_failing_case_without_row_fails():
-    problems = rows.stale(".", tests=CASES / "marked")
-    assert any("listed_case has no miss:listed_case row" in problem for problem in problems)
+def test_failing_case_without_row_fails(tmp_path):
+    pending = copy_pending(tmp_path, "", whole=False)
+    problems = rows.stale(".", pending=pending, tests=CASES / "marked")
+    assert problems == ["tests/cases/rows/marked/case_marked.py: the failing case listed_case has no miss:listed_case row"]
 
 
 def test_miss_row_without_case_fails(tmp_path):
@@ -41,7 +43,7 @@ def test_miss_row_without_case_fails(tmp_path):
 
 
 def test_miss_row_with_case_passes(tmp_path):
-    pending = copy_pending(tmp_path, "miss:listed_case                a case kept in the suite\n")
+    pending = copy_pending(tmp_path, "miss:listed_case                a case kept in the suite\n", whole=False)
     assert rows.stale(".", pending=pending, tests=CASES / "marked") == []
 
 
@@ -81,3 +83,8 @@ def test_match_row_without_report_fails(tmp_path):
     problems = rows.stale(".", pending=pending, report=tmp_path / "none.json")
     assert any("needs the last report" in problem for problem in problems)
 
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(rows.RowError, match="no signoff configuration"):
+        rows.stale(tmp_path)

@@ -1,4 +1,5 @@
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -89,3 +90,10 @@ def test_derive_follows_the_rules():
     assert stack.height / TRACK == pytest.approx(round(stack.height / TRACK))
     assert stack.height == pytest.approx(stack.tracks * TRACK)
     assert stack.vdd_rail.middle == pytest.approx(stack.height)
+
+
+# VNW WINDOW
+def test_template_note_states_the_vnw_window():
+    note = Path("doc/template.md").read_text()
+    assert tp.VNW_WINDOW == 0.3
+    assert "VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up included" in note

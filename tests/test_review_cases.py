@@ -1,0 +1,113 @@
+import importlib.util
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+ALPHA = 1.3   # alpha-power law exponent of a 130 nm device
+
+
+def load_runner():
+    spec = importlib.util.spec_from_file_location("review_run", "benches/review/run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def review(tmp_path_factory):
+    runner = load_runner()
+    out = tmp_path_factory.mktemp("review")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(runner.simulate, name, out) for name in ("case3", "case1", "case2")}
+    return {name: future.result() for name, future in futures.items()}
+
+
+def kit_table(corner_file, cell, pin, related, table):
+    library = parse_liberty((KIT_LIB / corner_file).read_text())
+    found = next(group for group in library.get_groups("cell") if group.args[0] == cell)
+    output = next(group for group in found.get_groups("pin") if group.args[0] == pin)
+    timing = next(group for group in output.get_groups("timing") if group["related_pin"] == related)
+    values = timing.get_groups(table)[0]
+    slews = np.array([float(x) for x in str(values["index_1"]).strip('[]"').replace('"', "").split(",")])
+    loads = np.array([float(x) for x in str(values["index_2"]).strip('[]"').replace('"', "").split(",")])
+    return slews, loads, values.get_array("values")
+
+
+def interpolate(table, slew_ns, load_pf):
+    slews, loads, values = table
+    across = [np.interp(load_pf, loads, row) for row in values]
+    return float(np.interp(slew_ns, slews, across))
+
+
+# SECOND SOURCES FOR THE REVIEW FIGURES
+# ev_inv_1's schematic has sg13g2_inv_1's device sizes, so at VNW = VDD its delay must sit near the
+# kit's own table at the same slew and load.
+def test_inverter_delay_against_kit_liberty(review):
+    nominal = next(row for row in review["case1"] if row["vnw_offset"] == 0)
+    for table, measured in (("cell_rise", nominal["rise_cap"]), ("cell_fall", nominal["fall_cap"])):
+        kit = interpolate(kit_table("sg13g2_stdcell_slow_1p08V_125C.lib", "sg13g2_inv_1", "Y", "A", table), 0.05, 0.01)
+        assert 0.75 < measured * 1e9 / kit < 1.33, table
+
+
+def test_trimmed_delay_against_alpha_power_law(review):
+    rows = {row["vnw_offset"]: row for row in review["case1"]}
+    vdd, nominal = 1.08, rows[0]
+    for offset in (-0.3, 0.3):
+        measured = rows[offset]["rise_cap"] / nominal["rise_cap"] - 1
+        hand = ((vdd - nominal["vth"]) / (vdd - rows[offset]["vth"])) ** ALPHA - 1
+        assert np.sign(measured) == np.sign(hand) == np.sign(offset)
+        assert 0.67 < measured / hand < 1.5, offset
+
+
+def test_thesis_delay_sum_against_kit_liberty(review):
+    # 50 to 90 % of a near-linear edge is the 50 % delay plus two thirds of the 20 to 80 % slew
+    row = {(r["edge"], r["load"], r["cell"]): r for r in review["case2"]}[("50p", "fixed", "kit")]
+    slew_in = 0.05 * 0.6
+    hand = 0.0
+    for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        lib = "sg13g2_stdcell_typ_1p20V_25C.lib"
+        hand += interpolate(kit_table(lib, "sg13g2_inv_1", "Y", "A", delay), slew_in, 0.01)
+        hand += 2 / 3 * interpolate(kit_table(lib, "sg13g2_inv_1", "Y", "A", transition), slew_in, 0.01)
+    assert 0.7 < (row["rise"] + row["fall"]) * 1e9 / hand < 1.4
+
+
+def test_flip_flop_clk_to_q_against_kit_liberty(review):
+    generous = next(row for row in review["case3"] if row["point"] == "generous")
+    kit = interpolate(kit_table("sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_dfrbp_1", "Q", "CLK", "cell_rise"),
+                      0.05, 0.005)
+    assert 0.75 < generous["clkq"] * 1e9 / kit < 1.33
+
+
+# CASES OF THE SECOND PLAN REVIEW THAT STILL FAIL
+@pytest.mark.miss("review_vnw_trim")
+def test_timing_covers_trimmed_vnw(review):
+    rows = {row["vnw_offset"]: row for row in review["case1"]}
+    trimmed_views = list(Path("lib").glob("evwell_*_vnw*.lib"))
+    worst = max(abs(rows[offset]["rise_cap"] / rows[0]["rise_cap"] - 1) for offset in (-0.3, 0.3))
+    assert trimmed_views or worst <= 0.05
+
+
+def delay_sums(review):
+    return {(r["edge"], r["load"], r["cell"]): r["rise"] + r["fall"] for r in review["case2"]}
+
+
+def test_stacked_inverter_is_five_times_slower(review):
+    sums = delay_sums(review)
+    assert sums[("50p", "fixed", "stack")] / sums[("50p", "fixed", "kit")] > 5
+
+
+@pytest.mark.miss("review_thesis_edges")
+def test_delay_vs_kit_catches_a_five_times_slower_cell(review):
+    sums = delay_sums(review)
+    assert sums[("3n", "copy", "stack")] / sums[("3n", "copy", "kit")] > 2.0
+
+
+@pytest.mark.miss("review_setup_pushout")
+def test_setup_by_capture_keeps_clk_to_q(review):
+    points = {row["point"]: row for row in review["case3"]}
+    assert points["least"]["clkq"] <= 1.1 * points["generous"]["clkq"]

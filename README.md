@@ -34,6 +34,7 @@ make test     # runs the tests
 | `cells/` | CDL schematics and functional Verilog models |
 | `lef/` | committed LEF, compared with the rebuilt files by signoff |
 | `signoff/` | configuration, the locked limits and the pending list |
+| `benches/review/` | ngspice decks of the plan review's cases |
 | `doc/` | template note, design review table, results |
 | `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
 

@@ -59,7 +59,7 @@ The kit's LU.d and LU.d1 allow 6.00 µm of tie Activ beyond a contact. The gener
 
 `evwell/rings.py` measures the distance inside the tie Activ from every point to the nearest contact. The test suite draws a 13.44 µm (28-site) template with crossings at every site outside the slots and finds no point beyond 6.00 µm. The same width drawn without slots and with one long crossing fails the measurement, as does a straight bar 6.01 µm long.
 
-We drew the same 28-site template once with `python -m evwell.studies.wide_ring` and ran the kit's KLayout deck with the maximal rules on it (`run_drc.py --path=build/study/ev_wide_ring.gds --topcell=ev_wide_ring --mp=2`, 2026-12-20). The result is given in the table of results below. The kit's own LU.d verdict on a real wide cell comes from signoff's drc on the flip-flop.
+We drew the same 28-site template once with `python -m evwell.studies.wide_ring` and ran the kit's KLayout deck with the maximal rules on it (`run_drc.py --path=build/study/ev_wide_ring.gds --topcell=ev_wide_ring --mp=2 --no_density`, 2026-12-20). It found no violation, LU.d and LU.d1 included. The same run with the density rules on reports only the density rules (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g), as any lone cell without fill does, and signoff runs those only on cells marked `density = true`. The kit's own LU.d verdict on a real wide cell comes from signoff's drc on the flip-flop.
 
 ## Column sketch of the flip-flop and the mux
 
@@ -97,4 +97,4 @@ VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up includ
 | ev_inv_1 area | 10.483 µm² | `signoff run signoff/evwell.toml`, figure ev_inv_1.area_um2, 2026-12-20 |
 | sg13g2_inv_1 area | 5.4432 µm² (1.44 × 3.78 µm) | the kit's LEF |
 | ratio | 1.93 | |
-| 28-site template, kit DRC with maximal rules | see below | the study above, 2026-12-20 |
+| 28-site template, kit DRC with maximal rules, no density | no violation | the study above, 2026-12-20 |
