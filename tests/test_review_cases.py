@@ -1,3 +1,4 @@
+import functools
 import importlib.util
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -27,15 +28,18 @@ def review(tmp_path_factory):
     return {name: future.result() for name, future in futures.items()}
 
 
+@functools.cache
+def kit_library(corner_file):
+    return parse_liberty((KIT_LIB / corner_file).read_text())
+
+
 def kit_table(corner_file, cell, pin, related, table):
-    library = parse_liberty((KIT_LIB / corner_file).read_text())
+    library = kit_library(corner_file)
     found = next(group for group in library.get_groups("cell") if group.args[0] == cell)
     output = next(group for group in found.get_groups("pin") if group.args[0] == pin)
     timing = next(group for group in output.get_groups("timing") if group["related_pin"] == related)
     values = timing.get_groups(table)[0]
-    slews = np.array([float(x) for x in str(values["index_1"]).strip('[]"').replace('"', "").split(",")])
-    loads = np.array([float(x) for x in str(values["index_2"]).strip('[]"').replace('"', "").split(",")])
-    return slews, loads, values.get_array("values")
+    return values.get_array("index_1")[0], values.get_array("index_2")[0], values.get_array("values")
 
 
 def interpolate(table, slew_ns, load_pf):

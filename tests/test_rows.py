@@ -84,7 +84,6 @@ def test_match_row_without_report_fails(tmp_path):
     assert any("needs the last report" in problem for problem in problems)
 
 
-
 def test_missing_configuration_fails(tmp_path):
     with pytest.raises(rows.RowError, match="no signoff configuration"):
         rows.stale(tmp_path)
