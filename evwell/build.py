@@ -6,7 +6,7 @@ from pathlib import Path
 from evwell import cdl, lef, magic_devices
 from evwell.layout import LayoutError
 
-FAMILIES = {"ev_inv_1": "inv"}
+FAMILIES = {"ev_inv_1": "inv", "ev_inv_4": "inv", "ev_buf_2": "buf", "ev_tiehi": "tie", "ev_tielo": "tie"}
 
 
 def build(name, root=Path("."), out=Path("build")):
