@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := ev_inv_1 ev_inv_4 ev_buf_2 ev_tiehi ev_tielo
 CONFIG := signoff/evwell.toml
 
-.PHONY: all cells cell lef extract test signoff venv clean
+.PHONY: all cells cell lef size extract test signoff venv clean
 
 all: cells
 
@@ -26,6 +26,10 @@ cell: venv
 
 lef: cells
 	cp build/lef/*.lef lef/
+
+# SIZING, on demand and never in CI
+size: venv
+	$(PY) -m evwell.sizing $(or $(CELL),$(CELLS))
 
 # SIGN-OFF
 extract: cells

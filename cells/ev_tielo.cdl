@@ -1,6 +1,7 @@
 * ev_tielo, L_LO = 0
+* sized by evwell/sizing.py at tt (doc/sizing.md)
 .SUBCKT ev_tielo L_LO VDD VNW VSS
 *.PININFO L_LO:O VDD:B VNW:B VSS:B
-MP1 n1 n1 VDD VNW sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MN1 L_LO n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 n1 n1 VDD VNW sg13_lv_pmos w=0.905u l=0.13u ng=1 m=1
+MN1 L_LO n1 VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=2 m=1
 .ENDS

@@ -19,8 +19,8 @@ def test_inverter_schematic():
     nmos, pmos = schematic.devices
     assert (nmos.name, nmos.kind, nmos.drain, nmos.gate, nmos.source, nmos.body) == ("MN1", "nmos", "Y", "A", "VSS", "VSS")
     assert (pmos.name, pmos.kind, pmos.drain, pmos.gate, pmos.source, pmos.body) == ("MP1", "pmos", "Y", "A", "VDD", "VNW")
-    assert (nmos.w, nmos.l, nmos.ng, nmos.m) == (0.74, 0.13, 1, 1)
-    assert (pmos.w, pmos.l, pmos.ng, pmos.m) == (1.12, 0.13, 1, 1)
+    assert (nmos.w, nmos.l, nmos.ng, nmos.m) == (0.6, 0.13, 1, 1)
+    assert (pmos.w, pmos.l, pmos.ng, pmos.m) == (1.085, 0.13, 1, 1)
 
 
 @pytest.mark.parametrize("text, size", [("0.74u", 0.74), ("740n", 0.74), ("7.4e-7", 0.74), ("1.12e-6", 1.12),

@@ -23,8 +23,8 @@ def test_script_options(schematic):
     script = magic_devices.render(schematic, "ev_inv_1_devices.gds")
     nmos = gencell_line(script, "sg13_lv_nmos")
     pmos = gencell_line(script, "sg13_lv_pmos")
-    assert " w 0.74 l 0.13 nf 1 " in nmos
-    assert " w 1.12 l 0.13 nf 1 " in pmos
+    assert " w 0.6 l 0.13 nf 1 " in nmos
+    assert " w 1.085 l 0.13 nf 1 " in pmos
     assert "topc 1 botc 0" in nmos
     assert "topc 0 botc 1" in pmos
     for line in (nmos, pmos):

@@ -49,7 +49,7 @@ def interpolate(table, slew_ns, load_pf):
 
 
 # SECOND SOURCES FOR THE REVIEW FIGURES
-# ev_inv_1's schematic has sg13g2_inv_1's device sizes, so at VNW = VDD its delay must sit near the
+# ev_inv_1's devices are within 19 % of sg13g2_inv_1's, so at VNW = VDD its delay must sit near the
 # kit's own table at the same slew and load.
 def test_inverter_delay_against_kit_liberty(review):
     nominal = next(row for row in review["case1"] if row["vnw_offset"] == 0)

@@ -1,0 +1,455 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from scipy import optimize
+
+from evwell import cdl
+from evwell import template as tp
+
+# BENCH CONDITIONS, the tt corner
+CORNER = "mos_tt"
+VDD = 1.2
+TEMP = 25
+SLEW_NS = 0.06             # input slew, 20 to 80 %
+RAMP_NS = SLEW_NS / 0.6    # the same ramp from 0 to 100 %
+EDGE_NS = (1.0, 3.0)       # input rises, then falls
+PERIOD_NS = 4.0
+STOP_NS = 5.0
+POWER_WINDOW_NS = (0.5, 4.5)
+TIE_STOP_NS = 2.0
+
+# COST LEVELS
+# A strong bound that fails outweighs an unmatched edge pair, which outweighs any power.
+STRONG = 100.0
+WEAK = 10.0
+
+# SEARCH
+ANNEALING_SHARE = 0.6      # of the objective calls; the pattern search takes the rest
+PATTERN_STEP = 0.08        # um, halved down to the grid
+
+FINGER_LEAST = 0.15
+FINGER_MOST = {"nmos": tp.NMOS_BAND, "pmos": tp.PMOS_BAND}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Target:
+    cell: str
+    kit: str                  # kit cell of the same function and drive
+    kind: str                 # gate, tiehi or tielo
+    load_ff: float            # fixed load on the output
+    delay_factor: float = 1.0 # bound on every edge over the kit's slower edge
+    match_pct: float = 5.0    # rise and fall delays, difference over mean
+    budget: int = 200         # objective calls
+    inverting: bool = True
+    fingers: dict = field(default_factory=dict)   # device -> most fingers, else the schematic's ng
+
+
+TARGETS = {
+    "ev_inv_1": Target("ev_inv_1", "sg13g2_inv_1", "gate", 10.0),
+    "ev_inv_4": Target("ev_inv_4", "sg13g2_inv_4", "gate", 40.0),
+    "ev_buf_2": Target("ev_buf_2", "sg13g2_buf_2", "gate", 20.0, budget=400, inverting=False),
+    "ev_tiehi": Target("ev_tiehi", "sg13g2_tiehi", "tiehi", 10.0, match_pct=0.0, fingers={"MP1": 2}),
+    "ev_tielo": Target("ev_tielo", "sg13g2_tielo", "tielo", 10.0, match_pct=0.0, fingers={"MN1": 2}),
+}
+
+
+@dataclass
+class Figures:
+    power: float              # W, the cell's own supplies
+    delays: dict              # edge of the output (rise, fall) -> s; a tie cell's recovery
+    sizes: tuple = ()
+
+    @property
+    def mismatch_pct(self):
+        if set(self.delays) != {"rise", "fall"}:
+            return 0.0
+        rise, fall = self.delays["rise"], self.delays["fall"]
+        return 200.0 * abs(rise - fall) / (rise + fall)
+
+
+@dataclass(frozen=True)
+class Bounds:
+    delay: float              # s, every edge
+    match_pct: float          # 0 for no pull
+    power: float              # W, the kit cell's, to scale the objective
+
+
+# COST
+def violations(figures, bounds):
+    return {edge: delay / bounds.delay for edge, delay in figures.delays.items() if delay > bounds.delay}
+
+
+def cost(figures, bounds):
+    """Strong bounds first, then the weak edge match, then the log of power, in the manner of the
+    statistical sizing paper, section 3."""
+    over = violations(figures, bounds)
+    if over:
+        return STRONG + sum(math.log(ratio) for ratio in over.values())
+    if bounds.match_pct and figures.mismatch_pct > bounds.match_pct:
+        return WEAK + math.log(figures.mismatch_pct / bounds.match_pct)
+    if figures.power <= 0:
+        raise SizingError(f"power {figures.power:g} W is not positive")
+    return math.log(figures.power / bounds.power)
+
+
+def better(first, second, bounds):
+    return first if cost(first, bounds) <= cost(second, bounds) else second
+
+
+# NETLISTS
+def split(total, kind):
+    """Finger count and finger width on the grid for a total width: as few fingers as the band allows."""
+    count = max(1, math.ceil(total / FINGER_MOST[kind] - 1e-9))
+    width = round(round(total / count / tp.GRID) * tp.GRID, 4)
+    return count, max(width, FINGER_LEAST)
+
+
+def resized(schematic, totals):
+    """Each device with its finger count and finger width, from new total widths keyed by name."""
+    devices = []
+    for device in schematic.devices:
+        if device.name in totals:
+            devices.append((device, *split(totals[device.name], device.kind)))
+        else:
+            devices.append((device, device.ng, device.w / device.ng))
+    return devices
+
+
+def device_lines(schematic, totals, prefix=""):
+    lines = []
+    for device, count, width in resized(schematic, totals):
+        model = "sg13_lv_nmos" if device.kind == "nmos" else "sg13_lv_pmos"
+        lines.append(f"{prefix}{device.name} {device.drain} {device.gate} {device.source} {device.body} {model} "
+                     f"w={round(width * count, 4):g}u l={device.l:g}u ng={count} m={device.m}")
+    return lines
+
+
+def spice_subckt(schematic, totals=None):
+    lines = [f".subckt {schematic.name} {' '.join(schematic.ports)}"] + device_lines(schematic, totals or {}, "X")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def kit_ports(name):
+    """Port order of a kit cell, from the kit's SPICE netlist."""
+    text = kit_netlist().read_text()
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise SizingError(f"the kit has no cell {name}")
+    return found.group(1).split()
+
+
+# BENCH DECKS
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set")
+    return Path(root) / "ihp-sg13g2"
+
+
+def kit_netlist():
+    path = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SizingError(f"{path}: no such file")
+    return path
+
+
+def connect(ports, nets):
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise SizingError(f"the bench cannot connect {', '.join(missing)}")
+    return " ".join(nets[port] for port in ports)
+
+
+def gate_deck(cell, ports, input_pin, output_pin, load_ff, include):
+    """The cell drives an identical copy and a fixed load; its own supply gives the power."""
+    rise, fall = EDGE_NS
+    ramp = RAMP_NS
+    dut = {input_pin: "a", output_pin: "y", "VDD": "vdd_dut", "VNW": "vdd_dut", "VSS": "0"}
+    copy = {input_pin: "y", output_pin: "z", "VDD": "vdd_load", "VNW": "vdd_load", "VSS": "0"}
+    return f"""* evwell sizing bench, {cell}
+.lib cornerMOSlv.lib {CORNER}
+{include}
+.temp {TEMP}
+.option reltol=1e-4
+
+vdut vdd_dut 0 {VDD}
+vload vdd_load 0 {VDD}
+vin a 0 pwl(0 0 {rise}n 0 {rise + ramp:.4f}n {VDD} {fall}n {VDD} {fall + ramp:.4f}n 0)
+xdut {connect(ports, dut)} {cell}
+xcopy {connect(ports, copy)} {cell}
+cload y 0 {load_ff}f
+
+.tran 1p {STOP_NS}n
+.meas tran in_rise when v(a)={VDD / 2} rise=1
+.meas tran in_fall when v(a)={VDD / 2} fall=1
+.meas tran out_rise when v(y)={VDD / 2} rise=1
+.meas tran out_fall when v(y)={VDD / 2} fall=1
+.meas tran iavg avg i(vdut) from={POWER_WINDOW_NS[0]}n to={POWER_WINDOW_NS[1]}n
+.end
+"""
+
+
+def tie_deck(cell, ports, output_pin, high, load_ff, include):
+    """One copy starts with its output at the wrong rail and must pull it back. A second copy on its
+    own supply starts at its DC point and gives the leakage, because the first one's diode-connected
+    gate node settles for nanoseconds after the step."""
+    dut = {output_pin: "y", "VDD": "vdd_dut", "VNW": "vdd_dut", "VSS": "0"}
+    still = {output_pin: "y_still", "VDD": "vdd_still", "VNW": "vdd_still", "VSS": "0"}
+    start, settled = (0, 0.9 * VDD) if high else (VDD, 0.1 * VDD)
+    edge = "rise" if high else "fall"
+    return f"""* evwell sizing bench, {cell}
+.lib cornerMOSlv.lib {CORNER}
+{include}
+.temp {TEMP}
+.option reltol=1e-4
+
+vdut vdd_dut 0 {VDD}
+vstill vdd_still 0 {VDD}
+xdut {connect(ports, dut)} {cell}
+xstill {connect(ports, still)} {cell}
+cload y 0 {load_ff}f
+cstill y_still 0 {load_ff}f
+.ic v(y)={start}
+
+.tran 1p {TIE_STOP_NS}n
+.meas tran out_{edge} when v(y)={settled:.4f} {edge}=1
+.meas tran ileak avg i(vstill) from=0 to={TIE_STOP_NS}n
+.end
+"""
+
+
+# SIMULATION
+def simulate(deck, folder, ngspice="ngspice"):
+    """One ngspice process with one thread in its own folder; every .meas must succeed."""
+    binary = shutil.which(ngspice)
+    if binary is None:
+        raise SizingError(f"ngspice is not installed: '{ngspice}' is not on PATH")
+    spiceinit = pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise SizingError(f"{spiceinit}: no such file")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "bench.sp").write_text(deck)
+
+    # The kit's .spiceinit builds its OSDI paths from $PDK.
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run([binary, "-b", "bench.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    log = folder / "ngspice.log"
+    log.write_text(done.stdout + done.stderr)
+    return measures(deck, done.stdout + done.stderr, done.returncode, log)
+
+
+def measures(deck, text, returncode, log):
+    wanted = re.findall(r"^\.meas\s+tran\s+(\w+)", deck, re.M | re.I)
+    if returncode != 0:
+        raise SizingError(f"ngspice exited with {returncode}, see {log}")
+    failed = re.findall(r"^\s*\.meas\S*\s+\S+\s+(\w+).*failed!", text, re.M | re.I)
+    if failed:
+        raise SizingError(f"measure {', '.join(failed)} failed, see {log}")
+    found = {}
+    for name in wanted:
+        match = re.search(rf"^{name}\s*=\s*({NUMBER})(?:\s|$)", text, re.M | re.I)
+        if not match:
+            raise SizingError(f"no value for measure {name}, see {log}")
+        found[name.lower()] = float(match.group(1))
+    return found
+
+
+def gate_figures(values, inverting=True):
+    before = {"fall": "in_rise", "rise": "in_fall"} if inverting else {"fall": "in_fall", "rise": "in_rise"}
+    delays = {edge: values[f"out_{edge}"] - values[before[edge]] for edge in ("rise", "fall")}
+    for edge, delay in delays.items():
+        if delay <= 0:
+            raise SizingError(f"the output {edge} comes before the input edge ({delay:g} s)")
+    return Figures(power=-values["iavg"] * VDD, delays=delays)
+
+
+def tie_figures(values):
+    edge = "rise" if "out_rise" in values else "fall"
+    return Figures(power=-values["ileak"] * VDD, delays={edge: values[f"out_{edge}"]})
+
+
+# CELLS ON THE BENCH
+def pins(schematic):
+    inputs = [port for port in schematic.ports if schematic.directions.get(port) == "I"]
+    outputs = [port for port in schematic.ports if schematic.directions.get(port) == "O"]
+    return inputs, outputs
+
+
+def bench(target, schematic, include, ports, cell):
+    inputs, outputs = pins(schematic)
+    if len(outputs) != 1:
+        raise SizingError(f"{schematic.name}: the sizing bench needs exactly one output, .PININFO gives {outputs}")
+    if target.kind == "gate":
+        if len(inputs) != 1:
+            raise SizingError(f"{schematic.name}: the gate bench drives exactly one input, .PININFO gives {inputs}")
+        deck = gate_deck(cell, ports, inputs[0], outputs[0], target.load_ff, include)
+        return deck, lambda values: gate_figures(values, target.inverting)
+    if target.kind in ("tiehi", "tielo"):
+        if inputs:
+            raise SizingError(f"{schematic.name}: a tie cell has no input")
+        return tie_deck(cell, ports, outputs[0], target.kind == "tiehi", target.load_ff, include), tie_figures
+    raise SizingError(f"unknown bench kind {target.kind}")
+
+
+def evaluate(target, schematic, totals, folder):
+    deck, figures = bench(target, schematic, spice_subckt(schematic, totals), schematic.ports, schematic.name)
+    result = figures(simulate(deck, folder))
+    result.sizes = tuple(sorted(totals.items()))
+    return result
+
+
+def reference(target, schematic, folder):
+    """The kit cell of the same function and drive on the same bench: bounds and power scale."""
+    include = f".include {kit_netlist()}"
+    deck, figures = bench(target, schematic, include, kit_ports(target.kit), target.kit)
+    kit = figures(simulate(deck, folder))
+    slower = max(kit.delays.values())
+    return kit, Bounds(delay=target.delay_factor * slower, match_pct=target.match_pct, power=kit.power)
+
+
+# SEARCH
+def ranges(target, schematic):
+    """Total width of each device, from one least finger to its most fingers across the band."""
+    found = []
+    for device in schematic.devices:
+        most = target.fingers.get(device.name, device.ng)
+        if not isinstance(most, int) or most < 1:
+            raise SizingError(f"{device.name}: the most fingers must be a whole number, not {most}")
+        found.append((device.name, FINGER_LEAST, round(most * FINGER_MOST[device.kind], 4)))
+    return found
+
+
+def snapped(schematic, totals):
+    return {device.name: round(count * width, 4) for device, count, width in resized(schematic, totals)}
+
+
+@dataclass
+class Result:
+    totals: dict
+    figures: Figures
+    kit: Figures
+    bounds: Bounds
+    runs: int
+    calls: int
+    seconds: float
+    start: Figures
+
+
+def size(target, schematic, out, seed=1, budget=None):
+    """Simulated annealing over the total device widths, then a pattern search on the grid from the
+    best point found. Both share one count of objective calls, and every distinct sizing on the grid
+    is simulated once."""
+    budget = budget or target.budget
+    out = Path(out)
+    began = time.monotonic()
+    kit, bounds = reference(target, schematic, out / "kit")
+    space = ranges(target, schematic)
+    names = [name for name, _, _ in space]
+    seen, counts = {}, {"runs": 0, "calls": 0}
+
+    def figures_at(widths):
+        totals = snapped(schematic, dict(zip(names, widths)))
+        key = tuple(totals[name] for name in names)
+        if key not in seen:
+            counts["runs"] += 1
+            seen[key] = evaluate(target, schematic, totals, out / f"run_{counts['runs']:04d}")
+        return seen[key]
+
+    def objective(widths):
+        counts["calls"] += 1
+        return cost(figures_at(widths), bounds)
+
+    start_widths = [min(max(device.w, least), most) for device, (_, least, most) in zip(schematic.devices, space)]
+    start = figures_at(start_widths)
+    annealing = max(1, round(ANNEALING_SHARE * budget))
+    optimize.dual_annealing(objective, [(least, most) for _, least, most in space], seed=seed,
+                            maxfun=annealing, no_local_search=True, x0=start_widths)
+    best = min(seen.values(), key=lambda found: cost(found, bounds))
+    refine(objective, [dict(best.sizes)[name] for name in names], space, budget - counts["calls"])
+    best = min(seen.values(), key=lambda found: cost(found, bounds))
+    return Result(dict(best.sizes), best, kit, bounds, counts["runs"], counts["calls"],
+                  time.monotonic() - began, start)
+
+
+def refine(objective, widths, space, calls):
+    """Compass search: try each width a step up and down, keep any gain, halve the step when none."""
+    here, best, step = list(widths), None, PATTERN_STEP
+    if calls <= 0:
+        return here
+    best, calls = objective(here), calls - 1
+    while step >= tp.GRID - 1e-9 and calls > 0:
+        gained = False
+        for index, (_, least, most) in enumerate(space):
+            for sign in (-1, 1):
+                if calls <= 0:
+                    return here
+                trial = list(here)
+                trial[index] = min(max(here[index] + sign * step, least), most)
+                if trial[index] == here[index]:
+                    continue
+                value, calls = objective(trial), calls - 1
+                if value < best:
+                    here, best, gained = trial, value, True
+        if not gained:
+            step /= 2
+    return here
+
+
+# REPORT
+def report(target, schematic, result):
+    lines = [f"{target.cell}: sized at {CORNER}, {VDD} V, {TEMP} C, input slew {SLEW_NS * 1e3:.0f} ps, "
+             f"load {target.load_ff:g} fF" + (" and an identical copy" if target.kind == "gate" else "")]
+    lines.append(f"runs {result.runs}, objective calls {result.calls}, {result.seconds:.1f} s")
+    lines.append(f"bound on every edge {result.bounds.delay * 1e12:.2f} ps "
+                 f"({target.delay_factor:g} x {target.kit}'s slower edge)")
+    for label, found in (("kit", result.kit), ("start", result.start), ("sized", result.figures)):
+        edges = ", ".join(f"{edge} {delay * 1e12:.2f} ps" for edge, delay in sorted(found.delays.items()))
+        match = f", match {found.mismatch_pct:.1f} %" if len(found.delays) == 2 else ""
+        lines.append(f"{label:6} power {found.power * 1e6:.4g} uW, {edges}{match}, "
+                     f"cost {cost(found, result.bounds):.4f}")
+    lines.append("sized devices:")
+    lines += ["  " + line for line in device_lines(schematic, result.totals)]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m evwell.sizing")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--budget", type=int, help="objective calls; default from the cell's target")
+    parser.add_argument("--out", default="build/sizing")
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        if name not in TARGETS:
+            print(f"sizing: no target for {name}", file=sys.stderr)
+            return 2
+        try:
+            schematic = cdl.read(Path("cells") / f"{name}.cdl", name)
+            result = size(TARGETS[name], schematic, Path(args.out) / name, args.seed, args.budget)
+        except (cdl.CdlError, SizingError) as error:
+            print(f"sizing: {name}: {error}", file=sys.stderr)
+            return 1
+        print(report(TARGETS[name], schematic, result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from evwell import cdl, sizing
+from evwell.sizing import Bounds, Figures, SizingError
+
+CASES = Path("tests/cases/sizing")
+BOUNDS = Bounds(delay=70e-12, match_pct=5.0, power=5e-6)
+
+
+def figures(power, rise, fall):
+    return Figures(power=power, delays={"rise": rise, "fall": fall})
+
+
+# COST
+@pytest.mark.parametrize("order", [0, 1])
+def test_lower_power_wins_when_both_meet_the_bounds(order):
+    low, high = figures(4e-6, 60e-12, 60e-12), figures(5e-6, 60e-12, 60e-12)
+    pair = (low, high) if order == 0 else (high, low)
+    assert sizing.better(*pair, BOUNDS) is low
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_just_past_a_delay_bound_is_refused(edge):
+    delays = {"rise": 65e-12, "fall": 65e-12}
+    delays[edge] = 70.07e-12
+    past = Figures(power=1e-6, delays=delays)
+    assert sizing.violations(past, BOUNDS) == {edge: pytest.approx(1.001)}
+    assert sizing.cost(past, BOUNDS) >= sizing.STRONG
+    assert sizing.cost(figures(1e-6, 70e-12, 67e-12), BOUNDS) < sizing.WEAK
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_sizing_past_the_bound_loses_to_a_costlier_one_within_it(order):
+    cheap, dear = figures(1e-6, 70.1e-12, 69e-12), figures(9e-6, 60e-12, 60e-12)
+    pair = (cheap, dear) if order == 0 else (dear, cheap)
+    assert sizing.better(*pair, BOUNDS) is dear
+
+
+def test_unmatched_edges_cost_more_than_any_power():
+    matched, unmatched = figures(50e-6, 62e-12, 60e-12), figures(1e-6, 66e-12, 60e-12)
+    assert unmatched.mismatch_pct == pytest.approx(9.524, abs=1e-3)
+    assert sizing.WEAK <= sizing.cost(unmatched, BOUNDS) < sizing.STRONG
+    assert sizing.better(unmatched, matched, BOUNDS) is matched
+
+
+def test_match_just_past_its_bound_is_weak():
+    # 5.01 % and 4.99 % difference over mean
+    past = figures(1e-6, 60e-12 * (1 + 0.02505), 60e-12 * (1 - 0.02505))
+    within = figures(1e-6, 60e-12 * (1 + 0.02495), 60e-12 * (1 - 0.02495))
+    assert sizing.cost(past, BOUNDS) >= sizing.WEAK
+    assert sizing.cost(within, BOUNDS) < 0
+
+
+def test_tie_cell_has_no_match():
+    tie = Figures(power=1e-11, delays={"rise": 50e-12})
+    assert tie.mismatch_pct == 0.0
+    assert sizing.cost(tie, Bounds(delay=60e-12, match_pct=0.0, power=1e-11)) == pytest.approx(0.0)
+
+
+# NETLISTS AND MEASURES
+def test_garbled_schematic_is_an_error():
+    with pytest.raises(cdl.CdlError, match=r"garbled.cdl:4: unknown model"):
+        cdl.read(CASES / "garbled.cdl", "ev_inv_1")
+
+
+def test_garbled_netlist_is_an_error(tmp_path):
+    with pytest.raises(SizingError, match="ngspice exited with 1"):
+        sizing.simulate((CASES / "garbled_netlist.sp").read_text(), tmp_path / "run")
+
+
+def test_failed_measure_is_an_error(tmp_path):
+    with pytest.raises(SizingError, match="measure out_below failed"):
+        sizing.simulate((CASES / "never_crosses.sp").read_text(), tmp_path / "run")
+
+
+def test_measure_without_value_is_an_error(tmp_path):
+    deck = ".meas tran iavg avg i(vdut) from=0 to=1n\n"
+    with pytest.raises(SizingError, match="no value for measure iavg"):
+        sizing.measures(deck, "iavg = \n", 0, tmp_path / "log")
+
+
+def test_missing_pdk_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SizingError, match="PDK_ROOT is not set"):
+        sizing.simulate("* empty\n.end\n", tmp_path / "run")
+
+
+def test_fingers_must_be_a_whole_count():
+    schematic = cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")
+    target = sizing.Target("ev_inv_1", "sg13g2_inv_1", "gate", 10.0, fingers={"MN1": 1.5})
+    with pytest.raises(SizingError, match="MN1: the most fingers must be a whole number"):
+        sizing.ranges(target, schematic)
+
+
+@pytest.mark.parametrize("total, kind, split", [(0.74, "nmos", (1, 0.74)), (0.75, "nmos", (2, 0.375)),
+                                                (1.12, "pmos", (1, 1.12)), (1.13, "pmos", (2, 0.565)),
+                                                (0.1, "nmos", (1, 0.15))])
+def test_split_just_past_the_band_adds_a_finger(total, kind, split):
+    assert sizing.split(total, kind) == split
+
+
+def test_widths_snap_to_the_grid_and_fingers():
+    schematic = cdl.read("cells/ev_inv_4.cdl", "ev_inv_4")
+    assert sizing.ranges(sizing.TARGETS["ev_inv_4"], schematic) == [("MN1", 0.15, 2.96), ("MP1", 0.15, 4.48)]
+    text = sizing.spice_subckt(schematic, {"MN1": 2.4123, "MP1": 3.0})
+    assert "XMN1 Y A VSS VSS sg13_lv_nmos w=2.42u l=0.13u ng=4 m=1" in text
+    assert "XMP1 Y A VDD VNW sg13_lv_pmos w=3u l=0.13u ng=3 m=1" in text
+
+
+# SEARCH
+def test_same_seed_gives_same_sizes(tmp_path):
+    schematic = cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")
+    target = sizing.TARGETS["ev_inv_1"]
+    first = sizing.size(target, schematic, tmp_path / "first", seed=7, budget=8)
+    second = sizing.size(target, schematic, tmp_path / "second", seed=7, budget=8)
+    assert first.totals == second.totals
+    assert first.runs == second.runs <= 9
+    assert first.calls == 8
+
+
+# ONE FIGURE AGAINST A HAND CALCULATION
+def interpolate(table, slew, load):
+    slews = np.array(table.get_array("index_1")[0])
+    loads = np.array(table.get_array("index_2")[0])
+    values = np.array(table.get_array("values"))
+    by_load = [np.interp(load, loads, row) for row in values]
+    return float(np.interp(slew, slews, by_load))
+
+
+@pytest.fixture(scope="module")
+def kit_inverter():
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    library = parse_liberty(path.read_text())
+    return next(cell for cell in library.get_groups("cell") if cell.args[0] == "sg13g2_inv_1")
+
+
+def test_inverter_power_against_hand_calculation(tmp_path, kit_inverter):
+    """C V^2 f of the load and the copy's input, plus the internal energy (crowbar and the cell's own
+    capacitance) and leakage of sg13g2_inv_1 at the bench's slew and load, scaled by device width.
+    sg13g2_inv_1 is the only kit cell with a 0.74 um NMOS and a 1.12 um PMOS."""
+    schematic = cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")
+    target = sizing.TARGETS["ev_inv_1"]
+    totals = {device.name: device.w for device in schematic.devices}
+    found = sizing.evaluate(target, schematic, totals, tmp_path / "run")
+
+    scale = sum(device.w for device in schematic.devices) / (0.74 + 1.12)
+    pin = next(group for group in kit_inverter.get_groups("pin") if group.args[0] == "A")
+    c_in = float(pin["capacitance"]) * 1e-12 * scale
+    output = next(group for group in kit_inverter.get_groups("pin") if group.args[0] == "Y")
+    power = output.get_groups("internal_power")[0]
+    load_pf = (target.load_ff * 1e-15 + c_in) * 1e12
+    energy = sum(interpolate(power.get_groups(kind)[0], sizing.SLEW_NS, load_pf) for kind in ("rise_power", "fall_power"))
+    energy *= 1e-12 * scale
+    leakage = float(kit_inverter["cell_leakage_power"]) * 1e-12 * scale
+    frequency = 1e9 / sizing.PERIOD_NS
+    hand = (target.load_ff * 1e-15 + c_in) * sizing.VDD ** 2 * frequency + energy * frequency + leakage
+
+    assert found.power / hand == pytest.approx(1.0, abs=0.25)
+
+
+def test_kit_delays_against_its_liberty(tmp_path, kit_inverter):
+    """The reference run's edges against the kit's own tables, tight enough to catch swapped edges."""
+    schematic = cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")
+    target = sizing.TARGETS["ev_inv_1"]
+    kit, _ = sizing.reference(target, schematic, tmp_path / "kit")
+    pin = next(group for group in kit_inverter.get_groups("pin") if group.args[0] == "A")
+    load_pf = target.load_ff * 1e-3 + float(pin["capacitance"])
+    timing = next(group for group in kit_inverter.get_groups("pin") if group.args[0] == "Y").get_groups("timing")[0]
+    for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        expected = interpolate(timing.get_groups(table)[0], sizing.SLEW_NS, load_pf) * 1e-9
+        assert kit.delays[edge] / expected == pytest.approx(1.0, abs=0.05), edge
+
+
+def test_pattern_search_reaches_the_grid_minimum():
+    calls = []
+
+    def bowl(widths):
+        calls.append(list(widths))
+        return (widths[0] - 0.4) ** 2 + (widths[1] - 0.9) ** 2
+
+    found = sizing.refine(bowl, [0.15, 1.12], [("MN1", 0.15, 0.74), ("MP1", 0.15, 1.12)], 60)
+    assert found == [pytest.approx(0.4), pytest.approx(0.9)]
+    assert len(calls) <= 60
+
+
+def test_pattern_search_stops_at_its_count():
+    calls = []
+    sizing.refine(lambda widths: calls.append(1) or -len(calls), [0.3], [("MN1", 0.15, 0.74)], 5)
+    assert len(calls) == 5

@@ -4,6 +4,8 @@ Every evwell cell brings its PMOS body out on its own pin, VNW, which a user may
 
 The decks are in `benches/review/`. They use schematic netlists (ev_inv_1 from `cells/ev_inv_1.cdl`, the kit cells from the kit's standard-cell netlist) and the kit's PSP models, with no layout parasitics.
 
+The figures below were taken when ev_inv_1 still had sg13g2_inv_1's sizes (0.74 µm and 1.12 µm). The sizing step has since changed it to 0.60 µm and 1.085 µm (`doc/sizing.md`), and the case 1 deck follows the CDL. The tests below still pass on the sized cell, but the tables were not run again.
+
 ## Run
 
 | item | value |
@@ -102,7 +104,7 @@ The capturing steps of the first bisection show CLK-to-Q growing as the setup cl
 
 `tests/test_review_cases.py` runs the three decks again on every test run and holds one figure of each kind against a second source:
 
-- ev_inv_1's rise and fall delays at VNW = VDD (ss, 10 fF) against sg13g2_inv_1's table in the kit's slow Liberty, within 25 %. The two cells have the same device sizes.
+- ev_inv_1's rise and fall delays at VNW = VDD (ss, 10 fF) against sg13g2_inv_1's table in the kit's slow Liberty, within 25 %. The sized ev_inv_1 is within 19 % of sg13g2_inv_1's device widths.
 - The rise-delay change at VNW = VDD ± 0.3 V against the alpha-power law with α = 1.3 and the thresholds that the deck prints, within a factor of 1.5 and with the same sign. The law gives +10.0 % and −9.7 %.
 - The kit inverter's delay sum with 50 ps edges and 10 fF against its Liberty delay plus two thirds of its 20 to 80 % transition, within 40 %.
 - sg13g2_dfrbp_1's CLK-to-Q at 1 ns setup against the kit's typical Liberty, within 25 %.
