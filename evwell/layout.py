@@ -206,6 +206,10 @@ def row_positions(segment, size, endcap, space, pitch, fixed=(), edges=()):
 
 
 # TEMPLATE
+def site_grid(sites):
+    return [tp.snap(index * tp.SITE_WIDTH) for index in range(sites + 1)]
+
+
 def contact_slots(width, pitch=tp.SLOT_PITCH):
     """Ring contacts that no crossing may take: both edges and one every pitch between them."""
     slots = [0.0]
@@ -266,7 +270,13 @@ def draw_template(cell, crossings=None, via_rows=True, slot_pitch=tp.SLOT_PITCH)
         for segment in segments:
             if name != "ptap_low":
                 cell.rect("Metal1", segment[0], metal.bottom, segment[1], metal.top)
-            for x in row_positions(segment, *cuts["cont"], fixed=slots, edges=edges):
+                positions = row_positions(segment, *cuts["cont"], fixed=slots, edges=edges)
+            else:
+                # Rows flipped about VSS share this side, so its contacts stay on the site grid,
+                # where every cell in either flip puts them. Cuts off that grid would partly overlap
+                # the other row's and merge into contact bars (CntB.a1, CntB.b).
+                positions = [x for x in site_grid(cell.sites) if segment[0] < x - cont / 2 and x + cont / 2 < segment[1]]
+            for x in positions:
                 cell.rect("Cont", x - cont / 2, row.bottom, x + cont / 2, row.top)
             if name == "ntap_low" and via_rows:
                 # no Via1 on the edge, where it would leave the Metal2 track

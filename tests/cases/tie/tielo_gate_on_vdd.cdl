@@ -1,0 +1,6 @@
+* ev_tielo, L_LO = 0
+.SUBCKT ev_tielo L_LO VDD VNW VSS
+*.PININFO L_LO:O VDD:B VNW:B VSS:B
+MP1 n1 n1 VDD VNW sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN1 L_LO VDD VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ENDS

@@ -45,3 +45,5 @@ After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`.
 | cell | function | ports | size |
 |---|---|---|---|
 | ev_inv_1 | Y = !A | A Y VDD VNW VSS | 4 sites, 1.92 × 5.46 µm |
+| ev_tiehi | L_HI = 1 | L_HI VDD VNW VSS | 4 sites, 1.92 × 5.46 µm |
+| ev_tielo | L_LO = 0 | L_LO VDD VNW VSS | 4 sites, 1.92 × 5.46 µm |

@@ -10,7 +10,7 @@ Every evwell cell is a whole number of 0.48 µm sites wide and 13 Metal1 tracks 
 | VNW track | Metal2, 0.30 µm, 2.46 to 2.76 µm | pin of use POWER with SHAPE ABUTMENT, continuous across the cell |
 | ring Activ | 0.30 µm wide | one Cont with Cnt.c on each side |
 | ring Metal1 | 0.26 µm over each contact row | Cont with the M1.c1 endcap |
-| ring contacts | every side, 0.36 µm pitch, a reserved slot every 4.80 µm | see below |
+| ring contacts | every side, 0.36 µm pitch (0.48 µm on the lower ptap side), a reserved slot every 4.80 µm | see below |
 | NWell | 2.22 µm up to 0.24 µm past the top edge, 0.39 µm past each side | NW.e around the ntap ring |
 | pSD | ptap ring plus 0.03 µm (pSD.c1), and the PMOS devices' own pSD | |
 | boundary | prBoundary 189/4 on the cell outline | |
@@ -57,9 +57,24 @@ Gates cannot cross between the halves, because poly over the ring's Activ would 
 
 The kit's LU.d and LU.d1 allow 6.00 µm of tie Activ beyond a contact. The generator keeps a contact at both cell edges and at every 4.80 µm in between, and refuses a Metal1 crossing that would take one of these slots. No point of a ring is then more than 2.40 µm along the ring from a contact, whatever the crossings.
 
+The lower ptap side lies under the VSS rail and is shared with the flipped row below, where another cell, or the same cell mirrored, sits over it. Its contacts are therefore placed on the site grid (0.48 µm pitch, on every site edge), where every cell puts them in either flip. Contacts at the 0.36 µm pitch of the other sides partly overlapped the other row's and merged into contact bars, which signoff's abutment check reported as CntB.a1, CntB.b and CntB.b2 as soon as a second cell joined ev_inv_1 in the rows.
+
 `evwell/rings.py` measures the distance inside the tie Activ from every point to the nearest contact. The test suite draws a 13.44 µm (28-site) template with crossings at every site outside the slots and finds no point beyond 6.00 µm. The same width drawn without slots and with one long crossing fails the measurement, as does a straight bar 6.01 µm long.
 
 We drew the same 28-site template once with `python -m evwell.studies.wide_ring` and ran the kit's KLayout deck with the maximal rules on it (`run_drc.py --path=build/study/ev_wide_ring.gds --topcell=ev_wide_ring --mp=2 --no_density`, 2026-12-20). It found no violation, LU.d and LU.d1 included. The same run with the density rules on reports only the density rules (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g), as any lone cell without fill does, and signoff runs those only on cells marked `density = true`. The kit's own LU.d verdict on a real wide cell comes from signoff's drc on the flip-flop.
+
+## Tie cells
+
+ev_tiehi and ev_tielo never tie a gate to a rail. A diode-connected device holds the inner node n1 at its own rail, and the other device, gated by n1, drives the output to the opposite rail. `evwell/cells/tie.py` places both devices on one vertical axis, joins the holding device's drains to its gate pad on the pad band, and runs n1 up or down the axis in Metal1 across the upper ptap side and the lower ntap side. The output pin is the driver's drain strap, drawn over the whole height of the device band.
+
+A single-finger device needs four sites, because Magic draws its Activ 0.81 µm wide and three sites leave 0.72 µm inside the 0.36 µm keep-outs at each edge. Both tie cells are therefore as wide as the kit's and 1.44 times its area, the ratio of the heights.
+
+The generator reads every width and finger count from the CDL and takes the least number of sites that holds what it draws. It refuses the following:
+
+- a finger wider than its band (0.74 µm NMOS, 1.12 µm PMOS), narrower than 0.15 µm, or off the 0.005 µm grid
+- `m` other than 1
+- more than two fingers on the output device, because a second drain would have no free channel to join in
+- any other topology, including a gate on a rail
 
 ## Column sketch of the flip-flop and the mux
 
@@ -97,4 +112,8 @@ VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up includ
 | ev_inv_1 area | 10.483 µm² | `signoff run signoff/evwell.toml`, figure ev_inv_1.area_um2, 2026-12-20 |
 | sg13g2_inv_1 area | 5.4432 µm² (1.44 × 3.78 µm) | the kit's LEF |
 | ratio | 1.93 | |
+| ev_tiehi, ev_tielo size | 4 sites, 1.92 × 5.46 µm each | `make cells` |
+| ev_tiehi, ev_tielo area | 10.483 µm² each | `signoff run signoff/evwell.toml --only drc,abutment,lvs,pex,lef,original,logic`, figures ev_tiehi.area_um2 and ev_tielo.area_um2, 2026-12-20 |
+| sg13g2_tiehi, sg13g2_tielo area | 7.2576 µm² (1.92 × 3.78 µm) each | the kit's LEF |
+| ratio | 1.44 | |
 | 28-site template, kit DRC with maximal rules, no density | no violation | the study above, 2026-12-20 |
