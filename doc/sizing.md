@@ -1,6 +1,6 @@
 # Sizing
 
-Every cell is sized on its schematic before it is drawn, as the thesis prescribes (sections 3.4 to 3.8). `evwell/sizing.py` simulates the cell at the tt corner with ngspice and searches the device widths with scipy. The result is printed as CDL device lines, which are then copied into `cells/<cell>.cdl` by hand. The sizer never writes a CDL. The layout generator reads the sizes from the CDL, so a new sizing redraws the cell.
+Every cell is sized on its schematic before it is drawn, as the thesis prescribes (sections 3.4 to 3.8). `evwell/sizing.py` simulates the cell at the tt corner with ngspice and searches the device widths with scipy. The result is printed as CDL device lines for `cells/<cell>.cdl`, and the sizer never writes a CDL itself. The layout generator reads the sizes from the CDL, so a new sizing redraws the cell.
 
 ```
 make size CELL=ev_inv_1     # or python -m evwell.sizing ev_inv_1 --seed 1 --budget 200

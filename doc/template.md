@@ -67,7 +67,7 @@ We drew the same 28-site template once with `python -m evwell.studies.wide_ring`
 
 ev_tiehi and ev_tielo never tie a gate to a rail. A diode-connected device holds the inner node n1 at its own rail, and the other device, gated by n1, drives the output to the opposite rail. `evwell/cells/tie.py` places both devices on one vertical axis, joins the holding device's drains to its gate pad on the pad band, and runs n1 up or down the axis in Metal1 across the upper ptap side and the lower ntap side. The output pin is the driver's drain strap, drawn over the whole height of the device band.
 
-A single-finger device needs four sites, because Magic draws its Activ 0.81 µm wide and three sites leave 0.72 µm inside the 0.36 µm keep-outs at each edge. Both tie cells are therefore as wide as the kit's and 1.44 times its area, the ratio of the heights.
+A single-finger device needs four sites, because Magic draws its Activ 0.81 µm wide and three sites leave 0.72 µm inside the 0.36 µm keep-outs at each edge. The sized output devices have two fingers (`doc/sizing.md`), which takes a fifth site.
 
 The generator reads every width and finger count from the CDL and takes the least number of sites that holds what it draws. It refuses the following:
 
