@@ -115,12 +115,12 @@ def device_geometry(source, cell_name):
     activ, poly, metal = region("Activ"), region("GatPoly"), region("Metal1")
     gates = poly & activ
     pads = metal.interacting(poly - activ)
-    if activ.is_empty() or gates.is_empty() or pads.is_empty():
-        raise LayoutError(f"{cell_name} has no gate or no gate pad")
+    if activ.is_empty() or gates.is_empty():
+        raise LayoutError(f"{cell_name} has no gate")
     return {
         "activ": _um(activ.bbox()),
         "gates": sorted((_um(each.bbox()) for each in gates.each()), key=lambda b: b[0]),
-        "pad": _um(pads.bbox()),
+        "pad": None if pads.is_empty() else _um(pads.bbox()),
         "terminals": sorted((_um(each.bbox()) for each in (metal - pads).each()), key=lambda b: b[0]),
     }
 
@@ -152,11 +152,15 @@ def place_pmos(cell, source, generated, device, gate_x):
 
 def _place(cell, source, generated, device, geometry, dx, dy, pad_band):
     dx, dy = tp.snap(dx), tp.snap(dy)
-    moved = {"activ": _shift(geometry["activ"], dx, dy), "pad": _shift(geometry["pad"], dx, dy),
+    moved = {"activ": _shift(geometry["activ"], dx, dy),
+             "pad": geometry["pad"] and _shift(geometry["pad"], dx, dy),
              "gates": [_shift(each, dx, dy) for each in geometry["gates"]],
              "terminals": [_shift(each, dx, dy) for each in geometry["terminals"]]}
+    if len(moved["gates"]) != device.ng or len(moved["terminals"]) != device.ng + 1:
+        raise LayoutError(f"{device.name}: Magic drew {len(moved['gates'])} gates and {len(moved['terminals'])} "
+                          f"terminals for ng={device.ng}")
     pad = moved["pad"]
-    if abs(pad[1] - pad_band.bottom) > 1e-6 or abs(pad[3] - pad_band.top) > 1e-6:
+    if pad and (abs(pad[1] - pad_band.bottom) > 1e-6 or abs(pad[3] - pad_band.top) > 1e-6):
         raise LayoutError(f"{device.name}: the gate pad lands at {pad[1]:.3f} to {pad[3]:.3f}, "
                           f"the template's band is {pad_band.bottom} to {pad_band.top}")
     left, right = (tp.NMOS_EDGE, cell.width - tp.NMOS_EDGE) if device.kind == "nmos" else \
@@ -167,6 +171,36 @@ def _place(cell, source, generated, device, geometry, dx, dy, pad_band):
     cell.place(source, generated.cells[device.name], dx, dy)
     cell.devices[device.name] = moved
     return moved
+
+
+def check_finger(device):
+    """Refuse a device whose fingers the template's bands cannot hold."""
+    band = tp.NMOS_BAND if device.kind == "nmos" else tp.PMOS_BAND
+    finger = round(device.w / device.ng, 4)
+    if device.m != 1:
+        raise LayoutError(f"{device.name}: m={device.m}, the template holds one row of fingers, given by ng")
+    if finger > band + 1e-6:
+        raise LayoutError(f"{device.name}: a finger of {finger:g} um is wider than the {device.kind.upper()} band of "
+                          f"{band} um")
+    if finger < tp.LEAST_FINGER - 1e-6:
+        raise LayoutError(f"{device.name}: a finger of {finger:g} um is narrower than {tp.LEAST_FINGER} um")
+    return finger
+
+
+def gate_bar(cell, placed, pad_band, x):
+    """Join every gate of a device without Magic pads on a poly bar over the pad band, contacted at x.
+    Returns the Metal1 pad, which has the contact size across the band and the M1.c1 endcap along it."""
+    if placed["pad"]:
+        raise LayoutError("gate_bar: the device already has Magic's gate pad")
+    half = RULES["Cnt.a"] / 2
+    enclosure = half + RULES["Cnt.d"]
+    left = min(x - enclosure, placed["gates"][0][0])
+    right = max(x + enclosure, placed["gates"][-1][2])
+    cell.rect("GatPoly", left, pad_band.bottom - RULES["Cnt.d"], right, pad_band.top + RULES["Cnt.d"])
+    cell.rect("Cont", x - half, pad_band.bottom, x + half, pad_band.top)
+    pad = (tp.snap(x - tp.PAD_WIDTH / 2), pad_band.bottom, tp.snap(x + tp.PAD_WIDTH / 2), pad_band.top)
+    cell.rect("Metal1", *pad)
+    return pad
 
 
 def _shift(shape, dx, dy):
@@ -203,6 +237,13 @@ def row_positions(segment, size, endcap, space, pitch, fixed=(), edges=()):
         else:
             here += tp.GRID
     return sorted(chosen)
+
+
+def site_positions(segment, width):
+    """Cuts on every site boundary. The lower ptap side is shared with the row below, whose cells sit at other
+    offsets, so its contacts must fall on the site grid to coincide or clear by Cnt.b, never merge into bars."""
+    sites = round(width / tp.SITE_WIDTH)
+    return [x for x in (tp.snap(site * tp.SITE_WIDTH) for site in range(sites + 1)) if segment[0] <= x <= segment[1]]
 
 
 # TEMPLATE
@@ -249,6 +290,12 @@ def draw_template(cell, crossings=None, via_rows=True, slot_pitch=tp.SLOT_PITCH)
     ptap.insert(box(-half, s.ptap_low.bottom, width + half, s.ptap_high.top))
     ptap -= db.Region(box(half, s.ptap_low.top, width - half, s.ptap_high.bottom))
     cell.top.shapes(cell.layers["pSD"]).insert(ptap.sized(nm(RULES["pSD.c1"])))
+
+    # PSD NOTCHES
+    # Magic cuts the corners of each PMOS's pSD, so two PMOS side by side leave a notch under pSD.b.
+    drawn = cell.region("pSD")
+    closing = nm(RULES["pSD.b"] / 2)
+    cell.top.shapes(cell.layers["pSD"]).insert(drawn.sized(closing).sized(-closing) - drawn)
     cell.rect("NWell", -tp.NWELL_SIDE, s.nwell_bottom, width + tp.NWELL_SIDE, tp.NWELL_TOP)
 
     # VNW TRACK
@@ -266,7 +313,11 @@ def draw_template(cell, crossings=None, via_rows=True, slot_pitch=tp.SLOT_PITCH)
         for segment in segments:
             if name != "ptap_low":
                 cell.rect("Metal1", segment[0], metal.bottom, segment[1], metal.top)
-            for x in row_positions(segment, *cuts["cont"], fixed=slots, edges=edges):
+            if name == "ptap_low":
+                positions = site_positions(segment, width)
+            else:
+                positions = row_positions(segment, *cuts["cont"], fixed=slots, edges=edges)
+            for x in positions:
                 cell.rect("Cont", x - cont / 2, row.bottom, x + cont / 2, row.top)
             if name == "ntap_low" and via_rows:
                 # no Via1 on the edge, where it would leave the Metal2 track

@@ -17,6 +17,10 @@ OPTIONS = {
     "pmos": {"topc": 0, "botc": 1, "viasrc": 0, "viadrn": 0, "viagate": 0},
 }
 
+# A gate net that drives a fingered device gets no gate contact from Magic, whose pad on every finger
+# leaves no room for drain straps between them. The cell joins those gates on a poly bar and contacts it.
+NO_PAD = {"topc": 0, "botc": 0}
+
 RING_NOTE = ("rings: Magic's sg13g2 tech has no ntap1 or ptap1 generator; the SG13_dev ntap1 PCell draws nBuLay, "
              "which breaks NBL.a and NBL.c in a ring, so the rings are closed Activ loops with contact rows and "
              "Metal1 drawn in klayout.db")
@@ -44,9 +48,17 @@ def magicrc():
     return path
 
 
-def device_options(device):
+def padless(schematic):
+    """Names of the devices whose gate net also drives a device with more than one finger."""
+    fingered = {device.gate for device in schematic.devices if device.ng > 1}
+    return {device.name for device in schematic.devices if device.gate in fingered}
+
+
+def device_options(device, pad=True):
     options = {"w": device.w / device.ng, "l": device.l, "nf": device.ng, "m": device.m}
     options.update(OPTIONS[device.kind])
+    if not pad:
+        options.update(NO_PAD)
     return [(key, f"{value:g}" if isinstance(value, float) else value) for key, value in options.items()]
 
 
@@ -54,8 +66,9 @@ def render(schematic, gds):
     environment = jinja2.Environment(loader=jinja2.PackageLoader("evwell", "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                                      trim_blocks=True, lstrip_blocks=True)
+    bare = padless(schematic)
     devices = [{"name": device.name, "instance": device.name.lower(), "generator": GENERATORS[device.kind],
-                "options": device_options(device)} for device in schematic.devices]
+                "options": device_options(device, device.name not in bare)} for device in schematic.devices]
     generators = {kind: {"generator": name} for kind, name in GENERATORS.items()}
     return environment.get_template("devices.tcl.j2").render(
         cell=schematic.name, top=f"{schematic.name}_devices", gds=gds, devices=devices,
@@ -90,7 +103,18 @@ def run(schematic, folder, magic="magic"):
     log.write_text(text + "\n" + "\n".join(notes) + "\n")
     if done.returncode != 0 or not gds.is_file():
         raise MagicError(f"Magic failed for {schematic.name}; see {log}")
-    missing = [device.name for device in schematic.devices if not re.fullmatch(r"\S+", cells.get(device.name, ""))]
+    # A second device with the same options reuses Magic's cell, and Magic then names the top cell as its
+    # cell, so such a device takes the cell of the first one.
+    top = f"{schematic.name}_devices"
+    bare, first = padless(schematic), {}
+    for device in schematic.devices:
+        options = (device.kind, tuple(device_options(device, device.name not in bare)))
+        if cells.get(device.name) == top:
+            cells[device.name] = first.get(options, top)
+        elif device.name in cells:
+            first.setdefault(options, cells[device.name])
+    missing = [device.name for device in schematic.devices
+               if not re.fullmatch(r"\S+", cells.get(device.name, "")) or cells[device.name] == top]
     if missing:
         raise MagicError(f"Magic made no cell for {', '.join(missing)}; see {log}")
     return Generated(gds, log, cells, generators)

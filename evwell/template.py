@@ -5,6 +5,7 @@ from dataclasses import dataclass
 RULES = {
     "Act.a": 0.15,   # Activ width
     "Act.b": 0.21,   # Activ space
+    "Gat.b": 0.18,   # GatPoly space
     "Gat.c": 0.18,   # GatPoly end cap over Activ
     "Gat.d": 0.07,   # GatPoly space to Activ
     "Cnt.a": 0.16,   # Cont size
@@ -23,6 +24,7 @@ RULES = {
     "M2.c1": 0.05,   # Metal2 endcap over Via1
     "NW.e": 0.24,    # NWell enclosure of ntap
     "NW.f": 0.24,    # NWell space to ptap
+    "pSD.b": 0.31,   # pSD space or notch
     "pSD.c": 0.18,   # pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,  # pSD enclosure of P+Activ in PWell
     "pSD.d": 0.18,   # pSD space to N+Activ in PWell
@@ -39,6 +41,7 @@ RAIL_WIDTH = 0.44   # the kit's rail, so abutted rows share one rail
 RING_WIDTH = 0.30   # ring Activ, a contact with Cnt.c on both sides
 NMOS_BAND = 0.74    # widest NMOS finger, the kit inverter's
 PMOS_BAND = 1.12    # widest PMOS finger
+LEAST_FINGER = RULES["Act.a"]
 VNW_WIDTH = 0.30
 CONTACT_PITCH = 0.36
 VIA_PITCH = 0.48
@@ -58,6 +61,10 @@ def snap(value):
 
 def up(value):
     return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
+
+
+def down(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 4)
 
 
 @dataclass(frozen=True)

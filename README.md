@@ -45,3 +45,5 @@ After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`.
 | cell | function | ports | size |
 |---|---|---|---|
 | ev_inv_1 | Y = !A | A Y VDD VNW VSS | 4 sites, 1.92 × 5.46 µm |
+| ev_inv_4 | Y = !A, four fingers | A Y VDD VNW VSS | 7 sites, 3.36 × 5.46 µm |
+| ev_buf_2 | X = A, two stages | A X VDD VNW VSS | 7 sites, 3.36 × 5.46 µm |

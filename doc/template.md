@@ -10,7 +10,7 @@ Every evwell cell is a whole number of 0.48 µm sites wide and 13 Metal1 tracks 
 | VNW track | Metal2, 0.30 µm, 2.46 to 2.76 µm | pin of use POWER with SHAPE ABUTMENT, continuous across the cell |
 | ring Activ | 0.30 µm wide | one Cont with Cnt.c on each side |
 | ring Metal1 | 0.26 µm over each contact row | Cont with the M1.c1 endcap |
-| ring contacts | every side, 0.36 µm pitch, a reserved slot every 4.80 µm | see below |
+| ring contacts | every side, 0.36 µm pitch, a reserved slot every 4.80 µm, the lower ptap side on the site grid | see below |
 | NWell | 2.22 µm up to 0.24 µm past the top edge, 0.39 µm past each side | NW.e around the ntap ring |
 | pSD | ptap ring plus 0.03 µm (pSD.c1), and the PMOS devices' own pSD | |
 | boundary | prBoundary 189/4 on the cell outline | |
@@ -57,9 +57,26 @@ Gates cannot cross between the halves, because poly over the ring's Activ would 
 
 The kit's LU.d and LU.d1 allow 6.00 µm of tie Activ beyond a contact. The generator keeps a contact at both cell edges and at every 4.80 µm in between, and refuses a Metal1 crossing that would take one of these slots. No point of a ring is then more than 2.40 µm along the ring from a contact, whatever the crossings.
 
+The lower ptap side lies under the VSS rail and is shared with the row below, whose cells sit at other offsets. Its contacts are therefore placed on every site boundary, 0.48 µm apart, so that two cells' contacts either coincide or clear each other by Cnt.b. At any other pitch they overlap in part and merge into bars, which the kit's deck judges by the ContBar rules.
+
 `evwell/rings.py` measures the distance inside the tie Activ from every point to the nearest contact. The test suite draws a 13.44 µm (28-site) template with crossings at every site outside the slots and finds no point beyond 6.00 µm. The same width drawn without slots and with one long crossing fails the measurement, as does a straight bar 6.01 µm long.
 
 We drew the same 28-site template once with `python -m evwell.studies.wide_ring` and ran the kit's KLayout deck with the maximal rules on it (`run_drc.py --path=build/study/ev_wide_ring.gds --topcell=ev_wide_ring --mp=2 --no_density`, 2026-12-20). It found no violation, LU.d and LU.d1 included. The same run with the density rules on reports only the density rules (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g), as any lone cell without fill does, and signoff runs those only on cells marked `density = true`. The kit's own LU.d verdict on a real wide cell comes from signoff's drc on the flip-flop.
+
+## Fingered devices
+
+A device with one finger keeps the gate pad that Magic draws on its gate, as in ev_inv_1. Magic draws such a pad on every finger of a fingered device, 0.51 µm apart, and the pads leave no room for a drain strap to pass between them. A gate net that drives a device with more than one finger therefore gets no pads from Magic (topc 0, botc 0), and the generator draws the gate connection itself:
+
+- A GatPoly bar over the pad band joins every gate of the device, 0.07 µm (Gat.d) clear of its Activ.
+- The bar is contacted once, above the first source, where the pad keeps 0.25 µm from the first drain.
+- Every drain rises (NMOS) or falls (PMOS) into the pad band, and a Metal1 bar along the band joins them.
+- One output strap crosses the middle at the first drain, and the input strap crosses it above the first source.
+
+The NMOS and PMOS of a stage are placed with their first gates at the same x, so their terminals line up whatever their finger counts. Sources run straight to their rail, and the PMOS sources cross the upper ntap side as in ev_inv_1. The middle track between the ring sides stays free.
+
+A buffer places its second stage to the right of the first, at the least spacing that Act.b, M1.b and Gat.b allow. The internal net runs along both pad bands from the first stage's output strap to the second stage's gate contact, so the second stage needs no input strap of its own. The stages keep separate Activ. A shared source would put the first stage's gate between its drain and the second stage, and the internal net could then reach the second stage's gates only across the input strap. The sites are the least whole number that holds the stages with the edge keep-outs above, and the stages are centred in the spare width. ev_inv_1 keeps its gate at 0.86 µm.
+
+Magic cuts the corners of each PMOS's pSD, so two PMOS side by side leave a notch narrower than pSD.b. The template closes every pSD notch under 0.31 µm.
 
 ## Column sketch of the flip-flop and the mux
 
@@ -97,4 +114,12 @@ VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up includ
 | ev_inv_1 area | 10.483 µm² | `signoff run signoff/evwell.toml`, figure ev_inv_1.area_um2, 2026-12-20 |
 | sg13g2_inv_1 area | 5.4432 µm² (1.44 × 3.78 µm) | the kit's LEF |
 | ratio | 1.93 | |
+| ev_inv_4 size | 7 sites, 3.36 × 5.46 µm (four fingers of 0.74 and 1.12 µm) | `make cells` |
+| ev_inv_4 area | 18.346 µm² | `signoff run signoff/evwell.toml`, figure ev_inv_4.area_um2, 2026-12-20 |
+| sg13g2_inv_4 area | 10.8864 µm² (2.88 × 3.78 µm) | the kit's LEF |
+| ratio | 1.69 | |
+| ev_buf_2 size | 7 sites, 3.36 × 5.46 µm | `make cells` |
+| ev_buf_2 area | 18.346 µm² | `signoff run signoff/evwell.toml`, figure ev_buf_2.area_um2, 2026-12-20 |
+| sg13g2_buf_2 area | 9.072 µm² (2.40 × 3.78 µm) | the kit's LEF |
+| ratio | 2.02 | |
 | 28-site template, kit DRC with maximal rules, no density | no violation | the study above, 2026-12-20 |
