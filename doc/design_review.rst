@@ -25,8 +25,8 @@ Each finding of the plan's design review is listed with the case that fails, its
    * - R3
      - Magic's sg13_lv_nmos and sg13_lv_pmos defaults put a gate contact at both ends and Via1 on every terminal, which shorts the gate to a rail and lands Metal2 beside the VNW track.
      - high
-     - ``evwell/magic_devices.py`` always passes topc and botc towards the middle of the cell and viasrc, viadrn and viagate 0, and logs them.
-     - ``tests/test_magic_devices.py`` on the rendered script; signoff drc and lvs on ev_inv_1 in CI.
+     - ``evwell/magic_devices.py`` always passes viasrc, viadrn and viagate 0 and a gate contact towards the middle of the cell only, and logs them. A gate net of a fingered inverter or buffer stage gets no Magic contact at all (topc 0, botc 0), and the generator contacts its own poly bar on the pad band.
+     - ``tests/test_magic_devices.py`` on the rendered scripts, including that no device has a contact at both ends; signoff drc and lvs on every cell in CI.
    * - R4
      - A one-site ev_fill_1 with two contacted ring sides leaves a 0.18 µm Activ notch (Act.b 0.21 µm).
      - medium
@@ -71,7 +71,7 @@ Each finding of the plan's design review is listed with the case that fails, its
      - The thesis-bench hand models miss by several times, because crowbar energy dominates power at the bench's slew and the input ramp sets the delay.
      - high
      - Hand models follow the bench as run: crowbar energy from our Liberty, ramp time to the DC switching level plus RC.
-     - The one-point comparisons of pavg_nw and delay_rise_ns. Issues: sizing, thesis bench.
+     - For the sizer, ``tests/test_sizing.py`` holds ev_inv_1's sized power against C·V²·f plus the kit Liberty's internal energy (crowbar and own capacitance) and leakage at the sizing bench's slew, within 25 % (ratio 1.06), and the kit inverter's bench delays against its tables within 5 %. The thesis bench's pavg_nw and delay_rise_ns comparisons come with that bench. Issue: thesis bench.
    * - R13
      - The thesis's 45 ns and 6 µW bounds sit 90 to 350 times above SG13G2 figures, so a cell ten times too slow passes.
      - medium

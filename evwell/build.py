@@ -11,8 +11,8 @@ FAMILIES = {"ev_inv_1": "inv", "ev_inv_4": "inv", "ev_buf_2": "buf", "ev_tiehi":
 
 def build(name, root=Path("."), out=Path("build")):
     schematic = cdl.read(root / "cells" / f"{name}.cdl", name)
-    generated = magic_devices.run(schematic, out / "magic" / name)
     family = importlib.import_module(f"evwell.cells.{FAMILIES[name]}")
+    generated = magic_devices.run(schematic, out / "magic" / name, bare=getattr(family, "BARE", None))
     cell = family.draw(schematic, generated)
     gds = cell.write(out / "gds" / f"{name}.gds")
     lef.write_cell(gds, name, schematic.ports, out / "lef" / f"{name}.lef", schematic.directions)

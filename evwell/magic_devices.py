@@ -62,11 +62,11 @@ def device_options(device, pad=True):
     return [(key, f"{value:g}" if isinstance(value, float) else value) for key, value in options.items()]
 
 
-def render(schematic, gds):
+def render(schematic, gds, bare=None):
     environment = jinja2.Environment(loader=jinja2.PackageLoader("evwell", "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                                      trim_blocks=True, lstrip_blocks=True)
-    bare = padless(schematic)
+    bare = padless(schematic) if bare is None else bare
     devices = [{"name": device.name, "instance": device.name.lower(), "generator": GENERATORS[device.kind],
                 "options": device_options(device, device.name not in bare)} for device in schematic.devices]
     generators = {kind: {"generator": name} for kind, name in GENERATORS.items()}
@@ -75,7 +75,8 @@ def render(schematic, gds):
         generators=generators, taps=TAPS)
 
 
-def run(schematic, folder, magic="magic"):
+def run(schematic, folder, magic="magic", bare=None):
+    """Device cells of one schematic; bare names the devices that get no gate pad, by default padless()."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     binary = shutil.which(magic)
@@ -85,7 +86,8 @@ def run(schematic, folder, magic="magic"):
     gds = folder / f"{schematic.name}_devices.gds"
     script = folder / f"{schematic.name}_devices.tcl"
     log = folder / f"{schematic.name}_devices.log"
-    script.write_text(render(schematic, gds.name))
+    bare = padless(schematic) if bare is None else set(bare)
+    script.write_text(render(schematic, gds.name, bare))
     if gds.exists():
         gds.unlink()
     done = subprocess.run([binary, "-dnull", "-noconsole", "-rcfile", str(rc), script.name], cwd=folder,
@@ -106,7 +108,7 @@ def run(schematic, folder, magic="magic"):
     # A second device with the same options reuses Magic's cell, and Magic then names the top cell as its
     # cell, so such a device takes the cell of the first one.
     top = f"{schematic.name}_devices"
-    bare, first = padless(schematic), {}
+    first = {}
     for device in schematic.devices:
         options = (device.kind, tuple(device_options(device, device.name not in bare)))
         if cells.get(device.name) == top:

@@ -68,3 +68,23 @@ def test_magic_run(schematic, tmp_path):
         cell = layout.cell(name)
         assert cell is not None, name
         assert not db.Region(cell.begin_shapes_rec(activ)).is_empty(), name
+
+
+# GATE PADS
+@pytest.mark.parametrize("cell, bare", [("ev_inv_4", None), ("ev_tiehi", ())])
+def test_no_device_has_a_pad_at_both_ends(cell, bare):
+    schematic = cdl.read(f"cells/{cell}.cdl", cell)
+    script = magic_devices.render(schematic, f"{cell}_devices.gds", bare)
+    lines = [line for line in script.splitlines() if "magic::gencell" in line]
+    assert len(lines) == len(schematic.devices)
+    for line in lines:
+        assert "topc 1 botc 1" not in line
+        assert "viasrc 0 viadrn 0 viagate 0" in line
+
+
+def test_tie_cells_keep_magic_pads_on_fingered_driver():
+    schematic = cdl.read("cells/ev_tiehi.cdl", "ev_tiehi")
+    assert magic_devices.padless(schematic) == {"MN1", "MP1"}
+    script = magic_devices.render(schematic, "ev_tiehi_devices.gds", ())
+    assert "topc 1 botc 0" in gencell_line(script, "sg13_lv_nmos")
+    assert "topc 0 botc 1" in gencell_line(script, "sg13_lv_pmos")

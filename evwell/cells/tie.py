@@ -10,6 +10,10 @@ BANDS = {"nmos": tp.NMOS_BAND, "pmos": tp.PMOS_BAND}
 HOLDERS = {"ev_tiehi": "nmos", "ev_tielo": "pmos"}   # kind of the diode-connected device
 DRIVER_FINGERS = 2
 
+# Every device keeps Magic's gate pads, one per finger, joined by a bar on the pad band. A two-finger
+# driver has one drain between its fingers, which leaves on the side away from the pads.
+BARE = ()
+
 
 def draw(schematic, generated):
     holder, driver, output = topology(schematic)

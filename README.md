@@ -2,13 +2,14 @@
 
 evwell is a radiation-tolerant, body-biased standard-cell library for IHP SG13G2. Every cell keeps its NMOS inside a closed ptap ring tied to VSS and its PMOS inside a closed ntap ring tied to VNW, an NWell bias on its own Metal2 track. A block can therefore trim the PMOS body voltage without touching VDD. VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up included.
 
-The library is built from source. A Python generator reads each cell's CDL, has Magic draw the transistors, and draws the template, rings and wiring in KLayout's database. The LEF abstract is written from the same drawing.
+The library is built from source. Each cell is sized on its schematic first (`doc/sizing.md`). A Python generator then reads the cell's CDL, has Magic draw the transistors, and draws the template, rings and wiring in KLayout's database. The LEF abstract is written from the same drawing.
 
 ## Set-up
 
 ```
 make cells    # builds the library: GDS and LEF of every cell under build/
 make test     # runs the tests
+make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines; not part of CI
 ```
 
 `make cells` creates a Python 3.11 virtual environment in `.venv` with the packages of `requirements.txt` (klayout, numpy, scipy, liberty-parser, jinja2, pytest), all served as named.
@@ -19,7 +20,7 @@ make test     # runs the tests
 |---|---|
 | Magic, with the kit's `ihp-sg13g2.magicrc` | transistors from the tech's device generators |
 | KLayout Python module | the template, wiring, pins and LEF |
-| ngspice | benches and characterisation |
+| ngspice | sizing, benches and characterisation |
 | `signoff` | the project's sign-off |
 | ihp-sg13g2 under `$PDK_ROOT` | rules, device generators, models |
 
@@ -29,13 +30,13 @@ make test     # runs the tests
 
 | folder | contents |
 |---|---|
-| `evwell/` | template, CDL reader, Magic device runner, layout, LEF writer, own checks |
+| `evwell/` | template, CDL reader, sizing, Magic device runner, layout, LEF writer, own checks |
 | `evwell/cells/` | one module per cell family |
 | `cells/` | CDL schematics and functional Verilog models |
 | `lef/` | committed LEF, compared with the rebuilt files by signoff |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `benches/review/` | ngspice decks of the plan review's cases |
-| `doc/` | template note, design review table, results |
+| `doc/` | template and sizing notes, design review table, results |
 | `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
 
 After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`.
@@ -45,7 +46,7 @@ After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`.
 | cell | function | ports | size |
 |---|---|---|---|
 | ev_inv_1 | Y = !A | A Y VDD VNW VSS | 4 sites, 1.92 × 5.46 µm |
-| ev_inv_4 | Y = !A, four fingers | A Y VDD VNW VSS | 7 sites, 3.36 × 5.46 µm |
-| ev_buf_2 | X = A, two stages | A X VDD VNW VSS | 7 sites, 3.36 × 5.46 µm |
+| ev_inv_4 | Y = !A, four times the drive | A Y VDD VNW VSS | 7 sites, 3.36 × 5.46 µm |
+| ev_buf_2 | X = A | A X VDD VNW VSS | 7 sites, 3.36 × 5.46 µm |
 | ev_tiehi | L_HI = 1 | L_HI VDD VNW VSS | 5 sites, 2.40 × 5.46 µm |
 | ev_tielo | L_LO = 0 | L_LO VDD VNW VSS | 5 sites, 2.40 × 5.46 µm |

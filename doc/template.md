@@ -82,6 +82,8 @@ Magic cuts the corners of each PMOS's pSD, so two PMOS side by side leave a notc
 
 ev_tiehi and ev_tielo never tie a gate to a rail. A diode-connected device holds the inner node n1 at its own rail, and the other device, gated by n1, drives the output to the opposite rail. `evwell/cells/tie.py` places both devices on one vertical axis, joins the holding device's drains to its gate pad on the pad band, and runs n1 up or down the axis in Metal1 across the upper ptap side and the lower ntap side. The output pin is the driver's drain strap, drawn over the whole height of the device band.
 
+The tie cells keep Magic's gate pads on every finger (`BARE = ()` in `tie.py`), unlike the fingered inverters. A bar on the pad band joins the pads, and a two-finger driver's single drain sits between its fingers and leaves on the far side of the device, so no strap has to pass between the pads.
+
 A single-finger device needs four sites, because Magic draws its Activ 0.81 µm wide and three sites leave 0.72 µm inside the 0.36 µm keep-outs at each edge. The sized output devices have two fingers (`doc/sizing.md`), which takes a fifth site.
 
 The generator reads every width and finger count from the CDL and takes the least number of sites that holds what it draws. It refuses the following:
@@ -121,22 +123,16 @@ VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up includ
 
 ## Results
 
+The areas come from signoff's figures `<cell>.area_um2` in the run `signoff run signoff/evwell.toml` of 2026-12-20 on the sized schematics, and the kit's from its LEF. Every kit cell is 3.78 µm tall, so the height alone gives a ratio of 1.44.
+
+| cell | sites | size (µm) | area (µm²) | kit cell | kit area (µm²) | ratio |
+|---|---|---|---|---|---|---|
+| ev_inv_1 | 4 | 1.92 × 5.46 | 10.483 | sg13g2_inv_1 | 5.443 | 1.93 |
+| ev_inv_4 | 7 | 3.36 × 5.46 | 18.346 | sg13g2_inv_4 | 10.886 | 1.69 |
+| ev_buf_2 | 7 | 3.36 × 5.46 | 18.346 | sg13g2_buf_2 | 9.072 | 2.02 |
+| ev_tiehi | 5 | 2.40 × 5.46 | 13.104 | sg13g2_tiehi | 7.258 | 1.81 |
+| ev_tielo | 5 | 2.40 × 5.46 | 13.104 | sg13g2_tielo | 7.258 | 1.81 |
+
 | figure | value | run |
 |---|---|---|
-| ev_inv_1 size | 4 sites, 1.92 × 5.46 µm | `make cells` |
-| ev_inv_1 area | 10.483 µm² | `signoff run signoff/evwell.toml`, figure ev_inv_1.area_um2, 2026-12-20 |
-| sg13g2_inv_1 area | 5.4432 µm² (1.44 × 3.78 µm) | the kit's LEF |
-| ratio | 1.93 | |
-| ev_tiehi, ev_tielo size | 4 sites, 1.92 × 5.46 µm each | `make cells` |
-| ev_tiehi, ev_tielo area | 10.483 µm² each | `signoff run signoff/evwell.toml --only drc,abutment,lvs,pex,lef,original,logic`, figures ev_tiehi.area_um2 and ev_tielo.area_um2, 2026-12-20 |
-| sg13g2_tiehi, sg13g2_tielo area | 7.2576 µm² (1.92 × 3.78 µm) each | the kit's LEF |
-| ratio | 1.44 | |
-| ev_inv_4 size | 7 sites, 3.36 × 5.46 µm (four fingers of 0.74 and 1.12 µm) | `make cells` |
-| ev_inv_4 area | 18.346 µm² | `signoff run signoff/evwell.toml`, figure ev_inv_4.area_um2, 2026-12-20 |
-| sg13g2_inv_4 area | 10.8864 µm² (2.88 × 3.78 µm) | the kit's LEF |
-| ratio | 1.69 | |
-| ev_buf_2 size | 7 sites, 3.36 × 5.46 µm | `make cells` |
-| ev_buf_2 area | 18.346 µm² | `signoff run signoff/evwell.toml`, figure ev_buf_2.area_um2, 2026-12-20 |
-| sg13g2_buf_2 area | 9.072 µm² (2.40 × 3.78 µm) | the kit's LEF |
-| ratio | 2.02 | |
 | 28-site template, kit DRC with maximal rules, no density | no violation | the study above, 2026-12-20 |
