@@ -21,9 +21,9 @@ TEMP = 25
 SLEW_NS = 0.06             # input slew, 20 to 80 %
 RAMP_NS = SLEW_NS / 0.6    # the same ramp from 0 to 100 %
 EDGE_NS = (1.0, 3.0)       # input rises, then falls
-PERIOD_NS = 4.0
-STOP_NS = 5.0
 POWER_WINDOW_NS = (0.5, 4.5)
+PERIOD_NS = POWER_WINDOW_NS[1] - POWER_WINDOW_NS[0]
+STOP_NS = 5.0
 TIE_STOP_NS = 2.0
 
 # COST LEVELS
@@ -47,12 +47,12 @@ class SizingError(Exception):
 @dataclass(frozen=True)
 class Target:
     cell: str
-    kit: str                  # kit cell of the same function and drive
-    kind: str                 # gate, tiehi or tielo
-    load_ff: float            # fixed load on the output
-    delay_factor: float = 1.0 # bound on every edge over the kit's slower edge
-    match_pct: float = 5.0    # rise and fall delays, difference over mean
-    budget: int = 200         # objective calls
+    kit: str                    # kit cell of the same function and drive
+    kind: str                   # gate, tiehi or tielo
+    load_ff: float              # fixed capacitor on the output
+    delay_factor: float = 1.0   # bound on every edge over the kit's slower edge
+    match_pct: float = 5.0      # rise and fall delays, difference over mean
+    budget: int = 200           # objective calls
     inverting: bool = True
     fingers: dict = field(default_factory=dict)   # device -> most fingers, else the schematic's ng
 
@@ -173,19 +173,17 @@ def connect(ports, nets):
     return " ".join(nets[port] for port in ports)
 
 
+def header(cell, include):
+    return f"* evwell sizing bench, {cell}\n.lib cornerMOSlv.lib {CORNER}\n{include}\n.temp {TEMP}\n.option reltol=1e-4\n\n"
+
+
 def gate_deck(cell, ports, input_pin, output_pin, load_ff, include):
     """The cell drives an identical copy and a fixed load; its own supply gives the power."""
     rise, fall = EDGE_NS
     ramp = RAMP_NS
     dut = {input_pin: "a", output_pin: "y", "VDD": "vdd_dut", "VNW": "vdd_dut", "VSS": "0"}
     copy = {input_pin: "y", output_pin: "z", "VDD": "vdd_load", "VNW": "vdd_load", "VSS": "0"}
-    return f"""* evwell sizing bench, {cell}
-.lib cornerMOSlv.lib {CORNER}
-{include}
-.temp {TEMP}
-.option reltol=1e-4
-
-vdut vdd_dut 0 {VDD}
+    return header(cell, include) + f"""vdut vdd_dut 0 {VDD}
 vload vdd_load 0 {VDD}
 vin a 0 pwl(0 0 {rise}n 0 {rise + ramp:.4f}n {VDD} {fall}n {VDD} {fall + ramp:.4f}n 0)
 xdut {connect(ports, dut)} {cell}
@@ -210,13 +208,7 @@ def tie_deck(cell, ports, output_pin, high, load_ff, include):
     still = {output_pin: "y_still", "VDD": "vdd_still", "VNW": "vdd_still", "VSS": "0"}
     start, settled = (0, 0.9 * VDD) if high else (VDD, 0.1 * VDD)
     edge = "rise" if high else "fall"
-    return f"""* evwell sizing bench, {cell}
-.lib cornerMOSlv.lib {CORNER}
-{include}
-.temp {TEMP}
-.option reltol=1e-4
-
-vdut vdd_dut 0 {VDD}
+    return header(cell, include) + f"""vdut vdd_dut 0 {VDD}
 vstill vdd_still 0 {VDD}
 xdut {connect(ports, dut)} {cell}
 xstill {connect(ports, still)} {cell}

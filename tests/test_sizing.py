@@ -84,6 +84,17 @@ def test_measure_without_value_is_an_error(tmp_path):
         sizing.measures(deck, "iavg = \n", 0, tmp_path / "log")
 
 
+def test_unknown_kit_cell_is_an_error():
+    with pytest.raises(SizingError, match="the kit has no cell sg13g2_nokit_1"):
+        sizing.kit_ports("sg13g2_nokit_1")
+
+
+def test_bench_needs_pin_directions():
+    schematic = cdl.read(CASES / "no_pininfo.cdl", "ev_inv_1")
+    with pytest.raises(SizingError, match="exactly one output"):
+        sizing.bench(sizing.TARGETS["ev_inv_1"], schematic, "", schematic.ports, schematic.name)
+
+
 def test_missing_pdk_is_an_error(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SizingError, match="PDK_ROOT is not set"):

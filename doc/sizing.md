@@ -71,7 +71,14 @@ The tie cells need a two-finger output device to recover as fast as the kit's. T
 
 ## ev_inv_1
 
-ev_inv_1 was first drawn with sg13g2_inv_1's sizes (0.74 µm and 1.12 µm). Its sizing changed them to 0.60 µm and 1.085 µm, so the cell was redrawn from the new CDL. It keeps its 4 sites, and only the output pin's shapes in its LEF changed. The sizing took 136 ngspice runs for 149 objective calls in 112 s of wall-clock time.
+ev_inv_1 was first drawn with sg13g2_inv_1's sizes (0.74 µm and 1.12 µm). Its sizing changed them to 0.60 µm and 1.085 µm, so the cell was redrawn from the new CDL. It keeps its 4 sites, and only the output pin's shapes in its LEF changed.
+
+| run of `python -m evwell.sizing ev_inv_1`, seed 1, 200 calls | start | ngspice runs | objective calls | wall-clock time |
+|---|---|---|---|---|
+| first, beside four other sizings and two layout runs | 0.74 µm, 1.12 µm | 136 | 149 | 112 s |
+| second, on the sized CDL with the machine otherwise idle | 0.60 µm, 1.085 µm | 134 | 141 | 99 s |
+
+The second run kept the sizes, so the sizing is a fixed point of the search. Both runs stopped before their 200 calls, because the compass search ran out of step size. One ngspice run of the inverter bench takes about 0.55 s on its own, and the kit cell's reference run comes first.
 
 ## Checks of the sizer's figures
 
