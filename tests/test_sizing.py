@@ -203,3 +203,32 @@ def test_pattern_search_stops_at_its_count():
     calls = []
     sizing.refine(lambda widths: calls.append(1) or -len(calls), [0.3], [("MN1", 0.15, 0.74)], 5)
     assert len(calls) == 5
+
+
+# TIE CELL FIGURES AGAINST SECOND SOURCES
+@pytest.fixture(scope="module")
+def kit_tiehi():
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    library = parse_liberty(path.read_text())
+    return next(cell for cell in library.get_groups("cell") if cell.args[0] == "sg13g2_tiehi")
+
+
+def test_tie_figures_of_the_kit_cell(tmp_path, kit_tiehi):
+    """The bench's leakage against the kit's Liberty, and its recovery time against C dV / I integrated
+    over a DC sweep of the output. Our own tie cell recovers 1.7 times slower than that integral,
+    because the output step kicks its diode-held node, so the kit cell is the one compared."""
+    schematic = cdl.read("cells/ev_tiehi.cdl", "ev_tiehi")
+    target = sizing.TARGETS["ev_tiehi"]
+    kit, _ = sizing.reference(target, schematic, tmp_path / "kit")
+    assert kit.power / (float(kit_tiehi["cell_leakage_power"]) * 1e-12) == pytest.approx(1.0, abs=0.1)
+
+    deck = (f"* output current of sg13g2_tiehi against its voltage\n.lib cornerMOSlv.lib {sizing.CORNER}\n"
+            f".include {sizing.kit_netlist()}\n.temp {sizing.TEMP}\nvdd vdd 0 {sizing.VDD}\nvout y 0 0\n"
+            f"xkit y vdd 0 sg13g2_tiehi\n.control\ndc vout 0 {sizing.VDD} 0.01\nwrdata sweep.txt i(vout)\n"
+            f".endc\n.end\n")
+    sizing.simulate(deck, tmp_path / "sweep")
+    sweep = np.loadtxt(tmp_path / "sweep" / "sweep.txt")
+    volts, amps = sweep[:, 0], np.abs(sweep[:, 1])
+    rising = volts <= 0.9 * sizing.VDD
+    hand = np.trapezoid(target.load_ff * 1e-15 / amps[rising], volts[rising])
+    assert kit.delays["rise"] / hand == pytest.approx(1.0, abs=0.25)

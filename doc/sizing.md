@@ -88,5 +88,9 @@ The second run kept the sizes, so the sizing is a fixed point of the search. Bot
 |---|---|---|
 | ev_inv_1 average power at its sized schematic | C·V²·f of the 10 fF load and the copy's input, plus the internal energy (crowbar and the cell's own capacitance) and leakage from the kit's typical Liberty for sg13g2_inv_1 at 60 ps and the same load, scaled by total device width | 1.056 (5.592 µW against 5.296 µW) |
 | sg13g2_inv_1 rise and fall delay on the sizing bench | the kit's cell_rise and cell_fall tables at 60 ps and 12.87 fF, interpolated | 0.985 and 0.964 |
+| sg13g2_tiehi leakage on the tie bench | cell_leakage_power of the kit's typical Liberty | 1.00 (58.03 pW against 58.07 pW) |
+| sg13g2_tiehi recovery to 90 % on the tie bench | C·dV/I integrated from 0 to 90 % of VDD over a DC sweep of its output current | 1.12 (69.8 ps against 62.1 ps) |
 
-The power test fails outside 0.75 to 1.25, and the delay test outside 0.95 to 1.05, which catches a factor of 2 in power and swapped edges, whose tables differ by 8 to 12 % at this point. The kit's tables come from its extracted layout, and ours from a schematic, which explains most of the 5 % left. The ratios above are from the pytest run of 2026-12-20.
+The power and recovery tests fail outside 0.75 to 1.25, the leakage test outside 0.9 to 1.1, and the delay test outside 0.95 to 1.05, which catches a factor of 2 in power and swapped edges, whose tables differ by 8 to 12 % at this point. The kit's tables come from its extracted layout, and ours from a schematic, which explains most of the 5 % left. The ratios above are from the pytest run of 2026-12-20.
+
+The same integral gives 40.7 ps for the sized ev_tiehi, whose bench recovery is 69.8 ps, 1.7 times longer. The output step kicks the diode-held node n1 through the output device's gate-drain capacitance, and the diode brings it back slowly, so the quasi-static integral does not hold for our tie cells. The kit cell drives every inner node, so its recovery is the one compared.
