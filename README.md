@@ -26,6 +26,10 @@ make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines
 
 `signoff run signoff/evwell.toml` judges what `make cells` and `signoff extract signoff/evwell.toml` have built. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that still fail are listed in `signoff/pending`, one row each with its reason.
 
+## CI
+
+`.ci/run` installs what it needs, builds every cell, extracts them, runs `make test` and then `signoff run signoff/evwell.toml` whole, and prints `signoff/pending`. On a clean clone of 2026-12-20 (8 cores, empty HOME) it took 3 min 50 s, of which pytest took 2 min 36 s, and ended SIGNOFF OPEN with routed, liberty, arcs and spec open.
+
 ## Layout of the repository
 
 | folder | contents |
