@@ -144,10 +144,15 @@ def interpolate(table, slew, load):
 
 
 @pytest.fixture(scope="module")
-def kit_inverter():
+def kit_library():
     path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-    library = parse_liberty(path.read_text())
-    return next(cell for cell in library.get_groups("cell") if cell.args[0] == "sg13g2_inv_1")
+    cells = parse_liberty(path.read_text()).get_groups("cell")
+    return {cell.args[0]: cell for cell in cells}
+
+
+@pytest.fixture
+def kit_inverter(kit_library):
+    return kit_library["sg13g2_inv_1"]
 
 
 def test_inverter_power_against_hand_calculation(tmp_path, kit_inverter):
@@ -206,21 +211,15 @@ def test_pattern_search_stops_at_its_count():
 
 
 # TIE CELL FIGURES AGAINST SECOND SOURCES
-@pytest.fixture(scope="module")
-def kit_tiehi():
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-    library = parse_liberty(path.read_text())
-    return next(cell for cell in library.get_groups("cell") if cell.args[0] == "sg13g2_tiehi")
-
-
-def test_tie_figures_of_the_kit_cell(tmp_path, kit_tiehi):
+def test_tie_figures_of_the_kit_cell(tmp_path, kit_library):
     """The bench's leakage against the kit's Liberty, and its recovery time against C dV / I integrated
     over a DC sweep of the output. Our own tie cell recovers 1.7 times slower than that integral,
     because the output step kicks its diode-held node, so the kit cell is the one compared."""
     schematic = cdl.read("cells/ev_tiehi.cdl", "ev_tiehi")
     target = sizing.TARGETS["ev_tiehi"]
     kit, _ = sizing.reference(target, schematic, tmp_path / "kit")
-    assert kit.power / (float(kit_tiehi["cell_leakage_power"]) * 1e-12) == pytest.approx(1.0, abs=0.1)
+    leakage = float(kit_library["sg13g2_tiehi"]["cell_leakage_power"]) * 1e-12
+    assert kit.power / leakage == pytest.approx(1.0, abs=0.1)
 
     deck = (f"* output current of sg13g2_tiehi against its voltage\n.lib cornerMOSlv.lib {sizing.CORNER}\n"
             f".include {sizing.kit_netlist()}\n.temp {sizing.TEMP}\nvdd vdd 0 {sizing.VDD}\nvout y 0 0\n"
