@@ -184,6 +184,8 @@ def check_finger(device):
                           f"{band} um")
     if finger < tp.LEAST_FINGER - 1e-6:
         raise LayoutError(f"{device.name}: a finger of {finger:g} um is narrower than {tp.LEAST_FINGER} um")
+    if abs(finger - tp.snap(finger)) > 1e-6:
+        raise LayoutError(f"{device.name}: a finger of {finger:g} um is not on the {tp.GRID} um grid")
     return finger
 
 

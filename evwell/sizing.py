@@ -35,7 +35,7 @@ WEAK = 10.0
 ANNEALING_SHARE = 0.6      # of the objective calls; the pattern search takes the rest
 PATTERN_STEP = 0.08        # um, halved down to the grid
 
-FINGER_LEAST = 0.15
+FINGER_LEAST = tp.LEAST_FINGER
 FINGER_MOST = {"nmos": tp.NMOS_BAND, "pmos": tp.PMOS_BAND}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

@@ -43,10 +43,10 @@ def test_two_finger_driver_takes_five_sites(tmp_path):
 
 # REFUSED SCHEMATICS
 REFUSED = [
-    ("tiehi_nmos_finger_wide.cdl", "MN1 has 0.745 um fingers, wider than the 0.74 um NMOS band"),
-    ("tielo_pmos_finger_wide.cdl", "MP1 has 1.125 um fingers, wider than the 1.12 um PMOS band"),
-    ("tiehi_finger_narrow.cdl", "MN1 has 0.14 um fingers, narrower than 0.15 um"),
-    ("tiehi_finger_off_grid.cdl", "not on the 0.005 um grid"),
+    ("tiehi_nmos_finger_wide.cdl", "MN1: a finger of 0.745 um is wider than the NMOS band of 0.74 um"),
+    ("tielo_pmos_finger_wide.cdl", "MP1: a finger of 1.125 um is wider than the PMOS band of 1.12 um"),
+    ("tiehi_finger_narrow.cdl", "MN1: a finger of 0.14 um is narrower than 0.15 um"),
+    ("tiehi_finger_off_grid.cdl", "um is not on the 0.005 um grid"),
     ("tiehi_driver_three_fingers.cdl", "MP1 drives L_HI with 3 fingers"),
     ("tiehi_gate_on_vss.cdl", "the gate of MP1 is tied to VSS"),
     ("tielo_gate_on_vdd.cdl", "the gate of MN1 is tied to VDD"),

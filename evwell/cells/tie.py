@@ -6,7 +6,6 @@ from evwell.template import RULES, STACK
 
 SUPPLIES = ("VDD", "VNW", "VSS")
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
-BANDS = {"nmos": tp.NMOS_BAND, "pmos": tp.PMOS_BAND}
 HOLDERS = {"ev_tiehi": "nmos", "ev_tielo": "pmos"}   # kind of the diode-connected device
 DRIVER_FINGERS = 2
 
@@ -18,7 +17,7 @@ BARE = ()
 def draw(schematic, generated):
     holder, driver, output = topology(schematic)
     for device in (holder, driver):
-        check_fingers(schematic.name, device)
+        lt.check_finger(device)
     if driver.ng > DRIVER_FINGERS:
         # Two fingers share one drain. A third adds a second drain, and the only free channel
         # beside the device is the one that its sources cross on the way to the rail.
@@ -114,22 +113,6 @@ def topology(schematic):
     return holder, driver, output
 
 
-def check_fingers(name, device):
-    finger = round(device.w / device.ng, 6)
-    band = BANDS[device.kind]
-    if device.m != 1:
-        raise lt.LayoutError(f"{name}: {device.name} has m={device.m}, give its fingers with ng instead")
-    if finger > band + 1e-9:
-        raise lt.LayoutError(f"{name}: {device.name} has {finger:g} um fingers, "
-                             f"wider than the {band} um {device.kind.upper()} band")
-    if finger < RULES["Act.a"] - 1e-9:
-        raise lt.LayoutError(f"{name}: {device.name} has {finger:g} um fingers, "
-                             f"narrower than {RULES['Act.a']} um")
-    if abs(finger - tp.snap(finger)) > 1e-6:
-        raise lt.LayoutError(f"{name}: {device.name} has {finger:g} um fingers, "
-                             f"which are not on the {tp.GRID} um grid")
-
-
 # WIDTH
 def fit(name, devices, shapes):
     """Least sites that hold both devices centred on one axis, and the axis position nearest the
@@ -150,7 +133,7 @@ def fit(name, devices, shapes):
     # source strap on one of them, so up to two more sites are tried.
     for sites in range(least, least + 3):
         width = tp.width(sites)
-        low, high = tp.up(left), round(math.floor((width - right) / tp.GRID + 1e-6) * tp.GRID, 4)
+        low, high = tp.up(left), tp.down(width - right)
         middle = tp.snap((low + high) / 2)
         candidates = sorted((tp.snap(low + step * tp.GRID) for step in range(round((high - low) / tp.GRID) + 1)),
                             key=lambda x: (abs(x - middle), x))
