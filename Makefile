@@ -1,7 +1,7 @@
 PYTHON_VERSION ?= 3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := ev_inv_1 ev_inv_4 ev_buf_2 ev_tiehi ev_tielo
+CELLS := ev_inv_1 ev_inv_4 ev_buf_2 ev_tiehi ev_tielo ev_tap_bias ev_fill_1
 CONFIG := signoff/evwell.toml
 
 .PHONY: all cells cell lef size extract test signoff venv clean

@@ -30,8 +30,8 @@ Each finding of the plan's design review is listed with the case that fails, its
    * - R4
      - A one-site ev_fill_1 with two contacted ring sides leaves a 0.18 µm Activ notch (Act.b 0.21 µm).
      - medium
-     - Fill and a one-site tap draw solid tap bands across their width.
-     - signoff drc and abutment on ev_fill_1. Issue: ev_tap_bias and ev_fill_1.
+     - ev_fill_1 and the two-site ev_tap_bias draw solid tap bands across their width (``evwell/cells/bias.py``).
+     - signoff drc and abutment on ev_fill_1 and ev_tap_bias beside every cell and themselves; ``tests/test_cells_bias.py`` checks that each tap band is one Activ polygon without holes.
    * - R5
      - Without a ``ports`` key signoff's lvs compares the LEF pin order with the ``.subckt`` order, so a writer that sorts pins fails every cell.
      - medium

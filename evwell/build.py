@@ -6,13 +6,16 @@ from pathlib import Path
 from evwell import cdl, lef, magic_devices
 from evwell.layout import LayoutError
 
-FAMILIES = {"ev_inv_1": "inv", "ev_inv_4": "inv", "ev_buf_2": "buf", "ev_tiehi": "tie", "ev_tielo": "tie"}
+FAMILIES = {"ev_inv_1": "inv", "ev_inv_4": "inv", "ev_buf_2": "buf", "ev_tiehi": "tie", "ev_tielo": "tie",
+            "ev_tap_bias": "bias", "ev_fill_1": "bias"}
 
 
 def build(name, root=Path("."), out=Path("build")):
     schematic = cdl.read(root / "cells" / f"{name}.cdl", name)
     family = importlib.import_module(f"evwell.cells.{FAMILIES[name]}")
-    generated = magic_devices.run(schematic, out / "magic" / name, bare=getattr(family, "BARE", None))
+    generated = None
+    if schematic.devices:
+        generated = magic_devices.run(schematic, out / "magic" / name, bare=getattr(family, "BARE", None))
     cell = family.draw(schematic, generated)
     gds = cell.write(out / "gds" / f"{name}.gds")
     lef.write_cell(gds, name, schematic.ports, out / "lef" / f"{name}.lef", schematic.directions)

@@ -1,0 +1,3 @@
+// Well tap of the evwell library, no logic.
+module ev_tap_bias ();
+endmodule

@@ -39,7 +39,7 @@ make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines
 | `cells/` | CDL schematics and functional Verilog models |
 | `lef/` | committed LEF, compared with the rebuilt files by signoff |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `benches/review/` | ngspice decks of the plan review's cases |
+| `benches/` | ngspice decks: `rows/` for the cells without logic, `review/` for the plan review's cases |
 | `doc/` | template and sizing notes, design review table, results |
 | `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
 
@@ -54,3 +54,5 @@ After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`.
 | ev_buf_2 | X = A | A X VDD VNW VSS | 7 sites, 3.36 × 5.46 µm |
 | ev_tiehi | L_HI = 1 | L_HI VDD VNW VSS | 5 sites, 2.40 × 5.46 µm |
 | ev_tielo | L_LO = 0 | L_LO VDD VNW VSS | 5 sites, 2.40 × 5.46 µm |
+| ev_tap_bias | well tap, Metal2 via landing for the VNW grid | VDD VNW VSS | 2 sites, 0.96 × 5.46 µm |
+| ev_fill_1 | filler | VDD VNW VSS | 1 site, 0.48 × 5.46 µm |

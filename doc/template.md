@@ -93,6 +93,17 @@ The generator reads every width and finger count from the CDL and takes the leas
 - more than two fingers on the output device, because a second drain would have no free channel to join in
 - any other topology, including a gate on a rail
 
+## Filler and well tap
+
+ev_fill_1 and ev_tap_bias have no devices. They continue the rails, the VNW track, NWell, pSD and both tap bands, so a row stays closed wherever the placer leaves a gap. `evwell/cells/bias.py` draws both on the template.
+
+- The tap bands are solid Activ across the cell. Two contacted ring sides in one site would leave a 0.18 µm notch of Activ where Act.b asks for 0.21 µm (design review R4), and a solid band has no notch beside a filler or any other cell.
+- ev_fill_1 is one site wide. Its contacts are those of the template, on both edges and on the horizontal sides.
+- ev_tap_bias is two sites wide. It adds a contact column on the inner site boundary in both bands, joined to VSS or to the ntap Metal1 and the VNW track, so the ties are contacted along the whole width.
+- ev_tap_bias widens the VNW track to a 0.70 µm Metal2 square at its middle. The square holds a 2 × 2 Via2 array with the 0.05 µm Metal2 endcap (V2.c1) on every side, for the via stack of the block's VNW strap. It is part of the VNW pin. The cell draws no Via2 and nothing on Metal3 or above.
+
+Neither cell has logic, so signoff runs a stated bench in place of logic and arcs (`benches/rows/`). Each bench steps VNW from one edge of its window to the other and measures the largest DC current of any supply and the capacitance on VNW. Magic extracts no well junction, so the bench sees the wiring between the supplies only. signoff's original check leaves out cells without devices, and `tests/test_cells_bias.py` compares the two cells with every kit cell in Activ, GatPoly and Metal1 instead.
+
 ## Column sketch of the flip-flop and the mux
 
 No layout of these cells is drawn yet. We checked on paper that their densest column fits the same 13-track stack, with the kit's sg13g2_dfrbp_1 and sg13g2_mux2_1 netlists as the guide. Their latch devices are 0.42 µm wide and their drivers at most 0.74 µm (NMOS) and 1.12 µm (PMOS), so every device fits its band.
@@ -132,6 +143,8 @@ The areas come from signoff's figures `<cell>.area_um2` in the run `signoff run 
 | ev_buf_2 | 7 | 3.36 × 5.46 | 18.346 | sg13g2_buf_2 | 9.072 | 2.02 |
 | ev_tiehi | 5 | 2.40 × 5.46 | 13.104 | sg13g2_tiehi | 7.258 | 1.81 |
 | ev_tielo | 5 | 2.40 × 5.46 | 13.104 | sg13g2_tielo | 7.258 | 1.81 |
+| ev_tap_bias | 2 | 0.96 × 5.46 | 5.242 | sg13g2_fill_2, the kit has no tap cell | 3.629 | 1.44 |
+| ev_fill_1 | 1 | 0.48 × 5.46 | 2.621 | sg13g2_fill_1 | 1.814 | 1.44 |
 
 | figure | value | run |
 |---|---|---|
