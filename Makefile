@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := ev_inv_1 ev_inv_4 ev_buf_2 ev_tiehi ev_tielo
 CONFIG := signoff/evwell.toml
 
-.PHONY: all cells cell lef size extract test signoff venv clean
+.PHONY: all cells cell lef size extract rules test signoff venv clean
 
 all: cells
 
@@ -34,6 +34,10 @@ size: venv
 # SIGN-OFF
 extract: cells
 	signoff extract $(CONFIG)
+
+# OWN RULE DECK, on the cells as built
+rules: venv
+	$(PY) -m evwell.rules $(CELLS)
 
 test: venv
 	$(PY) -m pytest -q tests

@@ -8,6 +8,7 @@ The library is built from source. Each cell is sized on its schematic first (`do
 
 ```
 make cells    # builds the library: GDS and LEF of every cell under build/
+make rules    # runs our own rule deck on the built cells and their rows (doc/rules.md)
 make test     # runs the tests
 make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines; not part of CI
 ```
@@ -38,9 +39,10 @@ make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines
 | `evwell/cells/` | one module per cell family |
 | `cells/` | CDL schematics and functional Verilog models |
 | `lef/` | committed LEF, compared with the rebuilt files by signoff |
+| `rules/` | our own KLayout rule deck |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `benches/review/` | ngspice decks of the plan review's cases |
-| `doc/` | template and sizing notes, design review table, results |
+| `doc/` | template, sizing and rule notes, design review table, results |
 | `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
 
 After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`.
