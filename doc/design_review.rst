@@ -51,7 +51,7 @@ Each finding of the plan's design review is listed with the case that fails, its
      - A fault patch to the generator with no build step is judged on the unpatched GDS, so the faults check fails.
      - medium
      - Each fault's ``build`` redraws the patched cell alone.
-     - signoff's faults check catches vnw_strapped by lvs (``make cell CELL=ev_inv_1``). ring_gap and mux_swapped come with their parts.
+     - signoff's faults check catches vnw_strapped by lvs and ring_gap by ``make rules CELLS=ev_inv_1`` (EV.RING), each after ``make cell CELL=ev_inv_1``. mux_swapped comes with the mux.
    * - R9
      - signoff reads only ``evwell:`` rows, so a stale ``todo:`` or ``match:`` row, or a failing case with no ``miss:`` row, passes unseen.
      - medium

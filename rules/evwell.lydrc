@@ -21,6 +21,7 @@ GATPOLY = [5, 0]
 PSD = [14, 0]
 NWELL = [31, 0]
 BOUNDARY = [189, 4]
+EDGE_RING_HALF = 0.15   # ring sides straddle the cell edges by this much
 
 # REPORTING
 def um(value)
@@ -48,6 +49,14 @@ def child_boundaries
     end
   end
   found
+end
+
+# Cells judged one by one: every child with a prBoundary in a row, else the top cell itself
+def cell_boxes(boundaries)
+  return boundaries unless boundaries.empty?
+  index = source.layout.find_layer(*BOUNDARY)
+  box = index ? source.cell_obj.bbox_per_layer(index) : RBA::Box.new
+  box.empty? ? [] : [[box, source.cell_name]]
 end
 
 def owner(polygon, boundaries)
@@ -89,12 +98,31 @@ def ev_ring(boundaries)
     gates.inside(holes).interacting(taps).each do |polygon|
       errors.push("#{owner(polygon, boundaries)}: #{kind} gate at #{place(polygon)} touches the #{ring} ring")
     end
+    one_ring(kind, ring, gates, holes, cell_boxes(boundaries), errors)
   end
 
   errors.each { |text| puts "EV.RING #{text}" }
   puts "EV.RING #{source.cell_name}: #{halves[0][2].count} NMOS gates, #{halves[1][2].count} PMOS gates, " +
        "#{errors.size} violations"
   errors.size
+end
+
+# A private loop around some devices must not stand in for the cell's ring, so one hole must hold every
+# gate of the half and reach the inner edges of the ring sides on both cell edges.
+def one_ring(kind, ring, gates, holes, cells, errors)
+  edge = (EDGE_RING_HALF / source.layout.dbu).round
+  cells.each do |box, name|
+    mine = RBA::Region.new
+    gates.each { |polygon| mine.insert(polygon) if box.contains?(polygon.bbox.center) }
+    next if mine.is_empty? || mine.count != mine.inside(holes).count
+    around = holes.each.any? do |hole|
+      outline = hole.bbox
+      outline.left &lt;= box.left + edge &amp;&amp; outline.right >= box.right - edge &amp;&amp;
+        mine.inside(RBA::Region.new(hole)).count == mine.count
+    end
+    next if around
+    errors.push("#{name}: its #{kind} gates (#{mine.count}) lie in no one closed #{ring} ring between its edges")
+  end
 end
 
 # RUN

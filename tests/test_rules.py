@@ -26,6 +26,8 @@ EXPECTED = {
     "poly_crossing": [NMOS_OPEN, "NMOS gate at (1.365, 1.830) um is not inside a closed ptap ring"],
     "poly_on_edge": ["NMOS gate at (1.365, 1.740) um touches the ptap ring"],
     "corner_touch": [NMOS_OPEN],
+    "private_loop": ["its NMOS gates (1) lie in no one closed ptap ring between its edges"],
+    "nested_loop": [],
     "no_ntap": ["no ntap Activ"],
     "empty_cell": ["no ptap Activ", "no ntap Activ"],
 }

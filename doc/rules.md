@@ -21,7 +21,7 @@ The deck works on flat, merged shapes, so a row of abutted cells is judged as on
 | NMOS gate | gate not NWell |
 | PMOS gate | gate and NWell |
 
-An NMOS gate passes when it lies inside a hole of a merged ptap polygon and does not touch that polygon. A PMOS gate is judged in the same way against ntap. The layers are Activ 1/0, GatPoly 5/0, pSD 14/0, NWell 31/0 and prBoundary 189/4.
+An NMOS gate passes when it lies inside a hole of a merged ptap polygon and does not touch that polygon. A PMOS gate is judged in the same way against ntap. In addition, one hole must hold every NMOS gate of a cell and reach the inner edges of the ring sides at both cell edges (0.15 µm inside the prBoundary), so that a small loop around some devices cannot stand in for the cell's ring. In a row, each placed cell is judged in this way by its own prBoundary. The layers are Activ 1/0, GatPoly 5/0, pSD 14/0, NWell 31/0 and prBoundary 189/4.
 
 Poly over the ring forms a channel, so tap Activ under poly is not ring. pSD missing over part of a ptap side, or pSD over an ntap side, turns that part into the wrong diffusion and opens the ring in the same way. A layout with no ptap or no ntap at all fails, because every evwell cell has both and an empty set points to a wrong layer or an empty file. A cell with tap bands and no gates (a fill or tap cell) passes.
 
@@ -64,7 +64,7 @@ In a row, the violation names the cell whose prBoundary holds the gate, its orie
 
 The driver also fails when the count in a summary line differs from the violation lines printed, or when the exit code disagrees with them. Nothing is skipped and no run has a time limit.
 
-Each run of `klayout` costs about 3 s of start-up. The driver runs the decks in parallel, one worker per available core. On 2 cores, `make rules` takes about 13 s for the five cells of release 0.1 and their rows.
+Each run of `klayout` costs about 3 s of start-up. The driver runs the decks in parallel, one worker per available core. On 2 cores (`taskset -c 0,1 make rules`, 2026-12-20), it took 17 s for the seven cells of release 0.1 and their rows.
 
 ## Tests
 
@@ -82,6 +82,8 @@ The test layouts in `tests/cases/rules/` are lists of boxes in µm, one `LAYER x
 | poly_crossing, poly across the upper ptap side | fails, NMOS gate and the gate on the ring |
 | poly_on_edge, poly over the inner edge of the ring | fails, gate touches the ring |
 | corner_touch, two ring sides meeting at one point | fails, NMOS gate |
+| private_loop, the ptap ring cut and a small ptap loop around the NMOS | fails, no one ring between the edges |
+| nested_loop, a closed ring with a small ptap loop inside | passes |
 | tap_band, solid bands and no gates | passes |
 | no_ntap | fails, no ntap Activ |
 | empty_cell, a boundary only | fails, no ptap and no ntap Activ |
