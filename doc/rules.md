@@ -30,6 +30,12 @@ Two cases need care:
 - Shapes are merged with KLayout's minimum coherence, so two ring pieces that touch at one corner stay apart and the ring counts as open. The default merge would join them and report a closed ring.
 - A gate on the inner edge of a ring lies inside the hole, because the hole grows around it. The deck therefore also fails a gate that touches its ring.
 
+EV.RING does not check the following:
+
+- that a ring is tied to its rail or carries contacts, which lvs and the kit's LU.d and LU.d1 judge
+- a gate that straddles the NWell edge, which is split there and each part judged against its own ring
+- a cell nested deeper than one level under a row's top cell, which is named by its direct parent
+
 ## Running it
 
 ```
