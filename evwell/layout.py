@@ -331,12 +331,18 @@ def draw_template(cell, crossings=None, via_rows=True, slot_pitch=tp.SLOT_PITCH)
 
     # RING SIDES AT THE CELL EDGES
     for x in edges:
-        for low, high in ((s.ptap_low, s.ptap_high), (s.ntap_low, s.ntap_high)):
-            bottom = tp.ring_metal(low).bottom if low is s.ntap_low else s.vss_rail.bottom
-            top = tp.ring_metal(high).top
-            cell.rect("Metal1", x - edge_metal, bottom, x + edge_metal, top)
-            first = tp.contact_band(low).top + RULES["Cnt.b"] + cont / 2
-            last = tp.contact_band(high).bottom - RULES["Cnt.b"] - cont / 2
-            for y in row_positions((first - cont / 2, last + cont / 2), cont, 0.0, RULES["Cnt.b"], tp.CONTACT_PITCH):
-                cell.rect("Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
+        contact_column(cell, x)
     return cell
+
+
+def contact_column(cell, x):
+    """A vertical ring side's Metal1 and contacts at x, in both bands: the ptap column joins the VSS rail,
+    the ntap column the lower and upper ntap rows."""
+    s, cont, edge_metal = STACK, RULES["Cnt.a"], tp.EDGE_METAL_HALF
+    for low, high in ((s.ptap_low, s.ptap_high), (s.ntap_low, s.ntap_high)):
+        bottom = tp.ring_metal(low).bottom if low is s.ntap_low else s.vss_rail.bottom
+        cell.rect("Metal1", x - edge_metal, bottom, x + edge_metal, tp.ring_metal(high).top)
+        first = tp.contact_band(low).top + RULES["Cnt.b"] + cont / 2
+        last = tp.contact_band(high).bottom - RULES["Cnt.b"] - cont / 2
+        for y in row_positions((first - cont / 2, last + cont / 2), cont, 0.0, RULES["Cnt.b"], tp.CONTACT_PITCH):
+            cell.rect("Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)

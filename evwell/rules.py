@@ -10,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from evwell import rows
 from evwell import template as tp
 from evwell.layout import DBU, LAYERS
 
@@ -26,14 +27,10 @@ class RulesError(Exception):
 
 
 def library_cells(config=CONFIG):
-    config = Path(config)
-    if not config.is_file():
-        raise RulesError(f"{config}: no signoff configuration to take the cells from")
     try:
-        with config.open("rb") as handle:
-            cells = tomllib.load(handle).get("library", {}).get("cells", [])
-    except tomllib.TOMLDecodeError as error:
-        raise RulesError(f"{config}: {error}") from None
+        cells = rows.read_config(".", config).get("library", {}).get("cells", [])
+    except (rows.RowError, OSError, tomllib.TOMLDecodeError) as error:
+        raise RulesError(str(error)) from None
     if not cells:
         raise RulesError(f"{config}: [library] cells is empty")
     return cells

@@ -22,6 +22,9 @@ RULES = {
     "V1.c1": 0.05,   # Metal1 endcap over Via1
     "M2.a": 0.20,    # Metal2 width
     "M2.c1": 0.05,   # Metal2 endcap over Via1
+    "V2.a": 0.19,    # Via2 size
+    "V2.b": 0.22,    # Via2 space
+    "V2.c1": 0.05,   # Metal2 endcap over Via2
     "NW.e": 0.24,    # NWell enclosure of ntap
     "NW.f": 0.24,    # NWell space to ptap
     "pSD.b": 0.31,   # pSD space or notch

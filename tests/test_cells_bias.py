@@ -120,4 +120,4 @@ def test_unknown_cell_refused():
 
 def test_landing_rule_sum():
     assert bias.LANDING == pytest.approx(0.70)
-    assert RULES["M2.c1"] == bias.VIA2_ENDCAP
+    assert (RULES["V2.a"], RULES["V2.b"], RULES["V2.c1"]) == (0.19, 0.22, 0.05)

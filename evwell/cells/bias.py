@@ -5,10 +5,7 @@ from evwell.template import RULES, STACK
 SITES = {"ev_fill_1": 1, "ev_tap_bias": 2}
 
 # Via landing of the tap cell: room for a 2 x 2 Via2 array with the Metal2 endcap on every side
-VIA2 = 0.19
-VIA2_SPACE = 0.22
-VIA2_ENDCAP = 0.05
-LANDING = round(2 * VIA2 + VIA2_SPACE + 2 * VIA2_ENDCAP, 4)
+LANDING = round(2 * RULES["V2.a"] + RULES["V2.b"] + 2 * RULES["V2.c1"], 4)
 
 
 def draw(schematic, generated=None):
@@ -39,19 +36,9 @@ def draw(schematic, generated=None):
 
 
 def draw_columns(cell):
-    """Contact columns on every inner site boundary, as the ring's edge columns are drawn."""
-    metal_half = tp.EDGE_METAL_HALF
-    cont = RULES["Cnt.a"]
+    """Contact columns on every inner site boundary, drawn as the ring sides on the cell edges."""
     for site in range(1, cell.sites):
-        x = tp.snap(site * tp.SITE_WIDTH)
-        for low, high in ((STACK.ptap_low, STACK.ptap_high), (STACK.ntap_low, STACK.ntap_high)):
-            bottom = tp.ring_metal(low).bottom if low is STACK.ntap_low else STACK.vss_rail.bottom
-            cell.rect("Metal1", x - metal_half, bottom, x + metal_half, tp.ring_metal(high).top)
-            first = tp.contact_band(low).top + RULES["Cnt.b"] + cont / 2
-            last = tp.contact_band(high).bottom - RULES["Cnt.b"] - cont / 2
-            for y in lt.row_positions((first - cont / 2, last + cont / 2), cont, 0.0, RULES["Cnt.b"],
-                                      tp.CONTACT_PITCH):
-                cell.rect("Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
+        lt.contact_column(cell, tp.snap(site * tp.SITE_WIDTH))
 
 
 def draw_landing(cell):
