@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := ev_inv_1 ev_inv_4 ev_buf_2 ev_tiehi ev_tielo ev_tap_bias ev_fill_1
 CONFIG := signoff/evwell.toml
 
-.PHONY: all cells cell lef size extract rules test signoff venv clean
+.PHONY: all cells cell lef size extract lib rules test signoff venv clean
 
 all: cells
 
@@ -34,6 +34,12 @@ size: venv
 # SIGN-OFF
 extract: cells
 	signoff extract $(CONFIG)
+
+# LIBERTY, on the netlists of signoff extract
+CORNERS := tt ss
+
+lib: venv
+	$(PY) -m evwell.characterise $(CORNERS)
 
 # OWN RULE DECK, on the cells as built
 rules: venv

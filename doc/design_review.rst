@@ -46,7 +46,7 @@ Each finding of the plan's design review is listed with the case that fails, its
      - VNW had no window and nothing orders it at power-up. With VDD up and VNW at 0 every PMOS source junction is forward-biased by 1.2 V.
      - high
      - VNW stays within VDD − 0.3 V and VDD + 0.3 V, power-up included, stated in ``doc/template.md``, the README, every datasheet and the Liberty header. The 0.5 V trial at VNW = 0 is a study outside the window.
-     - The template note states it now. A pytest on the datasheet generator and the Liberty writer comes with the Liberty and the datasheet issues.
+     - The template note states it. ``tests/test_characterise.py`` checks that the Liberty writer prints the window and that both committed Liberty files carry it. The datasheet generator's test comes with the datasheets.
    * - R8
      - A fault patch to the generator with no build step is judged on the unpatched GDS, so the faults check fails.
      - medium
@@ -66,7 +66,7 @@ Each finding of the plan's design review is listed with the case that fails, its
      - One ngspice process per point with 7 × 7 constraint grids needs about 5,900 runs and does not fit the budget on 2 cores.
      - high
      - One process per table, the kit's 4 × 4 constraint grid, brackets started from the neighbour's result.
-     - The characteriser's run count and time per table. Issue: Liberty.
+     - ``evwell/characterise.py`` prints its processes, runs and time per cell and corner. Both corners of the 0.1 cells took 614 runs in 32 processes, 78 s on 2 cores (``doc/characterisation.md``). The constraint grids come with the flip-flop.
    * - R12
      - The thesis-bench hand models miss by several times, because crowbar energy dominates power at the bench's slew and the input ramp sets the delay.
      - high

@@ -1,9 +1,6 @@
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -11,7 +8,7 @@ from pathlib import Path
 
 from scipy import optimize
 
-from evwell import cdl
+from evwell import cdl, ngspice
 from evwell import template as tp
 
 # BENCH CONDITIONS, the tt corner
@@ -153,10 +150,7 @@ def kit_ports(name):
 
 # BENCH DECKS
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2"
+    return ngspice.kit_root(SizingError)
 
 
 def kit_netlist():
@@ -224,28 +218,10 @@ cstill y_still 0 {load_ff}f
 
 
 # SIMULATION
-def simulate(deck, folder, ngspice="ngspice"):
-    """One ngspice process with one thread in its own folder; every .meas must succeed."""
-    binary = shutil.which(ngspice)
-    if binary is None:
-        raise SizingError(f"ngspice is not installed: '{ngspice}' is not on PATH")
-    spiceinit = pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise SizingError(f"{spiceinit}: no such file")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "bench.sp").write_text(deck)
-
-    # The kit's .spiceinit builds its OSDI paths from $PDK.
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run([binary, "-b", "bench.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True)
-    log = folder / "ngspice.log"
-    log.write_text(done.stdout + done.stderr)
-    return measures(deck, done.stdout + done.stderr, done.returncode, log)
+def simulate(deck, folder, binary="ngspice"):
+    """One ngspice run in its own folder; every .meas must succeed."""
+    text, returncode, log = ngspice.run(deck, folder, SizingError, binary)
+    return measures(deck, text, returncode, log)
 
 
 def measures(deck, text, returncode, log):

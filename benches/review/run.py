@@ -45,7 +45,8 @@ def prepare(name, out):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(HERE / DECKS[name], folder)
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    # ngspice sets OpenMP to its own num_threads, 2 unless set, and ignores OMP_NUM_THREADS.
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     if name == "case1":
         (folder / "ev_inv_1.spice").write_text(spice_copy(ROOT / "cells" / "ev_inv_1.cdl"))
     return folder

@@ -1,0 +1,536 @@
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+from liberty.parser import parse_liberty
+
+from evwell import cdl, logic, ngspice, rows
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# INDEX, the kit's 7 x 7 grid; loads scale with the drive as in the kit
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# THRESHOLDS, shares of VDD
+DELAY_LEVEL = 0.5
+SLEW_LEVELS = (0.2, 0.8)
+RAMP_SHARE = SLEW_LEVELS[1] - SLEW_LEVELS[0]   # an index slew is this share of the straight ramp
+
+# TRANSIENTS
+START_NS = 0.1             # the input edge begins
+SETTLE_NS = 1.0            # after the ramp, at the least load
+TAIL_NS = 12.0             # more at the cell's largest load
+STEP_PS = (1.0, 5.0)       # least and most of the largest time step
+CAPACITANCE_POINT = (1, 1)     # slew and load index of the pin capacitance run
+
+# CHECKS AND WINDOW
+RAIL_SHARE = 0.1           # a leakage state's output lies this close to its rail
+LEAKAGE_RESOLUTION_PW = 1e-3
+VNW_WINDOW_V = 0.3         # VNW within VDD -+ this, power-up included
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    functions: dict
+    area: float
+    drive: int
+    netlist: Path
+
+    @property
+    def loads(self):
+        return (LOADS_PF[0],) + tuple(round(load * self.drive, 6) for load in LOADS_PF[1:])
+
+
+@dataclass
+class Arc:
+    pin: str
+    output: str
+    side: dict
+    positive: bool
+
+
+@dataclass
+class Job:
+    cell: str
+    corner: str
+    name: str
+    deck: str
+    runs: int
+    read: object
+    result: object = None
+    seconds: float = 0.0
+
+
+# CORNERS AND CELLS
+def corners(config, names):
+    known = {corner["name"]: corner for corner in config.get("corner", []) if "process" in corner}
+    chosen = []
+    for name in names:
+        if name not in known:
+            raise CharacteriseError(f"no corner {name} in the configuration; it has {', '.join(known) or 'none'}")
+        corner = known[name]
+        chosen.append(Corner(name, f"mos_{corner['process']}", float(corner["vdd"]), float(corner["temp"])))
+    return chosen
+
+
+def lef_area(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no LEF for {name}")
+    found = re.search(rf"MACRO\s+{re.escape(name)}\b.*?SIZE\s+({NUMBER})\s+BY\s+({NUMBER})", path.read_text(), re.S)
+    if not found:
+        raise CharacteriseError(f"{path}: no SIZE for {name}")
+    return round(float(found.group(1)) * float(found.group(2)), 6)
+
+
+def read_cell(name, root=ROOT, extracted="build/extracted"):
+    root = Path(root)
+    schematic = cdl.read(root / "cells" / f"{name}.cdl", name)
+    inputs, outputs, functions = logic.read_model(root / "cells" / f"{name}.v", name)
+    signals = [port for port in schematic.ports if schematic.directions.get(port) in ("I", "O")]
+    if sorted(signals) != sorted(inputs + outputs):
+        raise CharacteriseError(f"{name}: the schematic's signal pins {signals} differ from the Verilog's "
+                                f"{inputs + outputs}")
+    netlist = root / extracted / f"{name}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist}: no extracted netlist; run signoff extract first")
+    drive = re.search(r"_(\d+)$", name)
+    return Cell(name, schematic.ports, inputs, outputs, functions, lef_area(root / "lef" / f"{name}.lef", name),
+                int(drive.group(1)) if drive else 1, netlist)
+
+
+def arcs(cell):
+    """One arc per input and output it reaches, with the side state that lets it through."""
+    found = []
+    for output, tree in cell.functions.items():
+        for pin in cell.inputs:
+            others = [other for other in cell.inputs if other != pin]
+            through = []
+            for side in logic.states(others):
+                low = logic.evaluate(tree, {**side, pin: 0})
+                high = logic.evaluate(tree, {**side, pin: 1})
+                if low != high:
+                    through.append((side, high == 1))
+            if not through:
+                continue
+            if len(through) > 1:
+                raise CharacteriseError(f"{cell.name}: {pin} reaches {output} in {len(through)} side states, "
+                                        f"and the characteriser takes one")
+            found.append(Arc(pin, output, *through[0]))
+    return found
+
+
+# DECKS
+def header(cell, corner, title):
+    return (f"* evwell characterisation, {cell.name} {title}, {corner.name}\n"
+            f".lib cornerMOSlv.lib {corner.section}\n.include {cell.netlist}\n.temp {corner.temp:g}\n\n"
+            f"vvdd vdd 0 {corner.vdd:g}\nvvnw vnw 0 {corner.vdd:g}\n")
+
+
+def instance(cell, nets):
+    supplies = {"VDD": "vdd", "VNW": "vnw", "VSS": "0"}
+    missing = [port for port in cell.ports if port not in nets and port not in supplies]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: the deck cannot connect {', '.join(missing)}")
+    return f"xdut {' '.join(nets.get(port, supplies.get(port)) for port in cell.ports)} {cell.name}\n"
+
+
+def side_sources(state, vdd):
+    return "".join(f"vside_{pin} side_{pin} 0 {vdd * value:g}\n" for pin, value in state.items())
+
+
+def stop_ns(cell, ramp_ns, load_pf):
+    return START_NS + ramp_ns + SETTLE_NS + TAIL_NS * load_pf / cell.loads[-1]
+
+
+def step_ps(cell, ramp_ns, load_pf):
+    """About 1 ps for each ns over which the point's edges happen."""
+    scale_ns = ramp_ns + TAIL_NS * load_pf / cell.loads[-1]
+    return min(STEP_PS[1], max(STEP_PS[0], scale_ns))
+
+
+def table_deck(cell, corner, arc, edge):
+    """The arc's 7 x 7 points in one process: delay, slew and supply charge for one output edge."""
+    rising = edge == "rise"
+    input_rises = rising == arc.positive
+    vdd = corner.vdd
+    first, second = (vdd * level for level in (SLEW_LEVELS if rising else SLEW_LEVELS[::-1]))
+    begin, end = (0, vdd) if input_rises else (vdd, 0)
+    nets = {arc.pin: "in", arc.output: "out", **{pin: f"side_{pin}" for pin in arc.side}}
+    for output in cell.outputs:
+        nets.setdefault(output, f"open_{output}")
+    deck = header(cell, corner, f"{arc.pin} to {arc.output}, {arc.output} {edge}")
+    deck += ".param ramp=1e-10 load=1e-15\n"
+    deck += f"vin in 0 pwl(0 {begin:g} {START_NS:g}n {begin:g} {{{START_NS:g}n+ramp}} {end:g})\n"
+    deck += side_sources(arc.side, vdd) + instance(cell, nets) + "cload out 0 {load}\n\n.control\n"
+    for row, slew in enumerate(SLEWS_NS):
+        for column, load in enumerate(cell.loads):
+            ramp = slew / RAMP_SHARE
+            stop = stop_ns(cell, ramp, load)
+            step = step_ps(cell, ramp, load)
+            deck += (f"alterparam ramp={ramp * 1e-9:.6e}\nalterparam load={load * 1e-12:.6e}\nreset\n"
+                     f"tran {step:g}p {stop:.6f}n 0 {step:g}p\n"
+                     f"meas tran t_in when v(in)={vdd * DELAY_LEVEL:g} {'rise' if input_rises else 'fall'}=1\n"
+                     f"meas tran t_out when v(out)={vdd * DELAY_LEVEL:g} {edge}=1\n"
+                     f"meas tran t_first when v(out)={first:g} {edge}=1\n"
+                     f"meas tran t_second when v(out)={second:g} {edge}=1\n"
+                     f"meas tran q_vdd integ i(vvdd) from=0 to={stop:.6f}n\n"
+                     f"meas tran q_vnw integ i(vvnw) from=0 to={stop:.6f}n\n"
+                     f'echo "point {row} {column} $&t_in $&t_out $&t_first $&t_second $&q_vdd $&q_vnw"\n')
+    return deck + ".endc\n.end\n"
+
+
+def leakage_deck(cell, corner):
+    vdd = corner.vdd
+    nets = {pin: f"in_{pin}" for pin in cell.inputs} | {pin: f"out_{pin}" for pin in cell.outputs}
+    deck = header(cell, corner, "leakage")
+    deck += "".join(f"vin_{pin} in_{pin} 0 0\n" for pin in cell.inputs) + instance(cell, nets) + "\n.control\n"
+    for number, state in enumerate(logic.states(cell.inputs)):
+        deck += "".join(f"alter vin_{pin} dc={vdd * value:g}\n" for pin, value in state.items()) + "op\n"
+        deck += "".join(f"let level_{pin} = v(out_{pin})\n" for pin in cell.outputs)
+        levels = " ".join(f"$&level_{pin}" for pin in cell.outputs)
+        deck += "let supplied = -({vdd:g} * (i(vvdd) + i(vvnw)){inputs})\n".format(
+            vdd=vdd, inputs="".join(f" + {vdd * value:g} * i(vin_{pin})" for pin, value in state.items()))
+        deck += f'echo "state {number} $&supplied {levels}"\n'
+    return deck + ".endc\n.end\n"
+
+
+def capacitance_deck(cell, corner, arc):
+    """Charge from the input source over a rising and then a falling ramp."""
+    vdd = corner.vdd
+    slew, load = SLEWS_NS[CAPACITANCE_POINT[0]], cell.loads[CAPACITANCE_POINT[1]]
+    ramp = slew / RAMP_SHARE
+    half = stop_ns(cell, ramp, load)
+    step = step_ps(cell, ramp, load)
+    nets = {arc.pin: "in", **{pin: f"side_{pin}" for pin in arc.side}} | {pin: f"out_{pin}" for pin in cell.outputs}
+    deck = header(cell, corner, f"{arc.pin} capacitance")
+    deck += (f"vin in 0 pwl(0 0 {START_NS:g}n 0 {START_NS + ramp:.6f}n {vdd:g} {half + START_NS:.6f}n {vdd:g} "
+             f"{half + START_NS + ramp:.6f}n 0)\n")
+    deck += side_sources(arc.side, vdd) + instance(cell, nets)
+    deck += "".join(f"cload_{pin} out_{pin} 0 {load:g}p\n" for pin in cell.outputs)
+    return deck + (f"\n.control\ntran {step:g}p {2 * half:.6f}n 0 {step:g}p\n"
+                   f"meas tran q_rise integ i(vin) from=0 to={half:.6f}n\n"
+                   f"meas tran q_fall integ i(vin) from={half:.6f}n to={2 * half:.6f}n\n"
+                   f'echo "pin {arc.pin} $&q_rise $&q_fall"\n.endc\n.end\n')
+
+
+# READING NGSPICE OUTPUT
+def values(text, tag, keys, count, log):
+    """The echoed lines of one kind, by key; every measure must succeed."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        if re.search(r"failed|[Ee]rror", line):
+            done = sum(1 for earlier in lines[:number] if earlier.split()[:1] == [tag])
+            raise CharacteriseError(f"ngspice: {line.strip()} in run {done + 1} of the deck, see {log}")
+    found = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        numbers = words[1 + keys:]
+        if len(numbers) != count or not all(re.fullmatch(NUMBER, word) for word in numbers):
+            raise CharacteriseError(f"cannot read '{line.strip()}', see {log}")
+        key = tuple(words[1:1 + keys])
+        if key in found:
+            raise CharacteriseError(f"'{tag} {' '.join(key)}' is printed twice, see {log}")
+        found[key] = [float(word) for word in numbers]
+    return found
+
+
+def read_table(cell, corner, edge):
+    def read(text, log):
+        points = values(text, "point", 2, 6, log)
+        wanted = [(str(row), str(column)) for row in range(len(SLEWS_NS)) for column in range(len(cell.loads))]
+        missing = [key for key in wanted if key not in points]
+        if missing:
+            raise CharacteriseError(f"no result for grid point {' '.join(missing[0])}, see {log}")
+        delay = [[0.0] * len(cell.loads) for _ in SLEWS_NS]
+        slew = [[0.0] * len(cell.loads) for _ in SLEWS_NS]
+        charge = [[0.0] * len(cell.loads) for _ in SLEWS_NS]
+        for (row, column), (t_in, t_out, t_first, t_second, q_vdd, q_vnw) in points.items():
+            row, column = int(row), int(column)
+            slew[row][column] = (t_second - t_first) * 1e9
+            if slew[row][column] <= 0:
+                raise CharacteriseError(f"the output {edge} has no positive slew at point {row} {column}, see {log}")
+            delay[row][column] = (t_out - t_in) * 1e9
+            charge[row][column] = -(q_vdd + q_vnw)
+        return {"delay": delay, "slew": slew, "charge": charge}
+    return read
+
+
+def read_leakage(cell, corner):
+    def read(text, log):
+        rows_found = values(text, "state", 1, 1 + len(cell.outputs), log)
+        result = []
+        for number, state in enumerate(logic.states(cell.inputs)):
+            if (str(number),) not in rows_found:
+                raise CharacteriseError(f"no result for leakage state {number}, see {log}")
+            supplied, *levels = rows_found[(str(number),)]
+            for output, level in zip(cell.outputs, levels):
+                expected = logic.evaluate(cell.functions[output], state)
+                check_level(cell.name, output, state, level, expected, corner.vdd)
+            result.append((state, leakage_pw(supplied, f"{cell.name} {logic.when(state)}")))
+        return result
+    return read
+
+
+def check_level(name, output, state, level, expected, vdd):
+    rail = vdd if expected else 0.0
+    if abs(level - rail) > RAIL_SHARE * vdd:
+        raise CharacteriseError(f"{name}: {output} is at {level:.4g} V in state {logic.when(state) or 'none'}, "
+                                f"not within {RAIL_SHARE:.0%} of {rail:g} V")
+
+
+def leakage_pw(watts, where):
+    power = round(watts * 1e12 / LEAKAGE_RESOLUTION_PW) * LEAKAGE_RESOLUTION_PW
+    if power < 0:
+        raise CharacteriseError(f"{where}: the supplies take {watts:.4g} W, a negative leakage")
+    return power + 0.0
+
+
+def read_capacitance(cell, corner, pin):
+    def read(text, log):
+        found = values(text, "pin", 1, 2, log)
+        if (pin,) not in found:
+            raise CharacteriseError(f"no capacitance for pin {pin}, see {log}")
+        q_rise, q_fall = found[(pin,)]
+        rise, fall = -q_rise / corner.vdd * 1e12, q_fall / corner.vdd * 1e12
+        if rise <= 0 or fall <= 0:
+            raise CharacteriseError(f"{cell.name}: pin {pin} takes no charge on a ramp ({rise:g}, {fall:g} pF)")
+        return rise, fall
+    return read
+
+
+# FIGURES
+def worst_leakage(states):
+    """The largest state's leakage, the figure a power budget takes."""
+    if not states:
+        raise CharacteriseError("no leakage state")
+    return max(power for _, power in states)
+
+
+def internal_energy(charge, vdd, load_pf, stop_s, leakage_w, rising):
+    """pJ from the supplies, less leakage and, on a rising output, the load's C V^2."""
+    energy = charge * vdd - leakage_w * stop_s
+    if rising:
+        energy -= load_pf * 1e-12 * vdd * vdd
+    return energy * 1e12
+
+
+def jobs(cell, corner):
+    if not cell.outputs:
+        return [Job(cell.name, corner.name, "leakage", leakage_deck(cell, corner), 1, read_leakage(cell, corner))]
+    found = [Job(cell.name, corner.name, "leakage", leakage_deck(cell, corner), len(logic.states(cell.inputs)),
+                 read_leakage(cell, corner))]
+    if not cell.inputs:
+        return found
+    arcs_found = arcs(cell)
+    for arc in arcs_found:
+        for edge in ("rise", "fall"):
+            found.append(Job(cell.name, corner.name, f"{arc.pin}_{arc.output}_{edge}",
+                             table_deck(cell, corner, arc, edge), len(SLEWS_NS) * len(cell.loads),
+                             read_table(cell, corner, edge)))
+    for pin in cell.inputs:
+        arc = next(arc for arc in arcs_found if arc.pin == pin)
+        found.append(Job(cell.name, corner.name, f"{pin}_capacitance", capacitance_deck(cell, corner, arc), 1,
+                         read_capacitance(cell, corner, pin)))
+    return found
+
+
+def assemble(cell, corner, done):
+    """A cell's Liberty figures from its finished jobs."""
+    results = {job.name: job.result for job in done}
+    leakage = results["leakage"]
+    figures = {"name": cell.name, "area": cell.area, "footprint": footprint(cell.name),
+               "leakage": [(logic.when(state), power) for state, power in leakage],
+               "cell_leakage": worst_leakage(leakage), "inputs": [], "outputs": [],
+               "filler": footprint(cell.name) == "fill", "physical": not cell.outputs}
+    if cell.outputs and not cell.inputs:
+        figures["outputs"] = [{"name": output, "function": logic.liberty(cell.functions[output]), "timings": []}
+                              for output in cell.outputs]
+        return figures
+    if not cell.outputs:
+        return figures
+    for pin in cell.inputs:
+        rise, fall = results[f"{pin}_capacitance"]
+        figures["inputs"].append({"name": pin, "capacitance": (rise + fall) / 2, "rise": rise, "fall": fall})
+    mean_leakage_w = sum(power for _, power in leakage) / len(leakage) * 1e-12
+    for output in cell.outputs:
+        timings = []
+        for arc in (arc for arc in arcs(cell) if arc.output == output):
+            timing = {"related": arc.pin, "sense": "positive_unate" if arc.positive else "negative_unate"}
+            for edge in ("rise", "fall"):
+                table = results[f"{arc.pin}_{arc.output}_{edge}"]
+                timing[f"cell_{edge}"] = table["delay"]
+                timing[f"{edge}_transition"] = table["slew"]
+                timing[f"{edge}_power"] = [
+                    [internal_energy(table["charge"][row][column], corner.vdd, load,
+                                     stop_ns(cell, slew / RAMP_SHARE, load) * 1e-9, mean_leakage_w, edge == "rise")
+                     for column, load in enumerate(cell.loads)]
+                    for row, slew in enumerate(SLEWS_NS)]
+            timings.append(timing)
+        figures["outputs"].append({"name": output, "function": logic.liberty(cell.functions[output]),
+                                   "max_capacitance": cell.loads[-1], "loads": cell.loads, "timings": timings})
+    return figures
+
+
+def footprint(name):
+    return re.sub(r"_\d+$", "", re.sub(r"^ev_", "", name))
+
+
+# LIBERTY
+def render(corner, cells):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "evwell" / "templates"),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                                     trim_blocks=True, lstrip_blocks=True)
+    environment.filters["number"] = number
+    environment.filters["index"] = lambda row: ", ".join(number(value) for value in row)
+    return environment.get_template("liberty.lib.j2").render(
+        library=f"evwell_{corner.name}", corner=corner, cells=cells, slews=SLEWS_NS, loads=LOADS_PF,
+        window=VNW_WINDOW_V, delay_pct=round(DELAY_LEVEL * 100), slew_pct=[round(level * 100) for level in SLEW_LEVELS])
+
+
+def number(value):
+    text = f"{value:.6g}"
+    return "0" if text in ("-0", "0") else text
+
+
+def accept(text, path, cells):
+    """Write the library only when liberty-parser reads it back with every cell and table as meant."""
+    path = Path(path)
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise CharacteriseError(f"liberty-parser cannot read the library for {path}: {error}") from error
+    groups = {group.args[0]: group for group in library.get_groups("cell")}
+    for figures in cells:
+        if figures["name"] not in groups:
+            raise CharacteriseError(f"{path}: cell {figures['name']} is missing when read back")
+        compare_cell(groups[figures["name"]], figures, path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial")
+    partial.write_text(text)
+    partial.replace(path)
+
+
+def compare_cell(group, figures, path):
+    where = f"{path}: {figures['name']}"
+    if not math.isclose(float(group["area"]), figures["area"], rel_tol=1e-5):
+        raise CharacteriseError(f"{where}: the area reads back as {group['area']}")
+    pins = {pin.args[0]: pin for pin in group.get_groups("pin")}
+    for output in figures["outputs"]:
+        for timing in output["timings"]:
+            found = next((item for item in pins[output["name"]].get_groups("timing")
+                          if item["related_pin"] == timing["related"]), None)
+            if found is None:
+                raise CharacteriseError(f"{where}: no timing from {timing['related']} when read back")
+            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                read = found.get_groups(table)[0].get_array("values")
+                if read.shape != (len(SLEWS_NS), len(output["loads"])):
+                    raise CharacteriseError(f"{where}: {table} reads back as {read.shape[0]} x {read.shape[1]}")
+                for row, expected in zip(read.tolist(), timing[table]):
+                    for got, want in zip(row, expected):
+                        if not math.isclose(got, want, rel_tol=1e-5, abs_tol=1e-9):
+                            raise CharacteriseError(f"{where}: {table} reads back {got} for {want}")
+
+
+# RUNNING
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def run_job(job, folder):
+    began = time.monotonic()
+    text, returncode, log = ngspice.run(job.deck, folder, CharacteriseError)
+    if returncode != 0:
+        raise CharacteriseError(f"{job.cell} {job.corner} {job.name}: ngspice exited with {returncode}, see {log}")
+    try:
+        job.result = job.read(text, log)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{job.cell} {job.corner} {job.name}: {error}") from error
+    job.seconds = time.monotonic() - began
+    return job
+
+
+def characterise(names, corner_names, out, root=ROOT, run_folder=None, extracted="build/extracted", pool=None):
+    root = Path(root)
+    config = rows.read_config(root)
+    chosen = corners(config, corner_names)
+    cells = [read_cell(name, root, extracted) for name in names]
+    run_folder = Path(run_folder or root / "build" / "char")
+    planned = [(cell, corner, job) for corner in chosen for cell in cells for job in jobs(cell, corner)]
+    planned.sort(key=lambda item: -item[2].runs)
+    for corner in chosen:
+        (Path(out) / f"evwell_{corner.name}.lib").unlink(missing_ok=True)
+
+    began = time.monotonic()
+    executor = ThreadPoolExecutor(max_workers=pool or workers())
+    try:
+        futures = [executor.submit(run_job, job, run_folder / corner.name / cell.name / job.name)
+                   for cell, corner, job in planned]
+        for future in as_completed(futures):
+            future.result()
+    finally:
+        executor.shutdown(wait=True, cancel_futures=True)
+    wall = time.monotonic() - began
+
+    written = []
+    for corner in chosen:
+        figures = []
+        for cell in cells:
+            done = [job for item_cell, item_corner, job in planned if item_cell is cell and item_corner is corner]
+            figures.append(assemble(cell, corner, done))
+            print(f"{cell.name} {corner.name}: {len(done)} ngspice processes, {sum(job.runs for job in done)} runs, "
+                  f"{sum(job.seconds for job in done):.1f} s")
+        path = Path(out) / f"evwell_{corner.name}.lib"
+        accept(render(corner, figures), path, figures)
+        written.append(path)
+    total_runs = sum(job.runs for _, _, job in planned)
+    print(f"total: {len(planned)} ngspice processes, {total_runs} runs, "
+          f"{sum(job.seconds for _, _, job in planned):.1f} s of ngspice, {wall:.1f} s on {pool or workers()} workers")
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m evwell.characterise")
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--cells", nargs="+")
+    parser.add_argument("--out", default="build/lib")
+    args = parser.parse_args(argv)
+    try:
+        names = args.cells or rows.read_config(ROOT).get("library", {}).get("cells", [])
+        characterise(names, args.corners, ROOT / args.out)
+    except (CharacteriseError, cdl.CdlError, logic.LogicError, rows.RowError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,13 +2,14 @@
 
 evwell is a radiation-tolerant, body-biased standard-cell library for IHP SG13G2. Every cell keeps its NMOS inside a closed ptap ring tied to VSS and its PMOS inside a closed ntap ring tied to VNW, an NWell bias on its own Metal2 track. A block can therefore trim the PMOS body voltage without touching VDD. VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up included.
 
-The library is built from source. Each cell is sized on its schematic first (`doc/sizing.md`). A Python generator then reads the cell's CDL, has Magic draw the transistors, and draws the template, rings and wiring in KLayout's database. The LEF abstract is written from the same drawing.
+The library is built from source. Each cell is sized on its schematic first (`doc/sizing.md`). A Python generator then reads the cell's CDL, has Magic draw the transistors, and draws the template, rings and wiring in KLayout's database. The LEF abstract is written from the same drawing. Liberty at tt and ss comes from our own ngspice runs on the extracted cells, with VNW = VDD.
 
 ## Set-up
 
 ```
 make cells    # builds the library: GDS and LEF of every cell under build/
 make rules    # runs our own rule deck on the built cells and their rows (doc/rules.md)
+make lib      # writes Liberty at tt and ss from the netlists of signoff extract (doc/characterisation.md)
 make test     # runs the tests
 make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines; not part of CI
 ```
@@ -25,27 +26,28 @@ make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines
 | `signoff` | the project's sign-off |
 | ihp-sg13g2 under `$PDK_ROOT` | rules, device generators, models |
 
-`signoff run signoff/evwell.toml` judges what `make cells` and `signoff extract signoff/evwell.toml` have built. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that still fail are listed in `signoff/pending`, one row each with its reason.
+`signoff run signoff/evwell.toml` judges what `make cells`, `signoff extract signoff/evwell.toml` and `make lib` have built. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that still fail are listed in `signoff/pending`, one row each with its reason.
 
 ## CI
 
-`.ci/run` installs what it needs, builds every cell, extracts them, runs `make rules` and `make test` and then `signoff run signoff/evwell.toml` whole, and prints `signoff/pending`. On a clean clone of 2026-12-20 (8 cores, empty HOME) it took 4 min 22 s, of which pytest took 2 min 48 s, and ended SIGNOFF OPEN with routed, liberty, arcs and spec open.
+`.ci/run` installs what it needs, builds every cell, extracts them, runs `make rules`, `make lib` and `make test` and then `signoff run signoff/evwell.toml` whole, and prints `signoff/pending`. On a clean clone of 2026-12-20 (8 cores, empty HOME) it took 4 min 22 s, of which pytest took 2 min 48 s, and ended SIGNOFF OPEN with routed, liberty, arcs and spec open.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `evwell/` | template, CDL reader, sizing, Magic device runner, layout, LEF writer, own checks |
+| `evwell/` | template, CDL reader, sizing, Magic device runner, layout, LEF writer, characteriser, own checks |
 | `evwell/cells/` | one module per cell family |
 | `cells/` | CDL schematics and functional Verilog models |
 | `lef/` | committed LEF, compared with the rebuilt files by signoff |
+| `lib/` | committed Liberty at tt and ss, compared with the rebuilt files by signoff |
 | `rules/` | our own KLayout rule deck |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `benches/` | ngspice decks: `rows/` for the cells without logic, `review/` for the plan review's cases |
-| `doc/` | template, sizing and rule notes, design review table, results |
+| `doc/` | template, sizing, rule and characterisation notes, design review table, results |
 | `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
 
-After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`.
+After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`. After `signoff extract` and `make lib`, `cp build/lib/*.lib lib/` updates the committed Liberty.
 
 ## Cells
 
