@@ -63,6 +63,13 @@ def test_missing_netlist_fails(tmp_path):
         run(tmp_path, "nowhere")
 
 
+def test_output_off_its_rail_stops_the_cell(tmp_path):
+    cell = characterise.read_cell("ev_inv_1", ROOT, f"{CASES}/no_pullup")
+    leakage = next(job for job in characterise.jobs(cell, TT) if job.name == "leakage")
+    with pytest.raises(CharacteriseError, match=r"ev_inv_1 tt leakage: ev_inv_1: Y is at .* V in state !A, not within 10%"):
+        characterise.run_job(leakage, tmp_path / "run")
+
+
 def test_unknown_corner_fails():
     with pytest.raises(CharacteriseError, match="no corner nokit"):
         characterise.corners(rows.read_config(ROOT), ["nokit"])
@@ -197,3 +204,4 @@ def test_verilog_delays_are_the_tt_table_point():
                 for table, written in (("cell_rise", found.group(3)), ("cell_fall", found.group(4))):
                     value = timing.get_groups(table)[0].get_array("values")[1][1]
                     assert float(written) == pytest.approx(value, abs=0.001), (name, table)
+
