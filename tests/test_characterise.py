@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from evwell import characterise, logic, rows
+from evwell import characterise, logic, ngspice, rows
 from evwell.characterise import Arc, CharacteriseError, Cell, Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,6 +73,13 @@ def test_output_off_its_rail_stops_the_cell(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(CharacteriseError, match="no corner nokit"):
         characterise.corners(rows.read_config(ROOT), ["nokit"])
+
+
+def test_run_folder_holds_ngspice_to_one_thread(tmp_path):
+    text, returncode, log = ngspice.run("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.print dc v(b)\n.end\n",
+                                        tmp_path / "run")
+    assert returncode == 0
+    assert (tmp_path / "run" / ".spiceinit").read_text().splitlines()[-1] == "set num_threads=1"
 
 
 # READING NGSPICE OUTPUT

@@ -30,7 +30,7 @@ make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines
 
 ## CI
 
-`.ci/run` installs what it needs, builds every cell, extracts them, runs `make rules`, `make lib` and `make test` and then `signoff run signoff/evwell.toml` whole, and prints `signoff/pending`. On a clean clone of 2026-12-20 (8 cores, empty HOME) it took 4 min 22 s, of which pytest took 2 min 48 s, and ended SIGNOFF OPEN with routed, liberty, arcs and spec open.
+`.ci/run` installs what it needs, builds every cell, extracts them, runs `make rules`, `make lib` and `make test` and then `signoff run signoff/evwell.toml` whole, and prints `signoff/pending`. On a clean clone of 2026-12-20 (8 cores, empty HOME) it took 5 min 9 s, of which `make lib` took 26 s and pytest 3 min 4 s, and ended SIGNOFF OPEN with routed and spec open.
 
 ## Layout of the repository
 
