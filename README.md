@@ -30,7 +30,7 @@ make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines
 
 ## CI
 
-`.ci/run` installs what it needs, builds every cell, extracts them, runs `make rules`, `make lib` and `make test` and then `signoff run signoff/evwell.toml` whole, and prints `signoff/pending`. On a clean clone of 2026-12-20 (8 cores, empty HOME) it took 5 min 9 s, of which `make lib` took 26 s and pytest 3 min 4 s, and ended SIGNOFF OPEN with routed and spec open.
+`.ci/run` installs what it needs, builds every cell, extracts them, runs `make rules`, `make lib` and `make test` and then `signoff run signoff/evwell.toml` whole, and prints `signoff/pending`. On a clean clone of 2026-12-20 (8 cores, empty HOME) it took 5 min 9 s, of which `make lib` took 26 s and pytest 3 min 4 s, and ended SIGNOFF OPEN with routed and spec open. Held to 2 cores with `taskset -c 0,1`, the same run took 6 min 4 s, with 73 s for `make lib`.
 
 ## Layout of the repository
 
