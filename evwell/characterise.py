@@ -344,8 +344,6 @@ def internal_energy(charge, vdd, load_pf, stop_s, leakage_w, rising):
 
 
 def jobs(cell, corner):
-    if not cell.outputs:
-        return [Job(cell.name, corner.name, "leakage", leakage_deck(cell, corner), 1, read_leakage(cell, corner))]
     found = [Job(cell.name, corner.name, "leakage", leakage_deck(cell, corner), len(logic.states(cell.inputs)),
                  read_leakage(cell, corner))]
     if not cell.inputs:

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -6,6 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
+
+from evwell import kit
 
 GENERATORS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 TAPS = ("ntap1", "ptap1")
@@ -39,10 +40,7 @@ class Generated:
 
 
 def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MagicError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    path = kit.root(MagicError) / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     if not path.is_file():
         raise MagicError(f"no Magic set-up for ihp-sg13g2 at {path}")
     return path

@@ -3,16 +3,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from evwell import kit
+
 
 class SpiceError(Exception):
     pass
-
-
-def kit_root(error=SpiceError):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise error("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2"
 
 
 def run(deck, folder, error=SpiceError, ngspice="ngspice"):
@@ -20,7 +15,7 @@ def run(deck, folder, error=SpiceError, ngspice="ngspice"):
     binary = shutil.which(ngspice)
     if binary is None:
         raise error(f"ngspice is not installed: '{ngspice}' is not on PATH")
-    spiceinit = kit_root(error) / "libs.tech" / "ngspice" / ".spiceinit"
+    spiceinit = kit.root(error) / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise error(f"{spiceinit}: no such file")
     folder = Path(folder)

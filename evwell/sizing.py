@@ -8,7 +8,7 @@ from pathlib import Path
 
 from scipy import optimize
 
-from evwell import cdl, ngspice
+from evwell import cdl, kit, ngspice
 from evwell import template as tp
 
 # BENCH CONDITIONS, the tt corner
@@ -149,12 +149,8 @@ def kit_ports(name):
 
 
 # BENCH DECKS
-def pdk_root():
-    return ngspice.kit_root(SizingError)
-
-
 def kit_netlist():
-    path = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    path = kit.root(SizingError) / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     if not path.is_file():
         raise SizingError(f"{path}: no such file")
     return path

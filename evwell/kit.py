@@ -1,0 +1,10 @@
+import os
+from pathlib import Path
+
+
+def root(error):
+    """The ihp-sg13g2 tree under $PDK_ROOT; error is the caller's exception class."""
+    found = os.environ.get("PDK_ROOT")
+    if not found:
+        raise error("PDK_ROOT is not set")
+    return Path(found) / "ihp-sg13g2"
