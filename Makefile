@@ -2,11 +2,25 @@ PYTHON_VERSION ?= 3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := ev_inv_1 ev_inv_4 ev_buf_2 ev_tiehi ev_tielo ev_tap_bias ev_fill_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_2
+CORNERS := tt ss
 CONFIG := signoff/evwell.toml
 
-.PHONY: all cells cell lef size extract lib rules test signoff venv clean
+DRAWING := evwell/build.py evwell/cdl.py evwell/kit.py evwell/layout.py evwell/lef.py evwell/magic_devices.py \
+	evwell/rings.py evwell/template.py evwell/templates/devices.tcl.j2 $(wildcard evwell/cells/*.py)
+CHARACTERISER := evwell/characterise.py evwell/cdl.py evwell/kit.py evwell/logic.py evwell/ngspice.py \
+	evwell/rows.py evwell/templates/liberty.lib.j2
 
-all: cells
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/evwell_%.lib)
+KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_LIBS := $(CORNERS:%=build/kit/kit_%.lib)
+
+.PHONY: all cells cell lef size extract lib kit-lib kit-table rules test signoff venv clean
+
+# THE LIBRARY
+all: cells extract lib rules
 
 # PYTHON ENVIRONMENT
 $(VENV)/done: requirements.txt
@@ -18,37 +32,55 @@ $(VENV)/done: requirements.txt
 venv: $(VENV)/done
 
 # LAYOUT AND LEF
-cells: venv
-	$(PY) -m evwell.build $(CELLS)
+build/gds/%.gds: cells/%.cdl $(DRAWING) | $(VENV)/done
+	$(PY) -m evwell.build $*
 
-cell: venv
+cells: $(GDS)
+
+# one cell drawn again whatever its age, as a planted fault needs
+cell: | $(VENV)/done
 	$(PY) -m evwell.build $(CELL)
 
-lef: cells
+lef: $(GDS)
 	cp build/lef/*.lef lef/
 
 # SIZING, on demand and never in CI
-size: venv
+size: | $(VENV)/done
 	$(PY) -m evwell.sizing $(or $(CELL),$(CELLS))
 
-# SIGN-OFF
-extract: cells
-	signoff extract $(CONFIG)
+# EXTRACTION
+$(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
 
-# LIBERTY, on the netlists of signoff extract
-CORNERS := tt ss
+extract: $(NETLISTS)
 
-lib: venv
+# LIBERTY, on the extracted netlists
+$(LIBS) &: $(NETLISTS) $(CELLS:%=cells/%.v) $(CELLS:%=lef/%.lef) $(CHARACTERISER) | $(VENV)/done
 	$(PY) -m evwell.characterise $(CORNERS)
 
+lib: $(LIBS)
+
+# KIT CELLS ON OUR CHARACTERISER, for comparison only and never in build/lib
+$(KIT_NETLISTS) &: $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_CELLS)
+
+$(KIT_LIBS) &: $(KIT_NETLISTS) $(CHARACTERISER) | $(VENV)/done
+	$(PY) -m evwell.characterise $(CORNERS) --kit $(KIT_CELLS)
+
+kit-lib: $(KIT_LIBS)
+
+kit-table: $(KIT_LIBS) | $(VENV)/done
+	$(PY) -m evwell.kit_table $(CORNERS)
+
 # OWN RULE DECK, on the cells as built
-rules: venv
+rules: $(GDS) | $(VENV)/done
 	$(PY) -m evwell.rules $(CELLS)
 
-test: venv
+# the kit test reads the kit cells' Liberty
+test: $(KIT_LIBS) | $(VENV)/done
 	$(PY) -m pytest -q tests
 
-signoff: cells
+signoff: all
 	signoff run $(CONFIG)
 
 clean:

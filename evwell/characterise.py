@@ -6,12 +6,13 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import jinja2
 from liberty.parser import parse_liberty
 
-from evwell import cdl, logic, ngspice, rows
+from evwell import cdl, kit, logic, ngspice, rows
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -35,6 +36,13 @@ CAPACITANCE_POINT = (1, 1)     # slew and load index of the pin capacitance run
 RAIL_SHARE = 0.1           # a leakage state's output lies this close to its rail
 LEAKAGE_RESOLUTION_PW = 1e-3
 VNW_WINDOW_V = 0.3         # VNW within VDD -+ this, power-up included
+
+# SUPPLIES, port to node; a kit cell has no VNW
+SUPPLIES = {"VDD": "vdd", "VNW": "vnw", "VSS": "0"}
+SOURCES = ("VDD", "VNW")
+
+# KIT LIBERTY OF EACH PROCESS CORNER
+KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -65,6 +73,10 @@ class Cell:
     @property
     def loads(self):
         return (LOADS_PF[0],) + tuple(round(load * self.drive, 6) for load in LOADS_PF[1:])
+
+    @property
+    def sources(self):
+        return [port for port in SOURCES if port in self.ports]
 
 
 @dataclass
@@ -120,9 +132,64 @@ def read_cell(name, root=ROOT, extracted="build/extracted"):
     netlist = root / extracted / f"{name}.spice"
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: no extracted netlist; run signoff extract first")
-    drive = re.search(r"_(\d+)$", name)
     return Cell(name, schematic.ports, inputs, outputs, functions, lef_area(root / "lef" / f"{name}.lef", name),
-                int(drive.group(1)) if drive else 1, netlist)
+                drive_of(name), netlist)
+
+
+def drive_of(name):
+    found = re.search(r"_(\d+)$", name)
+    return int(found.group(1)) if found else 1
+
+
+# KIT CELLS, as the kit ships them
+def kit_file(*parts):
+    path = kit.root(CharacteriseError).joinpath("libs.ref", "sg13g2_stdcell", *parts)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no such kit file")
+    return path
+
+
+@lru_cache(maxsize=None)
+def kit_library(process):
+    if process not in KIT_LIBERTY:
+        raise CharacteriseError(f"the kit has no Liberty for process {process}")
+    return parse_liberty(kit_file("lib", KIT_LIBERTY[process]).read_text())
+
+
+def kit_cell_group(name, process="tt"):
+    group = next((group for group in kit_library(process).get_groups("cell") if group.args[0] == name), None)
+    if group is None:
+        raise CharacteriseError(f"the kit has no cell {name} in {KIT_LIBERTY[process]}")
+    return group
+
+
+def read_kit_cell(name, root=ROOT, extracted="build/extracted"):
+    """A kit cell with its own ports and no VNW, functions from the kit's Liberty."""
+    group = kit_cell_group(name)
+    inputs, outputs, functions = [], [], {}
+    for pin in group.get_groups("pin"):
+        pin_name, direction = str(pin.args[0]), str(pin["direction"]).strip('"')
+        if direction == "input":
+            inputs.append(pin_name)
+        elif direction == "output":
+            outputs.append(pin_name)
+            text = str(pin["function"]).strip('"').replace("!", "~")
+            functions[pin_name] = logic.Expression(text, f"{name}: {pin_name}").tree
+        else:
+            raise CharacteriseError(f"{name}: pin {pin_name} is {direction}, which the characteriser does not take")
+    netlist = Path(root) / extracted / f"{name}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist}: no extracted netlist; run signoff extract for {name} first")
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist.read_text(), re.M | re.I)
+    if not found:
+        raise CharacteriseError(f"{netlist}: no .subckt {name}")
+    ports = found.group(1).split()
+    signals = [port for port in ports if port not in SUPPLIES]
+    if sorted(signals) != sorted(inputs + outputs):
+        raise CharacteriseError(f"{name}: the netlist's signal pins {signals} differ from the kit Liberty's "
+                                f"{inputs + outputs}")
+    return Cell(name, ports, inputs, outputs, functions, lef_area(kit_file("lef", "sg13g2_stdcell.lef"), name),
+                drive_of(name), netlist)
 
 
 def arcs(cell):
@@ -148,17 +215,18 @@ def arcs(cell):
 
 # DECKS
 def header(cell, corner, title):
+    if not cell.sources:
+        raise CharacteriseError(f"{cell.name}: no VDD port among {' '.join(cell.ports)}")
     return (f"* evwell characterisation, {cell.name} {title}, {corner.name}\n"
             f".lib cornerMOSlv.lib {corner.section}\n.include {cell.netlist}\n.temp {corner.temp:g}\n\n"
-            f"vvdd vdd 0 {corner.vdd:g}\nvvnw vnw 0 {corner.vdd:g}\n")
+            + "".join(f"v{SUPPLIES[port]} {SUPPLIES[port]} 0 {corner.vdd:g}\n" for port in cell.sources))
 
 
 def instance(cell, nets):
-    supplies = {"VDD": "vdd", "VNW": "vnw", "VSS": "0"}
-    missing = [port for port in cell.ports if port not in nets and port not in supplies]
+    missing = [port for port in cell.ports if port not in nets and port not in SUPPLIES]
     if missing:
         raise CharacteriseError(f"{cell.name}: the deck cannot connect {', '.join(missing)}")
-    return f"xdut {' '.join(nets.get(port, supplies.get(port)) for port in cell.ports)} {cell.name}\n"
+    return f"xdut {' '.join(nets.get(port, SUPPLIES.get(port)) for port in cell.ports)} {cell.name}\n"
 
 
 def side_sources(state, vdd):
@@ -189,6 +257,8 @@ def table_deck(cell, corner, arc, edge):
     deck += ".param ramp=1e-10 load=1e-15\n"
     deck += f"vin in 0 pwl(0 {begin:g} {START_NS:g}n {begin:g} {{{START_NS:g}n+ramp}} {end:g})\n"
     deck += side_sources(arc.side, vdd) + instance(cell, nets) + "cload out 0 {load}\n\n.control\n"
+    sources = [SUPPLIES[port] for port in cell.sources]
+    charges = " ".join(f"$&q_{node}" for node in sources)
     for row, slew in enumerate(SLEWS_NS):
         for column, load in enumerate(cell.loads):
             ramp = slew / RAMP_SHARE
@@ -200,9 +270,8 @@ def table_deck(cell, corner, arc, edge):
                      f"meas tran t_out when v(out)={vdd * DELAY_LEVEL:g} {edge}=1\n"
                      f"meas tran t_first when v(out)={first:g} {edge}=1\n"
                      f"meas tran t_second when v(out)={second:g} {edge}=1\n"
-                     f"meas tran q_vdd integ i(vvdd) from=0 to={stop:.6f}n\n"
-                     f"meas tran q_vnw integ i(vvnw) from=0 to={stop:.6f}n\n"
-                     f'echo "point {row} {column} $&t_in $&t_out $&t_first $&t_second $&q_vdd $&q_vnw"\n')
+                     + "".join(f"meas tran q_{node} integ i(v{node}) from=0 to={stop:.6f}n\n" for node in sources)
+                     + f'echo "point {row} {column} $&t_in $&t_out $&t_first $&t_second {charges}"\n')
     return deck + ".endc\n.end\n"
 
 
@@ -215,8 +284,9 @@ def leakage_deck(cell, corner):
         deck += "".join(f"alter vin_{pin} dc={vdd * value:g}\n" for pin, value in state.items()) + "op\n"
         deck += "".join(f"let level_{pin} = v(out_{pin})\n" for pin in cell.outputs)
         levels = " ".join(f"$&level_{pin}" for pin in cell.outputs)
-        deck += "let supplied = -({vdd:g} * (i(vvdd) + i(vvnw)){inputs})\n".format(
-            vdd=vdd, inputs="".join(f" + {vdd * value:g} * i(vin_{pin})" for pin, value in state.items()))
+        deck += "let supplied = -({vdd:g} * ({supplies}){inputs})\n".format(
+            vdd=vdd, supplies=" + ".join(f"i(v{SUPPLIES[port]})" for port in cell.sources),
+            inputs="".join(f" + {vdd * value:g} * i(vin_{pin})" for pin, value in state.items()))
         deck += f'echo "state {number} $&supplied {levels}"\n'
     return deck + ".endc\n.end\n"
 
@@ -265,7 +335,7 @@ def values(text, tag, keys, count, log):
 
 def read_table(cell, corner, edge):
     def read(text, log):
-        points = values(text, "point", 2, 6, log)
+        points = values(text, "point", 2, 4 + len(cell.sources), log)
         wanted = [(str(row), str(column)) for row in range(len(SLEWS_NS)) for column in range(len(cell.loads))]
         missing = [key for key in wanted if key not in points]
         if missing:
@@ -273,13 +343,13 @@ def read_table(cell, corner, edge):
         delay = [[0.0] * len(cell.loads) for _ in SLEWS_NS]
         slew = [[0.0] * len(cell.loads) for _ in SLEWS_NS]
         charge = [[0.0] * len(cell.loads) for _ in SLEWS_NS]
-        for (row, column), (t_in, t_out, t_first, t_second, q_vdd, q_vnw) in points.items():
+        for (row, column), (t_in, t_out, t_first, t_second, *charges) in points.items():
             row, column = int(row), int(column)
             slew[row][column] = (t_second - t_first) * 1e9
             if slew[row][column] <= 0:
                 raise CharacteriseError(f"the output {edge} has no positive slew at point {row} {column}, see {log}")
             delay[row][column] = (t_out - t_in) * 1e9
-            charge[row][column] = -(q_vdd + q_vnw)
+            charge[row][column] = -sum(charges)
         return {"delay": delay, "slew": slew, "charge": charge}
     return read
 
@@ -399,18 +469,18 @@ def assemble(cell, corner, done):
 
 
 def footprint(name):
-    return re.sub(r"_\d+$", "", re.sub(r"^ev_", "", name))
+    return re.sub(r"_\d+$", "", re.sub(r"^(ev|sg13g2)_", "", name))
 
 
 # LIBERTY
-def render(corner, cells):
+def render(corner, cells, library="evwell"):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "evwell" / "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                                      trim_blocks=True, lstrip_blocks=True)
     environment.filters["number"] = number
     environment.filters["index"] = lambda row: ", ".join(number(value) for value in row)
     return environment.get_template("liberty.lib.j2").render(
-        library=f"evwell_{corner.name}", corner=corner, cells=cells, slews=SLEWS_NS, loads=LOADS_PF,
+        library=f"{library}_{corner.name}", kit=library == "kit", corner=corner, cells=cells, slews=SLEWS_NS, loads=LOADS_PF,
         window=VNW_WINDOW_V, delay_pct=round(DELAY_LEVEL * 100), slew_pct=[round(level * 100) for level in SLEW_LEVELS])
 
 
@@ -476,16 +546,19 @@ def run_job(job, folder):
     return job
 
 
-def characterise(names, corner_names, out, root=ROOT, run_folder=None, extracted="build/extracted", pool=None):
+def characterise(names, corner_names, out, root=ROOT, run_folder=None, extracted="build/extracted", pool=None,
+                 library="evwell"):
+    """library "kit" takes the kit's own cells as the kit ships them."""
     root = Path(root)
     config = rows.read_config(root)
     chosen = corners(config, corner_names)
-    cells = [read_cell(name, root, extracted) for name in names]
+    reader = read_kit_cell if library == "kit" else read_cell
+    cells = [reader(name, root, extracted) for name in names]
     run_folder = Path(run_folder or root / "build" / "char")
     planned = [(cell, corner, job) for corner in chosen for cell in cells for job in jobs(cell, corner)]
     planned.sort(key=lambda item: -item[2].runs)
     for corner in chosen:
-        (Path(out) / f"evwell_{corner.name}.lib").unlink(missing_ok=True)
+        (Path(out) / f"{library}_{corner.name}.lib").unlink(missing_ok=True)
 
     began = time.monotonic()
     executor = ThreadPoolExecutor(max_workers=pool or workers())
@@ -506,8 +579,8 @@ def characterise(names, corner_names, out, root=ROOT, run_folder=None, extracted
             figures.append(assemble(cell, corner, done))
             print(f"{cell.name} {corner.name}: {len(done)} ngspice processes, {sum(job.runs for job in done)} runs, "
                   f"{sum(job.seconds for job in done):.1f} s")
-        path = Path(out) / f"evwell_{corner.name}.lib"
-        accept(render(corner, figures), path, figures)
+        path = Path(out) / f"{library}_{corner.name}.lib"
+        accept(render(corner, figures, library), path, figures)
         written.append(path)
     total_runs = sum(job.runs for _, _, job in planned)
     print(f"total: {len(planned)} ngspice processes, {total_runs} runs, "
@@ -519,11 +592,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m evwell.characterise")
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--cells", nargs="+")
-    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--kit", nargs="+", metavar="CELL", help="kit cells as the kit ships them, into build/kit")
+    parser.add_argument("--out")
     args = parser.parse_args(argv)
+    if args.kit and args.cells:
+        parser.error("--cells and --kit go into different libraries; give one")
     try:
-        names = args.cells or rows.read_config(ROOT).get("library", {}).get("cells", [])
-        characterise(names, args.corners, ROOT / args.out)
+        if args.kit:
+            characterise(args.kit, args.corners, ROOT / (args.out or "build/kit"), library="kit")
+        else:
+            names = args.cells or rows.read_config(ROOT).get("library", {}).get("cells", [])
+            characterise(names, args.corners, ROOT / (args.out or "build/lib"))
     except (CharacteriseError, cdl.CdlError, logic.LogicError, rows.RowError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

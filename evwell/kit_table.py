@@ -1,0 +1,164 @@
+import argparse
+import statistics
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from evwell import characterise
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# OUR CELL TO THE KIT CELL OF THE SAME FUNCTION AND DRIVE
+PAIRS = {"ev_inv_1": "sg13g2_inv_1", "ev_inv_4": "sg13g2_inv_4", "ev_buf_2": "sg13g2_buf_2"}
+
+POINT = (1, 1)    # slew and load index: 96.6 ps and the second load
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class KitTableError(Exception):
+    pass
+
+
+# READING LIBERTY
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitTableError(f"{path}: no such Liberty file")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise KitTableError(f"{path}: liberty-parser cannot read it: {error}") from error
+
+
+def cell_group(library, name, where):
+    group = next((group for group in library.get_groups("cell") if group.args[0] == name), None)
+    if group is None:
+        raise KitTableError(f"{where}: no cell {name}")
+    return group
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+def pins(group, direction):
+    return [pin for pin in group.get_groups("pin") if text(pin["direction"]) == direction]
+
+
+def only(items, what, where):
+    if len(items) != 1:
+        raise KitTableError(f"{where}: {len(items)} {what}, the table takes one")
+    return items[0]
+
+
+def figures(library, name, where):
+    """The figures of one single-input, single-output cell: tables with their indexes, and scalars."""
+    group = cell_group(library, name, where)
+    where = f"{where}: {name}"
+    pin = only(pins(group, "input"), "inputs", where)
+    output = only(pins(group, "output"), "outputs", where)
+    timing = only(output.get_groups("timing"), "timing groups", where)
+    power = only(output.get_groups("internal_power"), "internal power groups", where)
+    found = {"area": float(group["area"]), "capacitance": float(pin["capacitance"])}
+    for table in TABLES:
+        found[table] = lookup(timing, table, where)
+    for table in ("rise_power", "fall_power"):
+        found[table] = lookup(power, table, where)
+    states = [float(item["value"]) for item in group.get_groups("leakage_power") if "when" in item]
+    if not states:
+        raise KitTableError(f"{where}: no leakage state with a when")
+    found["leakage"] = sum(states) / len(states)
+    return found
+
+
+def lookup(group, table, where):
+    found = group.get_groups(table)
+    if len(found) != 1:
+        raise KitTableError(f"{where}: {len(found)} {table} tables")
+    found = found[0]
+    return {"slews": [float(value) for value in found.get_array("index_1")[0]],
+            "loads": [float(value) for value in found.get_array("index_2")[0]],
+            "values": found.get_array("values").tolist()}
+
+
+# FIGURES AT THE POINT
+def at_point(found):
+    row, column = POINT
+    value = {table: found[table]["values"][row][column] for table in TABLES + ("rise_power", "fall_power")}
+    return [
+        ("cell_rise", "ps", value["cell_rise"] * 1e3),
+        ("cell_fall", "ps", value["cell_fall"] * 1e3),
+        ("rise_transition", "ps", value["rise_transition"] * 1e3),
+        ("fall_transition", "ps", value["fall_transition"] * 1e3),
+        ("input capacitance", "fF", found["capacitance"] * 1e3),
+        ("rise plus fall internal energy", "fJ", (value["rise_power"] + value["fall_power"]) * 1e3),
+        ("leakage, mean of the states", "pW", found["leakage"]),
+        ("area", "µm²", found["area"]),
+    ]
+
+
+def ratio(ours, theirs, where):
+    if theirs <= 0:
+        raise KitTableError(f"{where}: no ratio over {theirs:g}")
+    return ours / theirs
+
+
+# WHOLE TABLES
+def table_ratios(ours, theirs, where):
+    """Median, least and greatest of ours over theirs, point by point, on one index."""
+    if ours["slews"] != theirs["slews"] or ours["loads"] != theirs["loads"]:
+        raise KitTableError(f"{where}: the two tables have different indexes")
+    ratios = [ratio(mine, kits, where) for row_mine, row_kits in zip(ours["values"], theirs["values"])
+              for mine, kits in zip(row_mine, row_kits)]
+    if len(ratios) != len(ours["slews"]) * len(ours["loads"]):
+        raise KitTableError(f"{where}: the tables do not fill their index")
+    return statistics.median(ratios), min(ratios), max(ratios)
+
+
+# REPORT
+def kit_liberty(corner):
+    if corner not in characterise.KIT_LIBERTY:
+        raise KitTableError(f"no kit Liberty for corner {corner}")
+    return characterise.kit_file("lib", characterise.KIT_LIBERTY[corner])
+
+
+def report(corners, ours_folder, kit_folder):
+    lines = ["| corner | figure | ours | kit cell, our characteriser | kit's Liberty | ours over kit cell, "
+             "our characteriser |", "|---|---|---|---|---|---|"]
+    spread = ["| corner | kit cell | table | median | least | greatest |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        paths = (Path(ours_folder) / f"evwell_{corner}.lib", Path(kit_folder) / f"kit_{corner}.lib",
+                 kit_liberty(corner))
+        ours, kit_ours, kit = (read_library(path) for path in paths)
+        for cell, kit_cell in PAIRS.items():
+            mine = figures(ours, cell, paths[0])
+            kits_ours = figures(kit_ours, kit_cell, paths[1])
+            kits = figures(kit, kit_cell, paths[2])
+            lines.append(f"| {corner} | **{cell}** against {kit_cell} | | | | |")
+            for (figure, unit, value), (_, _, on_ours), (_, _, shipped) in zip(
+                    at_point(mine), at_point(kits_ours), at_point(kits)):
+                lines.append(f"| {corner} | {figure} | {value:.4g} {unit} | {on_ours:.4g} {unit} | "
+                             f"{shipped:.4g} {unit} | {ratio(value, on_ours, f'{cell} {figure}'):.2f} |")
+            for table in TABLES:
+                median, least, greatest = table_ratios(kits_ours[table], kits[table], f"{kit_cell} {corner} {table}")
+                spread.append(f"| {corner} | {kit_cell} | {table} | {median:.3f} | {least:.3f} | {greatest:.3f} |")
+    return "\n".join(lines) + "\n\n" + "\n".join(spread) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m evwell.kit_table")
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--ours", default=str(ROOT / "lib"))
+    parser.add_argument("--kit", default=str(ROOT / "build" / "kit"))
+    args = parser.parse_args(argv)
+    try:
+        print(report(args.corners, args.ours, args.kit), end="")
+    except (KitTableError, characterise.CharacteriseError) as error:
+        print(f"kit_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

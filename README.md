@@ -7,14 +7,23 @@ The library is built from source. Each cell is sized on its schematic first (`do
 ## Set-up
 
 ```
-make cells    # builds the library: GDS and LEF of every cell under build/
-make rules    # runs our own rule deck on the built cells and their rows (doc/rules.md)
-make lib      # writes Liberty at tt and ss from the netlists of signoff extract (doc/characterisation.md)
+make          # builds the library: GDS and LEF, extracted netlists, Liberty at tt and ss, our rule deck
 make test     # runs the tests
-make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines; not part of CI
 ```
 
-`make cells` creates a Python 3.11 virtual environment in `.venv` with the packages of `requirements.txt` (klayout, numpy, scipy, liberty-parser, jinja2, pytest), all served as named.
+`make` creates a Python 3.11 virtual environment in `.venv` with the packages of `requirements.txt` (klayout, numpy, scipy, liberty-parser, jinja2, pytest), all served as named. Each step of the build depends on the files that it reads, so a second `make` redoes only what changed, and runs the rule deck again. The steps can also be run alone:
+
+| target | does | reads |
+|---|---|---|
+| `make cells` | GDS and LEF of every cell under `build/` | CDL schematics, generator |
+| `make extract` | `signoff extract`, netlists under `build/extracted/` | GDS |
+| `make lib` | Liberty at tt and ss in `build/lib/` (`doc/characterisation.md`) | extracted netlists, Verilog models, committed LEF |
+| `make rules` | our own rule deck on the cells and their rows (`doc/rules.md`) | GDS |
+| `make kit-lib` | the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 on our characteriser, in `build/kit/` | the kit cells' netlists from `signoff extract` |
+| `make kit-table` | prints the comparison with the kit of `doc/characterisation.md` | committed and kit-cell Liberty, the kit's Liberty |
+| `make size CELL=ev_inv_1` | sizes one cell at tt and prints its CDL device lines; not part of CI | schematic bench |
+
+`make test` runs `make kit-lib` first, because one test holds a kit-cell delay against a plain transient. The kit cells never go into `build/lib/`, where signoff's `[[rebuilt]]` check would find a Liberty file with no committed copy.
 
 ## Tools
 
@@ -26,11 +35,11 @@ make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines
 | `signoff` | the project's sign-off |
 | ihp-sg13g2 under `$PDK_ROOT` | rules, device generators, models |
 
-`signoff run signoff/evwell.toml` judges what `make cells`, `signoff extract signoff/evwell.toml` and `make lib` have built. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that still fail are listed in `signoff/pending`, one row each with its reason.
+`signoff run signoff/evwell.toml` judges what `make` has built, and `make signoff` runs it after the build. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that still fail are listed in `signoff/pending`, one row each with its reason.
 
 ## CI
 
-`.ci/run` installs what it needs, builds every cell, extracts them, runs `make rules`, `make lib` and `make test` and then `signoff run signoff/evwell.toml` whole, and prints `signoff/pending`. On a clean clone of 2026-12-20 (8 cores, empty HOME) it took 5 min 9 s, of which `make lib` took 26 s and pytest 3 min 4 s, and ended SIGNOFF OPEN with routed and spec open. Held to 2 cores with `taskset -c 0,1`, the same run took 6 min 4 s, with 73 s for `make lib`.
+`.ci/run` installs what it needs, runs `make` and `make test`, then `signoff run signoff/evwell.toml` whole, and prints `signoff/pending`. CI_TIMES_PLACEHOLDER
 
 ## Layout of the repository
 
@@ -47,7 +56,7 @@ make size CELL=ev_inv_1   # sizes one cell at tt and prints its CDL device lines
 | `doc/` | template, sizing, rule and characterisation notes, design review table, results |
 | `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
 
-After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`. After `signoff extract` and `make lib`, `cp build/lib/*.lib lib/` updates the committed Liberty.
+After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`. After `make lib`, `cp build/lib/*.lib lib/` updates the committed Liberty.
 
 ## Cells
 

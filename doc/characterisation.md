@@ -48,27 +48,110 @@ In total this was 32 processes and 614 runs, with 155.2 s of ngspice time, and i
 
 ## Against the kit
 
-The signoff run `signoff run signoff/evwell.toml --only logic,liberty,arcs` of 2026-12-20 passed for every cell at both corners. Its 48 delay and slew items, at the points that signoff chose, matched our tables within 0.9 %.
+A comparison with the kit must put both cells through the same extraction and characteriser. The kit's Liberty came from another characteriser on another extraction, and it differs from ours on the same kit cell by as much as our cells differ from the kit's. `make kit-lib` therefore runs the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 through `evwell/characterise.py` on their netlists from `signoff extract`, into `build/kit/kit_tt.lib` and `build/kit/kit_ss.lib`. The decks are ours, with the kit cell's own ports. The kit cell ties its NWell to VDD inside, so it has no VNW source and its supply charge is that of VDD alone. Function, pin directions and area come from the kit's Liberty and LEF. A cell that the kit does not have stops the run.
 
-At one grid point, input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 93.6 fF for the size-4 cells), the committed `lib/` files and the kit's typical and slow Liberty give:
+We ran `taskset -c 0,1 make kit-lib` on 2026-12-20 on this project's 8-core machine, restricted to 2 cores. It took 24 processes and 606 runs, 82.1 s of ngspice and 41.1 s on 2 workers. `tests/test_kit_cells.py` holds one point of that run, sg13g2_inv_1 at tt, 96.6 ps and 23.4 fF, against a plain ngspice pulse on the same netlist at a fixed 0.5 ps step. Both delays agree within 0.01 % (115.45 ps rising, 103.02 ps falling), and the test allows 5 %, which still catches swapped edges, 12 % apart at that point.
 
-| corner | figure | ev_inv_1 | sg13g2_inv_1 | ratio | ev_inv_4 | sg13g2_inv_4 | ratio |
-|---|---|---|---|---|---|---|---|
-| tt | cell_rise | 119.9 ps | 127.4 ps | 0.94 | 115.8 ps | 126.8 ps | 0.91 |
-| tt | cell_fall | 120.2 ps | 117.9 ps | 1.02 | 115.6 ps | 117.7 ps | 0.98 |
-| ss | cell_rise | 166.5 ps | 172.2 ps | 0.97 | 159.8 ps | 171.1 ps | 0.93 |
-| ss | cell_fall | 173.5 ps | 162.2 ps | 1.07 | 165.3 ps | 161.6 ps | 1.02 |
+### Our cells against the kit cells
 
-At tt our rising and falling delays lie within 1 % of each other, where the kit's differ by 8 %, because the sizing pulls the two edges together. At ss they differ by 4 %. The price is area and input load:
+The table is the output of `make kit-table` on 2026-12-20, on the committed `lib/` and the `make kit-lib` run above. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
 
-| figure, tt | ev_inv_1 | sg13g2_inv_1 | ratio |
-|---|---|---|---|
-| area | 10.48 µm² | 5.44 µm² | 1.93 |
-| input capacitance | 3.64 fF | 2.87 fF | 1.27 |
-| rise plus fall internal energy at the point above | 4.46 fJ | 3.46 fJ | 1.29 |
-| leakage, mean of the two states | 52.0 pW | 63.0 pW | 0.83 |
+| corner | figure | ours | kit cell, our characteriser | kit's Liberty | ratio |
+|---|---|---|---|---|---|
+| tt | **ev_inv_1** against sg13g2_inv_1 | | | | |
+| tt | cell_rise | 119.9 ps | 115.4 ps | 127.4 ps | 1.04 |
+| tt | cell_fall | 120.2 ps | 103 ps | 117.8 ps | 1.17 |
+| tt | rise_transition | 106.2 ps | 101.9 ps | 110.2 ps | 1.04 |
+| tt | fall_transition | 96.24 ps | 76.77 ps | 88.91 ps | 1.25 |
+| tt | input capacitance | 3.641 fF | 3.095 fF | 2.867 fF | 1.18 |
+| tt | rise plus fall internal energy | 4.463 fJ | 3.543 fJ | 3.464 fJ | 1.26 |
+| tt | leakage, mean of the states | 52 pW | 58 pW | 63 pW | 0.90 |
+| tt | area | 10.48 µm² | 5.443 µm² | 5.443 µm² | 1.93 |
+| tt | **ev_inv_4** against sg13g2_inv_4 | | | | |
+| tt | cell_rise | 115.8 ps | 114.7 ps | 126.8 ps | 1.01 |
+| tt | cell_fall | 115.6 ps | 102.4 ps | 117.7 ps | 1.13 |
+| tt | rise_transition | 102.4 ps | 100.6 ps | 109.6 ps | 1.02 |
+| tt | fall_transition | 92.01 ps | 75.82 ps | 88.91 ps | 1.21 |
+| tt | input capacitance | 11.64 fF | 12.22 fF | 11.22 fF | 0.95 |
+| tt | rise plus fall internal energy | 12.3 fJ | 12.3 fJ | 12.18 fJ | 1.00 |
+| tt | leakage, mean of the states | 210.6 pW | 232 pW | 251.9 pW | 0.91 |
+| tt | area | 18.35 µm² | 10.89 µm² | 10.89 µm² | 1.69 |
+| tt | **ev_buf_2** against sg13g2_buf_2 | | | | |
+| tt | cell_rise | 161.9 ps | 153.5 ps | 164.7 ps | 1.05 |
+| tt | cell_fall | 154.2 ps | 149 ps | 160.1 ps | 1.03 |
+| tt | rise_transition | 117.8 ps | 103 ps | 104.5 ps | 1.14 |
+| tt | fall_transition | 90.26 ps | 81.15 ps | 82.59 ps | 1.11 |
+| tt | input capacitance | 3.603 fF | 3.035 fF | 2.619 fF | 1.19 |
+| tt | rise plus fall internal energy | 17.9 fJ | 19.93 fJ | 20.23 fJ | 0.90 |
+| tt | leakage, mean of the states | 150.7 pW | 166.8 pW | 181.5 pW | 0.90 |
+| tt | area | 18.35 µm² | 9.072 µm² | 9.072 µm² | 2.02 |
+| ss | **ev_inv_1** against sg13g2_inv_1 | | | | |
+| ss | cell_rise | 166.5 ps | 159.5 ps | 172.2 ps | 1.04 |
+| ss | cell_fall | 173.5 ps | 143.9 ps | 162.2 ps | 1.21 |
+| ss | rise_transition | 163.5 ps | 156.4 ps | 159.3 ps | 1.05 |
+| ss | fall_transition | 160.1 ps | 124.6 ps | 131.6 ps | 1.29 |
+| ss | input capacitance | 3.535 fF | 2.976 fF | 2.703 fF | 1.19 |
+| ss | rise plus fall internal energy | 3.787 fJ | 3.007 fJ | 2.973 fJ | 1.26 |
+| ss | leakage, mean of the states | 280.9 pW | 303.5 pW | 306.5 pW | 0.93 |
+| ss | area | 10.48 µm² | 5.443 µm² | 5.443 µm² | 1.93 |
+| ss | **ev_inv_4** against sg13g2_inv_4 | | | | |
+| ss | cell_rise | 159.8 ps | 158.1 ps | 171.1 ps | 1.01 |
+| ss | cell_fall | 165.3 ps | 142.7 ps | 161.6 ps | 1.16 |
+| ss | rise_transition | 157 ps | 154 ps | 157.9 ps | 1.02 |
+| ss | fall_transition | 152.3 ps | 122.7 ps | 131.1 ps | 1.24 |
+| ss | input capacitance | 11.21 fF | 11.74 fF | 10.55 fF | 0.95 |
+| ss | rise plus fall internal energy | 10.31 fJ | 10.35 fJ | 10.32 fJ | 1.00 |
+| ss | leakage, mean of the states | 1136 pW | 1214 pW | 1226 pW | 0.94 |
+| ss | area | 18.35 µm² | 10.89 µm² | 10.89 µm² | 1.69 |
+| ss | **ev_buf_2** against sg13g2_buf_2 | | | | |
+| ss | cell_rise | 235 ps | 221.8 ps | 238 ps | 1.06 |
+| ss | cell_fall | 227.1 ps | 217.6 ps | 231.7 ps | 1.04 |
+| ss | rise_transition | 182.4 ps | 159.7 ps | 160.8 ps | 1.14 |
+| ss | fall_transition | 149.2 ps | 133.4 ps | 134 ps | 1.12 |
+| ss | input capacitance | 3.5 fF | 2.931 fF | 2.453 fF | 1.19 |
+| ss | rise plus fall internal energy | 14.5 fJ | 16.15 fJ | 16.21 fJ | 0.90 |
+| ss | leakage, mean of the states | 782.7 pW | 873.3 pW | 882.3 pW | 0.90 |
+| ss | area | 18.35 µm² | 9.072 µm² | 9.072 µm² | 2.02 |
 
-The cell is taller than the kit's by its rings and the VNW track (`doc/template.md`).
+On the same characteriser our cells are slower than the kit's, which the earlier comparison with the kit's Liberty hid:
+
+- The inverters rise 1 to 4 % slower than the kit's and fall 13 to 21 % slower. The kit's inverters fall 11 % faster than they rise at tt, and our sizing met the slower edge with both, so our edges lie within 1 % of each other at tt and 4 % at ss.
+- ev_buf_2 is 3 to 6 % slower than sg13g2_buf_2, with 11 to 14 % slower output edges and 10 % less internal energy.
+- ev_inv_1 and ev_buf_2 load their input with 18 to 19 % more capacitance than the kit's. Our leakage is 6 to 10 % lower.
+- The area is 1.69 to 2.02 times the kit's, mostly from the rings and the VNW track (`doc/template.md`).
+
+### Our characteriser against the kit's Liberty
+
+Each whole table of a kit cell on our characteriser, divided point by point by the same table of the kit's Liberty, from the same `make kit-table` run:
+
+| corner | kit cell | table | median | least | greatest |
+|---|---|---|---|---|---|
+| tt | sg13g2_inv_1 | cell_rise | 0.966 | 0.906 | 1.063 |
+| tt | sg13g2_inv_1 | cell_fall | 0.953 | 0.874 | 1.085 |
+| tt | sg13g2_inv_1 | rise_transition | 0.967 | 0.866 | 1.083 |
+| tt | sg13g2_inv_1 | fall_transition | 0.955 | 0.813 | 1.118 |
+| tt | sg13g2_inv_4 | cell_rise | 0.962 | 0.904 | 1.066 |
+| tt | sg13g2_inv_4 | cell_fall | 0.946 | 0.870 | 1.085 |
+| tt | sg13g2_inv_4 | rise_transition | 0.965 | 0.863 | 1.093 |
+| tt | sg13g2_inv_4 | fall_transition | 0.945 | 0.808 | 1.129 |
+| tt | sg13g2_buf_2 | cell_rise | 0.982 | 0.911 | 1.027 |
+| tt | sg13g2_buf_2 | cell_fall | 0.975 | 0.916 | 0.985 |
+| tt | sg13g2_buf_2 | rise_transition | 0.987 | 0.851 | 1.009 |
+| tt | sg13g2_buf_2 | fall_transition | 0.987 | 0.893 | 1.026 |
+| ss | sg13g2_inv_1 | cell_rise | 0.969 | 0.904 | 1.053 |
+| ss | sg13g2_inv_1 | cell_fall | 0.951 | 0.878 | 1.051 |
+| ss | sg13g2_inv_1 | rise_transition | 0.987 | 0.858 | 1.034 |
+| ss | sg13g2_inv_1 | fall_transition | 0.964 | 0.805 | 1.052 |
+| ss | sg13g2_inv_4 | cell_rise | 0.967 | 0.903 | 1.066 |
+| ss | sg13g2_inv_4 | cell_fall | 0.948 | 0.875 | 1.057 |
+| ss | sg13g2_inv_4 | rise_transition | 0.989 | 0.857 | 1.035 |
+| ss | sg13g2_inv_4 | fall_transition | 0.968 | 0.801 | 1.056 |
+| ss | sg13g2_buf_2 | cell_rise | 0.982 | 0.894 | 1.020 |
+| ss | sg13g2_buf_2 | cell_fall | 0.978 | 0.912 | 0.997 |
+| ss | sg13g2_buf_2 | rise_transition | 0.990 | 0.846 | 1.041 |
+| ss | sg13g2_buf_2 | fall_transition | 0.993 | 0.900 | 1.053 |
+
+Our characteriser reads the kit cells 1 to 5 % faster at the median, up to 20 % faster at single points, and up to 13 % slower at the largest input slew with the least load. In the inverters the largest differences lie along the diagonal of each table, where the input and output slews are alike and the shape of the input edge counts most. Ours is a straight ramp, the waveform that signoff's arcs check also uses, and the kit's Liberty does not state its own. A comparison of our cells with the kit's Liberty therefore mixes this difference into the result, and we no longer make one.
 
 ## Not covered yet
 

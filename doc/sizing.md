@@ -91,6 +91,6 @@ The second run kept the sizes, so the sizing is a fixed point of the search. Bot
 | sg13g2_tiehi leakage on the tie bench | cell_leakage_power of the kit's typical Liberty | 1.00 (58.03 pW against 58.07 pW) |
 | sg13g2_tiehi recovery to 90 % on the tie bench | C·dV/I integrated from 0 to 90 % of VDD over a DC sweep of its output current | 1.12 (69.8 ps against 62.1 ps) |
 
-The power and recovery tests fail outside 0.75 to 1.25, the leakage test outside 0.9 to 1.1, and the delay test outside 0.95 to 1.05, which catches a factor of 2 in power and swapped edges, whose tables differ by 8 to 12 % at this point. The kit's tables come from its extracted layout, and ours from a schematic, which explains most of the 5 % left. The ratios above are from the pytest run of 2026-12-20.
+The power and recovery tests fail outside 0.75 to 1.25, the leakage test outside 0.9 to 1.1, and the delay test outside 0.95 to 1.05, which catches a factor of 2 in power and swapped edges, whose tables differ by 8 to 12 % at this point. The kit's tables come from another characteriser on its extracted layout, and ours from a schematic. Our characteriser reads the extracted sg13g2_inv_1 3 to 5 % faster than the kit's Liberty at the median (`doc/characterisation.md`), which is about the difference left here. The ratios above are from the pytest run of 2026-12-20.
 
 The same integral gives 40.7 ps for the sized ev_tiehi, whose bench recovery is 69.8 ps, 1.7 times longer. The output step kicks the diode-held node n1 through the output device's gate-drain capacitance, and the diode brings it back slowly, so the quasi-static integral does not hold for our tie cells. The kit cell drives every inner node, so its recovery is the one compared.
