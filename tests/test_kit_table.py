@@ -62,30 +62,47 @@ def test_tie_cell_has_no_table():
 
 
 # THE REPORT, against each library read on its own
-def point(path, cell, table):
+def expected(path, cell):
+    """The report's figures of one cell at slew index 1 and load index 1, in the report's units."""
     library = parse_liberty(Path(path).read_text())
     group = next(group for group in library.get_groups("cell") if group.args[0] == cell)
-    output = next(pin for pin in group.get_groups("pin") if str(pin["direction"]).strip('"') == "output")
-    return output.get_groups("timing")[0].get_groups(table)[0].get_array("values")[1][1] * 1e3
+    by_direction = {str(pin["direction"]).strip('"'): pin for pin in group.get_groups("pin")}
+    output = by_direction["output"]
+
+    def at(group, table):
+        return group.get_groups(table)[0].get_array("values")[1][1] * 1e3
+
+    timing, power = output.get_groups("timing")[0], output.get_groups("internal_power")[0]
+    states = [float(state["value"]) for state in group.get_groups("leakage_power") if "when" in state]
+    return {"cell_rise": at(timing, "cell_rise"), "cell_fall": at(timing, "cell_fall"),
+            "rise_transition": at(timing, "rise_transition"), "fall_transition": at(timing, "fall_transition"),
+            "input capacitance": float(by_direction["input"]["capacitance"]) * 1e3,
+            "rise plus fall internal energy": at(power, "rise_power") + at(power, "fall_power"),
+            "leakage, mean of the states": sum(states) / len(states), "area": float(group["area"])}
 
 
 def test_report_columns_are_the_three_libraries():
     kit_ours = ROOT / "build" / "kit" / "kit_tt.lib"
     assert kit_ours.is_file(), f"{kit_ours} is missing; make test builds it through make kit-lib"
+    shipped_lib = characterise.kit_file("lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
     text = kit_table.report(["tt"], ROOT / "lib", kit_ours.parent)
-    rows = [line for line in text.splitlines() if line.startswith("| tt | cell_fall |")]
-    assert len(rows) == len(kit_table.PAIRS)
-    ours, on_ours, shipped, ratio = (cell.split()[0] for cell in rows[0].strip("|").split("|")[2:])
-    assert float(ours) == pytest.approx(point(ROOT / "lib" / "evwell_tt.lib", "ev_inv_1", "cell_fall"), rel=1e-3)
-    assert float(on_ours) == pytest.approx(point(kit_ours, "sg13g2_inv_1", "cell_fall"), rel=1e-3)
-    shipped_lib = characterise.kit_file("lib", characterise.KIT_LIBERTY["tt"])
-    assert float(shipped) == pytest.approx(point(shipped_lib, "sg13g2_inv_1", "cell_fall"), rel=1e-3)
-    assert float(ratio) == pytest.approx(float(ours) / float(on_ours), abs=0.006)
+    lines = text.splitlines()
+    first = lines.index("| tt | **ev_inv_1** against sg13g2_inv_1 | | | | |")
+    columns = (expected(ROOT / "lib" / "evwell_tt.lib", "ev_inv_1"), expected(kit_ours, "sg13g2_inv_1"),
+               expected(shipped_lib, "sg13g2_inv_1"))
+    assert len(columns[0]) == 8
+    for line in lines[first + 1:first + 1 + len(columns[0])]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        figure = cells[1]
+        values = [float(cell.split()[0]) for cell in cells[2:5]]
+        for value, column in zip(values, columns):
+            assert value == pytest.approx(column[figure], rel=1e-3), figure
+        assert float(cells[5]) == pytest.approx(values[0] / values[1], abs=0.006), figure
 
-    spread = [line for line in text.splitlines() if line.startswith("| tt | sg13g2_inv_1 | cell_rise |")]
+    spread = [line for line in lines if line.startswith("| tt | sg13g2_inv_1 | cell_rise |")]
     assert len(spread) == 1
     median, least, greatest = (float(cell) for cell in spread[0].strip("|").split("|")[3:])
-    assert least <= median <= greatest
+    assert least < median < greatest
 
 
 def test_unknown_corner_fails():
