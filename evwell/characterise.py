@@ -142,18 +142,11 @@ def drive_of(name):
 
 
 # KIT CELLS, as the kit ships them
-def kit_file(*parts):
-    path = kit.root(CharacteriseError).joinpath("libs.ref", "sg13g2_stdcell", *parts)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no such kit file")
-    return path
-
-
 @lru_cache(maxsize=None)
 def kit_library(process):
     if process not in KIT_LIBERTY:
         raise CharacteriseError(f"the kit has no Liberty for process {process}")
-    return parse_liberty(kit_file("lib", KIT_LIBERTY[process]).read_text())
+    return parse_liberty(kit.stdcell(CharacteriseError, "lib", KIT_LIBERTY[process]).read_text())
 
 
 def kit_cell_group(name, process="tt"):
@@ -188,8 +181,8 @@ def read_kit_cell(name, root=ROOT, extracted="build/extracted"):
     if sorted(signals) != sorted(inputs + outputs):
         raise CharacteriseError(f"{name}: the netlist's signal pins {signals} differ from the kit Liberty's "
                                 f"{inputs + outputs}")
-    return Cell(name, ports, inputs, outputs, functions, lef_area(kit_file("lef", "sg13g2_stdcell.lef"), name),
-                drive_of(name), netlist)
+    area = lef_area(kit.stdcell(CharacteriseError, "lef", "sg13g2_stdcell.lef"), name)
+    return Cell(name, ports, inputs, outputs, functions, area, drive_of(name), netlist)
 
 
 def arcs(cell):
@@ -480,8 +473,8 @@ def render(corner, cells, library="evwell"):
     environment.filters["number"] = number
     environment.filters["index"] = lambda row: ", ".join(number(value) for value in row)
     return environment.get_template("liberty.lib.j2").render(
-        library=f"{library}_{corner.name}", kit=library == "kit", corner=corner, cells=cells, slews=SLEWS_NS, loads=LOADS_PF,
-        window=VNW_WINDOW_V, delay_pct=round(DELAY_LEVEL * 100), slew_pct=[round(level * 100) for level in SLEW_LEVELS])
+        library=f"{library}_{corner.name}", kit=library == "kit", corner=corner, cells=cells, slews=SLEWS_NS,
+        loads=LOADS_PF, window=VNW_WINDOW_V, delay_pct=round(DELAY_LEVEL * 100), slew_pct=[round(level * 100) for level in SLEW_LEVELS])
 
 
 def number(value):

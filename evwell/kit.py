@@ -8,3 +8,11 @@ def root(error):
     if not found:
         raise error("PDK_ROOT is not set")
     return Path(found) / "ihp-sg13g2"
+
+
+def stdcell(error, *parts):
+    """A file of the kit's standard-cell library."""
+    path = root(error).joinpath("libs.ref", "sg13g2_stdcell", *parts)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    return path

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from evwell import characterise
+from evwell import characterise, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -120,7 +120,7 @@ def table_ratios(ours, theirs, where):
 def kit_liberty(corner):
     if corner not in characterise.KIT_LIBERTY:
         raise KitTableError(f"no kit Liberty for corner {corner}")
-    return characterise.kit_file("lib", characterise.KIT_LIBERTY[corner])
+    return kit.stdcell(KitTableError, "lib", characterise.KIT_LIBERTY[corner])
 
 
 def report(corners, ours_folder, kit_folder):
@@ -154,7 +154,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         print(report(args.corners, args.ours, args.kit), end="")
-    except (KitTableError, characterise.CharacteriseError) as error:
+    except KitTableError as error:
         print(f"kit_table: {error}", file=sys.stderr)
         return 1
     return 0

@@ -150,10 +150,7 @@ def kit_ports(name):
 
 # BENCH DECKS
 def kit_netlist():
-    path = kit.root(SizingError) / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    if not path.is_file():
-        raise SizingError(f"{path}: no such file")
-    return path
+    return kit.stdcell(SizingError, "spice", "sg13g2_stdcell.spice")
 
 
 def connect(ports, nets):

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from evwell import characterise, kit_table
+from evwell import kit, kit_table
 from evwell.kit_table import KitTableError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,7 +84,7 @@ def expected(path, cell):
 def test_report_columns_are_the_three_libraries():
     kit_ours = ROOT / "build" / "kit" / "kit_tt.lib"
     assert kit_ours.is_file(), f"{kit_ours} is missing; make test builds it through make kit-lib"
-    shipped_lib = characterise.kit_file("lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+    shipped_lib = kit.stdcell(KitTableError, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
     text = kit_table.report(["tt"], ROOT / "lib", kit_ours.parent)
     lines = text.splitlines()
     first = lines.index("| tt | **ev_inv_1** against sg13g2_inv_1 | | | | |")
