@@ -130,11 +130,11 @@ def report(corners, ours_folder, kit_folder):
     for corner in corners:
         paths = (Path(ours_folder) / f"evwell_{corner}.lib", Path(kit_folder) / f"kit_{corner}.lib",
                  kit_liberty(corner))
-        ours, kit_ours, kit = (read_library(path) for path in paths)
+        ours, kit_ours, kit_shipped = (read_library(path) for path in paths)
         for cell, kit_cell in PAIRS.items():
             mine = figures(ours, cell, paths[0])
             kits_ours = figures(kit_ours, kit_cell, paths[1])
-            kits = figures(kit, kit_cell, paths[2])
+            kits = figures(kit_shipped, kit_cell, paths[2])
             lines.append(f"| {corner} | **{cell}** against {kit_cell} | | | | |")
             for (figure, unit, value), (_, _, on_ours), (_, _, shipped) in zip(
                     at_point(mine), at_point(kits_ours), at_point(kits)):

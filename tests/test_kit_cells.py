@@ -18,11 +18,11 @@ def built(path):
     return path
 
 
-def kit_table(cell, table):
+def kit_run_table(cell, output, table):
     library = parse_liberty(built(KIT_TT).read_text())
     group = next(group for group in library.get_groups("cell") if group.args[0] == cell)
-    timing = group.get_groups("pin")[0].get_groups("timing") or group.get_groups("pin")[1].get_groups("timing")
-    return timing[0].get_groups(table)[0]
+    pin = next(pin for pin in group.get_groups("pin") if pin.args[0] == output)
+    return pin.get_groups("timing")[0].get_groups(table)[0]
 
 
 # ONE POINT AGAINST A PLAIN TRANSIENT
@@ -48,7 +48,8 @@ def plain_delays(tmp_path, slew_ns, load_pf):
 
 def test_kit_delay_against_a_plain_transient(tmp_path):
     row, column = 1, 1
-    rise_table, fall_table = kit_table("sg13g2_inv_1", "cell_rise"), kit_table("sg13g2_inv_1", "cell_fall")
+    rise_table = kit_run_table("sg13g2_inv_1", "Y", "cell_rise")
+    fall_table = kit_run_table("sg13g2_inv_1", "Y", "cell_fall")
     slew = rise_table.get_array("index_1")[0][row]
     load = rise_table.get_array("index_2")[0][column]
     table_rise = rise_table.get_array("values")[row][column]
