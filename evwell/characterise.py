@@ -406,6 +406,27 @@ def internal_energy(charge, vdd, load_pf, stop_s, leakage_w, rising):
     return energy * 1e12
 
 
+def least_energy(input_pf, vdd, stop_s):
+    """pJ. The input's gate charge that can flow back into VDD and VNW, and the leakage resolution over
+    the run."""
+    return -(input_pf * vdd * vdd + LEAKAGE_RESOLUTION_PW * stop_s)
+
+
+def energy_table(cell, corner, charge, rising, leakage_w, input_pf, where):
+    found = []
+    for row, slew in enumerate(SLEWS_NS):
+        found.append([])
+        for column, load in enumerate(cell.loads):
+            stop_s = stop_ns(cell, slew / RAMP_SHARE, load) * 1e-9
+            energy = internal_energy(charge[row][column], corner.vdd, load, stop_s, leakage_w, rising)
+            floor = least_energy(input_pf, corner.vdd, stop_s)
+            if energy < floor:
+                raise CharacteriseError(f"{where}: internal energy {energy * 1e3:.4g} fJ at point {row} {column} is "
+                                        f"below {floor * 1e3:.4g} fJ, more than the input's gate charge can return")
+            found[-1].append(energy)
+    return found
+
+
 def jobs(cell, corner):
     found = [Job(cell.name, corner.name, "leakage", leakage_deck(cell, corner), len(logic.states(cell.inputs)),
                  read_leakage(cell, corner))]
@@ -441,6 +462,7 @@ def assemble(cell, corner, done):
     for pin in cell.inputs:
         rise, fall = results[f"{pin}_capacitance"]
         figures["inputs"].append({"name": pin, "capacitance": (rise + fall) / 2, "rise": rise, "fall": fall})
+    capacitance = {pin["name"]: pin["capacitance"] for pin in figures["inputs"]}
     mean_leakage_w = sum(power for _, power in leakage) / len(leakage) * 1e-12
     for output in cell.outputs:
         timings = []
@@ -450,11 +472,8 @@ def assemble(cell, corner, done):
                 table = results[f"{arc.pin}_{arc.output}_{edge}"]
                 timing[f"cell_{edge}"] = table["delay"]
                 timing[f"{edge}_transition"] = table["slew"]
-                timing[f"{edge}_power"] = [
-                    [internal_energy(table["charge"][row][column], corner.vdd, load,
-                                     stop_ns(cell, slew / RAMP_SHARE, load) * 1e-9, mean_leakage_w, edge == "rise")
-                     for column, load in enumerate(cell.loads)]
-                    for row, slew in enumerate(SLEWS_NS)]
+                timing[f"{edge}_power"] = energy_table(cell, corner, table["charge"], edge == "rise", mean_leakage_w,
+                                                       capacitance[arc.pin], f"{cell.name} {arc.pin} to {output} {edge}")
             timings.append(timing)
         figures["outputs"].append({"name": output, "function": logic.liberty(cell.functions[output]),
                                    "max_capacitance": cell.loads[-1], "loads": cell.loads, "timings": timings})
@@ -506,6 +525,8 @@ def compare_cell(group, figures, path):
         raise CharacteriseError(f"{where}: the area reads back as {group['area']}")
     pins = {pin.args[0]: pin for pin in group.get_groups("pin")}
     for output in figures["outputs"]:
+        if output["timings"] and pins[output["name"]]["max_capacitance"] is None:
+            raise CharacteriseError(f"{where}: {output['name']} has no max_capacitance when read back")
         for timing in output["timings"]:
             found = next((item for item in pins[output["name"]].get_groups("timing")
                           if item["related_pin"] == timing["related"]), None)
@@ -515,6 +536,11 @@ def compare_cell(group, figures, path):
                 read = found.get_groups(table)[0].get_array("values")
                 if read.shape != (len(SLEWS_NS), len(output["loads"])):
                     raise CharacteriseError(f"{where}: {table} reads back as {read.shape[0]} x {read.shape[1]}")
+                last = found.get_groups(table)[0].get_array("index_2")[0][-1]
+                most = float(pins[output["name"]]["max_capacitance"])
+                if not math.isclose(most, last, rel_tol=1e-5):
+                    raise CharacteriseError(f"{where}: {output['name']} has max_capacitance {most:g} pF, and its "
+                                            f"{table} table ends at {last:g} pF")
                 for row, expected in zip(read.tolist(), timing[table]):
                     for got, want in zip(row, expected):
                         if not math.isclose(got, want, rel_tol=1e-5, abs_tol=1e-9):

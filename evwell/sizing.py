@@ -102,8 +102,12 @@ def cost(figures, bounds):
     return math.log(figures.power / bounds.power)
 
 
-def better(first, second, bounds):
-    return first if cost(first, bounds) <= cost(second, bounds) else second
+def best(found, bounds):
+    """The least costly figures; the first one seen wins a tie."""
+    found = list(found)
+    if not found:
+        raise SizingError("no sizing was simulated")
+    return min(found, key=lambda figures: cost(figures, bounds))
 
 
 # NETLISTS
@@ -343,19 +347,19 @@ def size(target, schematic, out, seed=1, budget=None):
     annealing = max(1, round(ANNEALING_SHARE * budget))
     optimize.dual_annealing(objective, [(least, most) for _, least, most in space], seed=seed,
                             maxfun=annealing, no_local_search=True, x0=start_widths)
-    best = min(seen.values(), key=lambda found: cost(found, bounds))
-    refine(objective, [dict(best.sizes)[name] for name in names], space, budget - counts["calls"])
-    best = min(seen.values(), key=lambda found: cost(found, bounds))
-    return Result(dict(best.sizes), best, kit, bounds, counts["runs"], counts["calls"],
+    chosen = best(seen.values(), bounds)
+    refine(objective, [dict(chosen.sizes)[name] for name in names], space, budget - counts["calls"])
+    chosen = best(seen.values(), bounds)
+    return Result(dict(chosen.sizes), chosen, kit, bounds, counts["runs"], counts["calls"],
                   time.monotonic() - began, start)
 
 
 def refine(objective, widths, space, calls):
     """Compass search: try each width a step up and down, keep any gain, halve the step when none."""
-    here, best, step = list(widths), None, PATTERN_STEP
+    here, lowest, step = list(widths), None, PATTERN_STEP
     if calls <= 0:
         return here
-    best, calls = objective(here), calls - 1
+    lowest, calls = objective(here), calls - 1
     while step >= tp.GRID - 1e-9 and calls > 0:
         gained = False
         for index, (_, least, most) in enumerate(space):
@@ -367,8 +371,8 @@ def refine(objective, widths, space, calls):
                 if trial[index] == here[index]:
                     continue
                 value, calls = objective(trial), calls - 1
-                if value < best:
-                    here, best, gained = trial, value, True
+                if value < lowest:
+                    here, lowest, gained = trial, value, True
         if not gained:
             step /= 2
     return here

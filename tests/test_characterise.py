@@ -5,7 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from evwell import characterise, logic, ngspice, rows
-from evwell.characterise import Arc, CharacteriseError, Cell, Corner
+from evwell.characterise import Arc, CharacteriseError, Cell, Corner, Job
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = "tests/cases/characterise"
@@ -29,10 +29,41 @@ def run(tmp_path, case, out=None):
                                      run_folder=tmp_path / "run")
 
 
+def charge_for(energy_pj, cell, row, column, leakage_w, rising):
+    """Supply charge at one point that gives an internal energy, the inverse of internal_energy."""
+    stop_s = characterise.stop_ns(cell, characterise.SLEWS_NS[row] / characterise.RAMP_SHARE, cell.loads[column]) * 1e-9
+    load_j = cell.loads[column] * 1e-12 * TT.vdd ** 2 if rising else 0.0
+    return (energy_pj * 1e-12 + leakage_w * stop_s + load_j) / TT.vdd, stop_s
+
+
+def energy_charges(cell, energy_pj, rising):
+    return [[charge_for(energy_pj, cell, row, column, 50e-12, rising)[0] for column in range(len(cell.loads))]
+            for row in range(len(characterise.SLEWS_NS))]
+
+
+def finished(cell, charges=None, capacitance=(0.002, 0.002)):
+    """Jobs of an inverting one-input cell as the pool returns them: 40 and 60 pW of leakage, and 5 fJ of
+    internal energy at every point unless charges gives an edge's table."""
+    grid = [[0.05] * len(cell.loads) for _ in characterise.SLEWS_NS]
+    results = {"leakage": [({"A": 0}, 40.0), ({"A": 1}, 60.0)], "A_capacitance": capacitance}
+    for edge in ("rise", "fall"):
+        charge = (charges or {}).get(edge) or energy_charges(cell, 0.005, edge == "rise")
+        results[f"A_Y_{edge}"] = {"delay": grid, "slew": grid, "charge": charge}
+    return [Job(cell.name, "tt", name, "", 0, None, result) for name, result in results.items()]
+
+
 # WHOLE RUNS ON A SMALL GRID
-def test_schematic_inverter_gives_a_library(tmp_path, small_grid):
-    path, = run(tmp_path, "schematic")
-    library = parse_liberty(path.read_text())
+@pytest.fixture(scope="module")
+def schematic_library(tmp_path_factory):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "SLEWS_NS", (0.0186, 0.0966))
+        patch.setattr(characterise, "LOADS_PF", (0.001, 0.0234))
+        path, = run(tmp_path_factory.mktemp("schematic"), "schematic")
+    return parse_liberty(path.read_text())
+
+
+def test_schematic_inverter_gives_a_library(schematic_library):
+    library = schematic_library
     cell = next(group for group in library.get_groups("cell") if group.args[0] == "ev_inv_1")
     states = {str(group["when"]).strip('"'): float(group["value"]) for group in cell.get_groups("leakage_power")}
     assert set(states) == {"A", "!A"}
@@ -41,6 +72,37 @@ def test_schematic_inverter_gives_a_library(tmp_path, small_grid):
     rise = timing.get_groups("cell_rise")[0].get_array("values")
     assert rise.shape == (2, 2)
     assert rise[0][1] > rise[0][0] > 0 and rise[1][0] > rise[0][0]
+
+
+def test_edge_energy_against_a_second_simulation(tmp_path, schematic_library):
+    """Point 1 1 (96.6 ps, 23.4 fF) of both power tables against a plain transient of the same cell: the
+    VDD and VNW charge of each edge over 15 ns, less the leakage of the states before and after the edge,
+    less C VDD^2 on the rising output only."""
+    vdd, load, ramp = TT.vdd, 0.0234e-12, 0.0966 / characterise.RAMP_SHARE
+    deck = (f"* ev_inv_1, one table point in a plain transient\n.lib cornerMOSlv.lib {TT.section}\n"
+            f".include {ROOT / CASES / 'schematic' / 'ev_inv_1.spice'}\n.temp {TT.temp:g}\n"
+            f"vvdd vdd 0 {vdd}\nvvnw vnw 0 {vdd}\n"
+            f"vin a 0 pwl(0 0 2n 0 {2 + ramp:.6f}n {vdd} 17n {vdd} {17 + ramp:.6f}n 0)\n"
+            f"xdut a y vdd vnw 0 ev_inv_1\ncload y 0 {load}\n.tran 0.5p 31n 0 0.5p\n"
+            + "".join(f".meas tran q_{edge}_{source} integ i(v{source}) from={start}n to={start + 15}n\n"
+                      for edge, start in (("fall", 1), ("rise", 16)) for source in ("vdd", "vnw"))
+            + "".join(f".meas tran i_{state}_{source} avg i(v{source}) from={start}n to={start + 1}n\n"
+                      for state, start in (("high", 0.5), ("low", 15)) for source in ("vdd", "vnw"))
+            + ".end\n")
+    text, returncode, log = ngspice.run(deck, tmp_path / "run")
+    assert returncode == 0, log
+    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
+    leak_high = -vdd * (found["i_high_vdd"] + found["i_high_vnw"])
+    leak_low = -vdd * (found["i_low_vdd"] + found["i_low_vnw"])
+    second = {"fall": -vdd * (found["q_fall_vdd"] + found["q_fall_vnw"]) - (leak_high * 1e-9 + leak_low * 14e-9),
+              "rise": -vdd * (found["q_rise_vdd"] + found["q_rise_vnw"]) - (leak_low * 1e-9 + leak_high * 14e-9)
+              - load * vdd ** 2}
+
+    cell = next(group for group in schematic_library.get_groups("cell") if group.args[0] == "ev_inv_1")
+    power = next(pin for pin in cell.get_groups("pin") if pin.args[0] == "Y").get_groups("internal_power")[0]
+    for edge in ("rise", "fall"):
+        table = power.get_groups(f"{edge}_power")[0].get_array("values")[1][1] * 1e-12
+        assert table == pytest.approx(second[edge], abs=0.05e-15), edge
 
 
 def test_failed_measure_writes_no_liberty(tmp_path, small_grid):
@@ -146,6 +208,58 @@ def test_internal_energy_takes_the_load_from_a_rising_edge_only():
     assert characterise.internal_energy(5e-15, 1.2, 0.0, 1e-9, 1e-6, False) == pytest.approx(0.005)
 
 
+# An internal energy may be negative by the input's gate charge, C_in VDD^2 (2 fF, 2.88 fJ), and the
+# leakage resolution over the run. Leakage is the mean of 40 and 60 pW.
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("margin_fj, refused", [(-1e-3, True), (1e-3, False)])
+def test_negative_energy_past_the_input_charge_stops_the_cell(small_grid, edge, margin_fj, refused):
+    cell = case_cell()
+    charges = {edge: energy_charges(cell, 0.005, edge == "rise")}
+    _, stop_s = charge_for(0.0, cell, 1, 0, 50e-12, edge == "rise")
+    floor_pj = -(0.002 * TT.vdd ** 2 + characterise.LEAKAGE_RESOLUTION_PW * stop_s)
+    charges[edge][1][0], _ = charge_for(floor_pj + margin_fj * 1e-3, cell, 1, 0, 50e-12, edge == "rise")
+    done = finished(cell, charges)
+    if refused:
+        with pytest.raises(CharacteriseError, match=f"ev_case_1 A to Y {edge}: internal energy -2.881 fJ at point 1 0"):
+            characterise.assemble(cell, TT, done)
+    else:
+        timing = characterise.assemble(cell, TT, done)["outputs"][0]["timings"][0]
+        assert timing[f"{edge}_power"][1][0] == pytest.approx(floor_pj + margin_fj * 1e-3, abs=1e-9)
+
+
+def test_max_capacitance_is_the_last_load_of_the_cells_own_table(tmp_path, small_grid):
+    cell = case_cell(drive=4)
+    figures = characterise.assemble(cell, TT, finished(cell))
+    output, = figures["outputs"]
+    assert output["max_capacitance"] == cell.loads[-1] == pytest.approx(0.0936)
+    path = tmp_path / "evwell_tt.lib"
+    characterise.accept(characterise.render(TT, [figures]), path, [figures])
+    pin = next(pin for pin in parse_liberty(path.read_text()).get_groups("cell")[0].get_groups("pin")
+               if pin.args[0] == "Y")
+    assert float(pin["max_capacitance"]) == pytest.approx(0.0936)
+
+
+@pytest.mark.parametrize("value", [0.0234, 0.0937])
+def test_max_capacitance_off_its_table_is_refused_unwritten(tmp_path, small_grid, value):
+    cell = case_cell(drive=4)
+    figures = characterise.assemble(cell, TT, finished(cell))
+    figures["outputs"][0]["max_capacitance"] = value
+    path = tmp_path / "evwell_tt.lib"
+    with pytest.raises(CharacteriseError, match=f"max_capacitance {value} pF, and its cell_rise table ends at 0.0936 pF"):
+        characterise.accept(characterise.render(TT, [figures]), path, [figures])
+    assert not path.exists()
+
+
+def test_library_without_max_capacitance_is_refused_unwritten(tmp_path, small_grid):
+    cell = case_cell(drive=4)
+    figures = characterise.assemble(cell, TT, finished(cell))
+    text = re.sub(r"\n\s*max_capacitance : [^;]*;", "", characterise.render(TT, [figures]))
+    path = tmp_path / "evwell_tt.lib"
+    with pytest.raises(CharacteriseError, match="Y has no max_capacitance when read back"):
+        characterise.accept(text, path, [figures])
+    assert not path.exists()
+
+
 def test_loads_scale_with_drive():
     assert case_cell(drive=1).loads == characterise.LOADS_PF
     assert case_cell(drive=4).loads == (0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2)
@@ -197,6 +311,22 @@ def test_committed_library_holds_every_cell(corner):
     names = [group.args[0] for group in library.get_groups("cell")]
     assert names == rows.read_config(ROOT)["library"]["cells"]
     assert "VDD - 0.3 V and VDD + 0.3 V" in text
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_committed_max_capacitance_is_the_last_load_of_each_table(corner):
+    library = parse_liberty((ROOT / "lib" / f"evwell_{corner}.lib").read_text())
+    checked = 0
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            tables = [table for timing in pin.get_groups("timing") for name in ("cell_rise", "cell_fall")
+                      for table in timing.get_groups(name)]
+            tables += [table for power in pin.get_groups("internal_power") for name in ("rise_power", "fall_power")
+                       for table in power.get_groups(name)]
+            for table in tables:
+                assert float(pin["max_capacitance"]) == table.get_array("index_2")[0][-1], cell.args[0]
+                checked += 1
+    assert checked == 3 * 4
 
 
 def test_verilog_delays_are_the_tt_table_point():

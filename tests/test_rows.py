@@ -1,4 +1,5 @@
 import json
+import shutil
 from pathlib import Path
 
 import pytest
@@ -18,16 +19,42 @@ def test_project_rows_agree():
     assert rows.stale(".") == []
 
 
-def test_planted_stale_row_fails(tmp_path):
-    pending = copy_pending(tmp_path, (CASES / "stale_row").read_text())
-    problems = rows.stale(".", pending=pending)
-    assert len(problems) == 1
-    assert "todo:0.1:cell:ev_inv_1 names a cell that is built" in problems[0]
+@pytest.fixture
+def built_root(tmp_path):
+    """The project's configuration, deck and notes, with a routed block and one datasheet added."""
+    root = tmp_path / "project"
+    for folder in ("signoff", "rules", "doc"):
+        shutil.copytree(folder, root / folder)
+    if "routed" not in rows.read_config(root):
+        with (root / "signoff" / "evwell.toml").open("a") as config:
+            config.write((CASES / "routed.toml").read_text())
+    (root / "doc" / "cells").mkdir(exist_ok=True)
+    (root / "doc" / "cells" / "ev_inv_1.md").write_text("# ev_inv_1\n")
+    return root
 
 
-def test_todo_row_of_unbuilt_cell_passes(tmp_path):
-    pending = copy_pending(tmp_path, "todo:0.2:cell:ev_nokit_9        not built yet\n")
-    assert rows.stale(".", pending=pending) == []
+STALE = [line for line in (CASES / "stale_row").read_text().splitlines() if line.strip()]
+
+
+@pytest.mark.parametrize("row", STALE, ids=[row.split()[0] for row in STALE])
+def test_planted_stale_row_fails(tmp_path, built_root, row):
+    key = row.split()[0]
+    pending = copy_pending(tmp_path, row + "\n", whole=False)
+    problems = rows.stale(built_root, pending=pending, tests=CASES / "unmarked")
+    assert problems == [f"{pending}:1: {key} names a {key.split(':')[2]} that is built"]
+
+
+def test_every_kind_has_a_planted_stale_row():
+    assert {row.split()[0].split(":")[2] for row in STALE} == set(rows.KINDS)
+
+
+@pytest.mark.parametrize("row", STALE, ids=[row.split()[0] for row in STALE])
+def test_row_stands_in_an_empty_project(tmp_path, row):
+    root = tmp_path / "empty"
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff" / "evwell.toml").write_text("[library]\ncells = []\n")
+    pending = copy_pending(tmp_path, row + "\n", whole=False)
+    assert rows.stale(root, pending=pending, tests=CASES / "unmarked") == []
 
 
 def test_failing_case_without_row_fails(tmp_path):

@@ -28,6 +28,9 @@ EXPECTED = {
     "corner_touch": [NMOS_OPEN],
     "private_loop": ["its NMOS gates (1) lie in no one closed ptap ring between its edges"],
     "nested_loop": [],
+    "edge_at_limit": [],
+    "edge_past_left": ["its NMOS gates (1) lie in no one closed ptap ring between its edges"],
+    "edge_past_right": ["its PMOS gates (1) lie in no one closed ntap ring between its edges"],
     "no_ntap": ["no ntap Activ"],
     "empty_cell": ["no ptap Activ", "no ntap Activ"],
 }

@@ -21,7 +21,7 @@ def figures(power, rise, fall):
 def test_lower_power_wins_when_both_meet_the_bounds(order):
     low, high = figures(4e-6, 60e-12, 60e-12), figures(5e-6, 60e-12, 60e-12)
     pair = (low, high) if order == 0 else (high, low)
-    assert sizing.better(*pair, BOUNDS) is low
+    assert sizing.best(pair, BOUNDS) is low
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -38,14 +38,25 @@ def test_just_past_a_delay_bound_is_refused(edge):
 def test_a_sizing_past_the_bound_loses_to_a_costlier_one_within_it(order):
     cheap, dear = figures(1e-6, 70.1e-12, 69e-12), figures(9e-6, 60e-12, 60e-12)
     pair = (cheap, dear) if order == 0 else (dear, cheap)
-    assert sizing.better(*pair, BOUNDS) is dear
+    assert sizing.best(pair, BOUNDS) is dear
 
 
 def test_unmatched_edges_cost_more_than_any_power():
     matched, unmatched = figures(50e-6, 62e-12, 60e-12), figures(1e-6, 66e-12, 60e-12)
     assert unmatched.mismatch_pct == pytest.approx(9.524, abs=1e-3)
     assert sizing.WEAK <= sizing.cost(unmatched, BOUNDS) < sizing.STRONG
-    assert sizing.better(unmatched, matched, BOUNDS) is matched
+    assert sizing.best([unmatched, matched], BOUNDS) is matched
+
+
+def test_first_of_equal_costs_wins():
+    first, second = figures(4e-6, 60e-12, 61e-12), figures(4e-6, 61e-12, 60e-12)
+    assert sizing.best([first, second], BOUNDS) is first
+    assert sizing.best([second, first], BOUNDS) is second
+
+
+def test_nothing_to_choose_from_is_an_error():
+    with pytest.raises(SizingError, match="no sizing was simulated"):
+        sizing.best([], BOUNDS)
 
 
 def test_match_just_past_its_bound_is_weak():
@@ -132,6 +143,32 @@ def test_same_seed_gives_same_sizes(tmp_path):
     assert first.totals == second.totals
     assert first.runs == second.runs <= 9
     assert first.calls == 8
+
+
+# A stand-in evaluator whose power grows with one device's width and falls with the other's, so the
+# least cost lies at a different corner of the space in each order.
+@pytest.mark.parametrize("order", [("MN1", "MP1"), ("MP1", "MN1")])
+def test_size_returns_the_least_cost_it_simulated(tmp_path, monkeypatch, order):
+    schematic = cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")
+    target = sizing.TARGETS["ev_inv_1"]
+    kit = figures(5e-6, 60e-12, 60e-12)
+    growing, falling = order
+    simulated = []
+
+    def stand_in(target, schematic, totals, folder):
+        found = figures((1.0 + totals[growing] - 0.5 * totals[falling]) * 1e-6, 60e-12, 60e-12)
+        found.sizes = tuple(sorted(totals.items()))
+        simulated.append(found)
+        return found
+
+    monkeypatch.setattr(sizing, "reference", lambda target, schematic, folder: (kit, BOUNDS))
+    monkeypatch.setattr(sizing, "evaluate", stand_in)
+    result = sizing.size(target, schematic, tmp_path, seed=7, budget=12)
+    powers = sorted(found.power for found in simulated)
+    assert len(set(powers)) > 2
+    assert result.figures.power == powers[0]
+    assert result.totals == dict(result.figures.sizes)
+    assert result.totals[falling] > result.totals[growing]
 
 
 # ONE FIGURE AGAINST A HAND CALCULATION

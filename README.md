@@ -54,7 +54,7 @@ make test     # runs the tests
 | `signoff/` | configuration, the locked limits and the pending list |
 | `benches/` | ngspice decks: `rows/` for the cells without logic, `review/` for the plan review's cases |
 | `doc/` | template, sizing, rule and characterisation notes, design review table, results |
-| `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
+| `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted faults, `mutants/` for deliberate test bugs that the suite must catch |
 
 After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`. After `make lib`, `cp build/lib/*.lib lib/` updates the committed Liberty.
 

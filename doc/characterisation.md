@@ -29,7 +29,11 @@ The other figures are:
 - Internal energy: the charge from VDD and VNW over the whole run times VDD, less leakage over the run, and less C·VDD² of the load on a rising output.
 - Tie cells get their function and leakage. The tap and the filler get area and leakage only, with `dont_use` and `dont_touch`, and the filler is `is_filler_cell` like the kit's.
 
-The Liberty text is rendered from `evwell/templates/liberty.lib.j2`. liberty-parser reads it back, and each cell's area and every delay and slew table must read back as written before the file is moved into place. The header states that VNW = VDD and gives the window VDD − 0.3 V to VDD + 0.3 V.
+The internal energy of an edge can be negative. As the input rises, the charge of the PMOS gate's overlap and body capacitance flows back into VDD and VNW, and at a fast slew that outweighs the crowbar charge. ev_inv_1's falling output reaches −0.62 fJ at tt (96.6 ps, 1 fF), and sg13g2_inv_1 on our characteriser gives −0.60 fJ at the same point. The kit's own typical Liberty has 8 of its 526 output power tables with negative values. No more charge can come back than the input delivers, so an energy below −C_in·VDD² of the related pin, less the leakage resolution over the run, stops the cell. Our cells reach at most 0.19 of that bound (ev_inv_4 at tt).
+
+The Liberty text is rendered from `evwell/templates/liberty.lib.j2`. liberty-parser reads it back, and each cell's area and every delay and slew table must read back as written before the file is moved into place. Each output's `max_capacitance` must equal the last load of every one of its delay tables. The header states that VNW = VDD and gives the window VDD − 0.3 V to VDD + 0.3 V.
+
+`tests/test_characterise.py` holds point 1 1 (96.6 ps, 23.4 fF) of ev_inv_1's rise_power and fall_power, from a small-grid run on its schematic netlist, against a plain transient of the same cell. That second run integrates the VDD and VNW current of each edge over 15 ns, takes off the leakage of the states before and after the edge and, on the rising output only, C·VDD². Both edges agree within 0.01 fJ, and the test allows 0.05 fJ, where swapping the edges would move each by 33.7 fJ.
 
 The Verilog models carry a specify path delay for each arc, taken from the tt table at 96.6 ps and the second load. An SDF written from Liberty replaces them, and `tests/test_characterise.py` keeps them equal to the committed tt table.
 

@@ -90,6 +90,9 @@ The test layouts in `tests/cases/rules/` are lists of boxes in µm, one `LAYER x
 | corner_touch, two ring sides meeting at one point | fails, NMOS gate |
 | private_loop, the ptap ring cut and a small ptap loop around the NMOS | fails, no one ring between the edges |
 | nested_loop, a closed ring with a small ptap loop inside | passes |
+| edge_at_limit, ring sides drawn from the cell edges inwards, each hole exactly 0.15 µm in from both edges | passes |
+| edge_past_left, the left ptap side one grid step wider inwards (hole at 0.155 µm) | fails, no one ring between the edges |
+| edge_past_right, the right ntap side one grid step wider inwards | fails, no one ring between the edges |
 | tap_band, solid bands and no gates | passes |
 | no_ntap | fails, no ntap Activ |
 | empty_cell, a boundary only | fails, no ptap and no ntap Activ |

@@ -36,7 +36,7 @@ A sizing that misses a strong bound therefore always loses to one that meets it,
 
 Each device's total width is one variable, from one 0.15 µm finger up to its most fingers across the template's band (0.74 µm for the NMOS, 1.12 µm for the PMOS). The most fingers are the schematic's ng unless the cell's target allows more. A width is split into the fewest fingers that fit the band, and each finger is snapped to the 5 nm grid.
 
-The search starts at the schematic's sizes. scipy's `dual_annealing` with a fixed seed and no local search takes 60 % of a fixed count of objective calls. A compass search on the grid then starts from the best sizing found, steps each width by 0.08 µm up and down, and halves the step down to 5 nm, until the count is used or the step is below the grid. Every distinct sizing on the grid is simulated once, so the ngspice runs are fewer than the calls.
+The search starts at the schematic's sizes. scipy's `dual_annealing` with a fixed seed and no local search takes 60 % of a fixed count of objective calls. A compass search on the grid then starts from the best sizing found, steps each width by 0.08 µm up and down, and halves the step down to 5 nm, until the count is used or the step is below the grid. Every distinct sizing on the grid is simulated once, so the ngspice runs are fewer than the calls. The result is the least costly sizing simulated, the first one on a tie. `tests/test_sizing.py` runs the search on a stand-in evaluator whose power grows with one width and falls with the other, in both orders, and the result must be the least power it returned.
 
 ## Results
 
