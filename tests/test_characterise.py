@@ -10,12 +10,13 @@ from evwell.characterise import Arc, CharacteriseError, Cell, Corner, Job
 ROOT = Path(__file__).resolve().parent.parent
 CASES = "tests/cases/characterise"
 TT = Corner("tt", "mos_tt", 1.2, 25.0)
+SMALL_GRID = {"SLEWS_NS": (0.0186, 0.0966), "LOADS_PF": (0.001, 0.0234)}
 
 
 @pytest.fixture
 def small_grid(monkeypatch):
-    monkeypatch.setattr(characterise, "SLEWS_NS", (0.0186, 0.0966))
-    monkeypatch.setattr(characterise, "LOADS_PF", (0.001, 0.0234))
+    for name, values in SMALL_GRID.items():
+        monkeypatch.setattr(characterise, name, values)
 
 
 def case_cell(name="ev_case_1", text="~A", inputs=("A",), drive=1):
@@ -56,8 +57,8 @@ def finished(cell, charges=None, capacitance=(0.002, 0.002)):
 @pytest.fixture(scope="module")
 def schematic_library(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterise, "SLEWS_NS", (0.0186, 0.0966))
-        patch.setattr(characterise, "LOADS_PF", (0.001, 0.0234))
+        for name, values in SMALL_GRID.items():
+            patch.setattr(characterise, name, values)
         path, = run(tmp_path_factory.mktemp("schematic"), "schematic")
     return parse_liberty(path.read_text())
 

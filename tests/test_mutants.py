@@ -50,7 +50,7 @@ def test_named_tests_pass_unpatched(project):
     tests = sorted({test for patch in PATCHES for test in caught_by(patch)})
     returncode, outcomes, output = pytest_in(project, tests)
     assert returncode == 0, output
-    assert all(of(test, outcomes) and set(of(test, outcomes)) == {"PASSED"} for test in tests), output
+    assert all(set(of(test, outcomes)) == {"PASSED"} for test in tests), output
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[patch.stem for patch in PATCHES])
