@@ -16,11 +16,13 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/evwell_%.lib)
 KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_LIBS := $(CORNERS:%=build/kit/kit_%.lib)
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/evwell_block/base
+BLOCK := $(BLOCK_RESULTS)/6_final.odb
 
-.PHONY: all cells cell lef size extract lib kit-lib kit-table rules test signoff venv clean
+.PHONY: all cells cell lef size extract lib platform block kit-lib kit-table rules test signoff venv clean
 
 # THE LIBRARY
-all: cells extract lib rules
+all: cells extract lib block rules
 
 # PYTHON ENVIRONMENT
 $(VENV)/done: requirements.txt
@@ -60,6 +62,23 @@ $(LIBS) &: $(NETLISTS) $(CELLS:%=cells/%.v) $(CELLS:%=lef/%.lef) $(CHARACTERISER
 
 lib: $(LIBS)
 
+# ROUTED BLOCK, ORFS on a copy of the kit's platform with our cells laid over it
+build/platform/config.mk: $(GDS) $(LIBS) $(wildcard block/platform/*) evwell/platform.py | $(VENV)/done
+	$(if $(FLOW_HOME),,$(error FLOW_HOME is not set, so the kit's ORFS platform cannot be found))
+	$(PY) -m evwell.platform --kit $(FLOW_HOME)/platforms/ihp-sg13g2 --overlay block/platform \
+		--out build/platform --site-lef build/lef/evwell_site.lef --lef $(CELLS:%=build/lef/%.lef) \
+		--lib $(LIBS) --gds $(GDS)
+
+platform: build/platform/config.mk
+
+# yosys-abc can hang on a long TMPDIR, so the flow gets /tmp
+$(BLOCK): build/platform/config.mk $(filter-out block/platform,$(wildcard block/*))
+	rm -rf build/block
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
+		PLATFORM_DIR=$(abspath build/platform) WORK_HOME=$(abspath build/block)
+
+block: $(BLOCK)
+
 # KIT CELLS ON OUR CHARACTERISER, for comparison only and never in build/lib
 $(KIT_NETLISTS) &: $(CONFIG)
 	signoff extract $(CONFIG) $(KIT_CELLS)
@@ -76,8 +95,8 @@ kit-table: $(KIT_LIBS) | $(VENV)/done
 rules: $(GDS) | $(VENV)/done
 	$(PY) -m evwell.rules $(CELLS)
 
-# the kit test reads the kit cells' Liberty
-test: $(KIT_LIBS) | $(VENV)/done
+# the kit test reads the kit cells' Liberty, the block test the routed DEF
+test: $(KIT_LIBS) $(BLOCK) | $(VENV)/done
 	$(PY) -m pytest -q tests
 
 signoff: all

@@ -15,13 +15,13 @@ Each finding of the plan's design review is listed with the case that fails, its
    * - R1
      - The kit platform's ``config.mk`` assigns ``PLACE_SITE``, the tie cells, the smallest buffer and the ABC driver after the design's config, so the block would be floorplanned on kit rows with kit tie cells. ``[routed]`` named a path that ORFS does not write.
      - high
-     - Our platform copy replaces those lines, and ``[routed]`` names ORFS's result files.
-     - signoff's routed check, and the block's DEF with only ``evwell_site`` rows and ev\_ cells. Issue: the routed block.
+     - ``evwell/platform.py`` copies the kit's platform to ``build/platform/`` and replaces, in place, each setting that ``block/platform/config.mk`` names (``doc/block.md``). ``[routed]`` names ``6_final.odb`` and ``6_final.gds`` under ORFS's results folder for the block.
+     - signoff's routed check in CI; ``tests/test_block.py`` reads the final DEF (every row on ``evwell_site``, every instance an evwell cell); ``tests/test_platform.py`` checks that the overlay replaces exactly the settings it names, on a small case and on the kit's ``config.mk``.
    * - R2
      - Global placement's ``remove_buffers`` and the floorplan's repair step delete ev_buf_2 or swap drives, so the block no longer uses every cell.
      - high
-     - Every block instance is dont_touch before floorplan.
-     - The routed check's ``uses/`` items. Issue: the routed block.
+     - ``block/dont_touch.tcl`` sets every block instance dont_touch before floorplan, after joining the supply pins, because ``global_connect`` skips a dont_touch instance.
+     - The routed check's ``uses/`` items in CI; ``tests/test_block.py`` checks that every instance of the synthesised netlist keeps its master in the final DEF and that no logic cell was added.
    * - R3
      - Magic's sg13_lv_nmos and sg13_lv_pmos defaults put a gate contact at both ends and Via1 on every terminal, which shorts the gate to a rail and lands Metal2 beside the VNW track.
      - high

@@ -1,0 +1,1 @@
+tapcell -tapcell_master ev_tap_bias -distance 14.4

@@ -1,0 +1,97 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from evwell import rows
+
+RESULTS = Path("build/block/results/ihp-sg13g2/evwell_block/base")
+SYNTHESISED = RESULTS / "1_2_yosys.v"
+FINAL = RESULTS / "6_final.def"
+
+
+def read(path):
+    assert path.is_file(), f"{path}: run make block first"
+    return path.read_text()
+
+
+def def_section(text, name):
+    match = re.search(rf"^{name} \d+ ;\n(.*?)^END {name}", text, re.MULTILINE | re.DOTALL)
+    assert match, f"no {name} section"
+    return match[1]
+
+
+def components(text):
+    """Instance name and master of each DEF component, with escapes removed."""
+    found = re.findall(r"^\s*- (\S+) (\S+)", def_section(text, "COMPONENTS"), re.MULTILINE)
+    return {name.replace("\\", ""): master for name, master in found}
+
+
+def synthesised_instances(text):
+    found = re.findall(r"^\s*(ev_\w+)\s+(\\\S+ |[\w.$\[\]]+)\s*\(", text, re.MULTILINE)
+    assert found, "no instance in the synthesised netlist"
+    return {name.strip().lstrip("\\"): master for master, name in found}
+
+
+# ROWS AND CELLS (design review R1)
+def test_rows_are_all_on_our_site():
+    sites = re.findall(r"^ROW \S+ (\S+) ", read(FINAL), re.MULTILINE)
+    assert sites and set(sites) == {"evwell_site"}
+
+
+def test_every_instance_is_a_library_cell():
+    library = set(rows.read_config(".")["library"]["cells"])
+    masters = set(components(read(FINAL)).values())
+    assert masters <= library, f"not ours: {sorted(masters - library)}"
+
+
+def test_block_uses_every_library_cell():
+    library = set(rows.read_config(".")["library"]["cells"])
+    assert set(components(read(FINAL)).values()) == library
+
+
+# NOTHING DELETED OR SWAPPED (design review R2)
+def test_every_synthesised_instance_keeps_its_master():
+    final = components(read(FINAL))
+    synthesised = synthesised_instances(read(SYNTHESISED))
+    changed = {name: (master, final.get(name)) for name, master in synthesised.items()
+               if final.get(name) != master}
+    assert not changed, f"deleted or swapped: {changed}"
+
+
+def test_no_logic_cell_was_added_after_synthesis():
+    final = components(read(FINAL))
+    synthesised = synthesised_instances(read(SYNTHESISED))
+    added = {name: master for name, master in final.items()
+             if name not in synthesised and master not in ("ev_tap_bias", "ev_fill_1")}
+    assert not added
+
+
+# VNW
+def test_vnw_is_a_fixed_pin_on_its_own_net():
+    pins = def_section(read(FINAL), "PINS")
+    vnw = re.search(r"^\s*- VNW \+ NET (\S+)(.*?);", pins, re.MULTILINE | re.DOTALL)
+    assert vnw and vnw[1] == "VNW"
+    assert "+ FIXED" in vnw[2] and "LAYER Metal4" in vnw[2]
+
+
+def test_vnw_has_a_via_stack_at_every_tap():
+    text = read(FINAL)
+    taps = sum(master == "ev_tap_bias" for master in components(text).values())
+    special = def_section(text, "SPECIALNETS")
+    vnw = re.search(r"^\s*- VNW (.*?);", special, re.MULTILINE | re.DOTALL)
+    assert vnw
+    assert taps > 0
+    assert len(re.findall(r"\) Via2_s\b", vnw[1])) == taps
+    assert len(re.findall(r"\) Via3_s\b", vnw[1])) == taps
+
+
+# PARSERS ON A CASE
+def test_components_reads_escaped_names():
+    text = "COMPONENTS 2 ;\n    - lanes\\[0\\].chain_0 ev_inv_1 + PLACED ( 1 2 ) N ;\n    - x ev_buf_2 ;\nEND COMPONENTS\n"
+    assert components(text) == {"lanes[0].chain_0": "ev_inv_1", "x": "ev_buf_2"}
+
+
+def test_missing_section_fails():
+    with pytest.raises(AssertionError, match="no COMPONENTS section"):
+        components("DESIGN x ;\nEND DESIGN\n")

@@ -7,7 +7,7 @@ The library is built from source. Each cell is sized on its schematic first (`do
 ## Set-up
 
 ```
-make          # builds the library: GDS and LEF, extracted netlists, Liberty at tt and ss, our rule deck
+make          # builds the library: GDS and LEF, extracted netlists, Liberty at tt and ss, the routed block, our rule deck
 make test     # runs the tests
 ```
 
@@ -18,12 +18,13 @@ make test     # runs the tests
 | `make cells` | GDS and LEF of every cell under `build/` | CDL schematics, generator |
 | `make extract` | `signoff extract`, netlists under `build/extracted/` | GDS |
 | `make lib` | Liberty at tt and ss in `build/lib/` (`doc/characterisation.md`) | extracted netlists, Verilog models, committed LEF |
+| `make block` | the routed block, ORFS on our copy of the kit's platform, under `build/block/` (`doc/block.md`) | GDS, LEF, Liberty, `block/` |
 | `make rules` | our own rule deck on the cells and their rows (`doc/rules.md`) | GDS |
 | `make kit-lib` | the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 on our characteriser, in `build/kit/` | the kit cells' netlists from `signoff extract` |
 | `make kit-table` | prints the comparison with the kit of `doc/characterisation.md` | committed and kit-cell Liberty, the kit's Liberty |
 | `make size CELL=ev_inv_1` | sizes one cell at tt and prints its CDL device lines; not part of CI | schematic bench |
 
-`make test` runs `make kit-lib` first, because one test holds a kit-cell delay against a plain transient. The kit cells never go into `build/lib/`, where signoff's `[[rebuilt]]` check would find a Liberty file with no committed copy.
+`make test` runs `make kit-lib` and `make block` first, because one test holds a kit-cell delay against a plain transient and another reads the routed block's DEF. The kit cells never go into `build/lib/`, where signoff's `[[rebuilt]]` check would find a Liberty file with no committed copy.
 
 ## Tools
 
@@ -32,6 +33,7 @@ make test     # runs the tests
 | Magic, with the kit's `ihp-sg13g2.magicrc` | transistors from the tech's device generators |
 | KLayout Python module | the template, wiring, pins and LEF |
 | ngspice | sizing, benches and characterisation |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys and OpenROAD | the routed block, on a copy of the kit's ihp-sg13g2 platform |
 | `signoff` | the project's sign-off |
 | ihp-sg13g2 under `$PDK_ROOT` | rules, device generators, models |
 
@@ -48,12 +50,13 @@ make test     # runs the tests
 | `evwell/` | template, CDL reader, sizing, Magic device runner, layout, LEF writer, characteriser, own checks |
 | `evwell/cells/` | one module per cell family |
 | `cells/` | CDL schematics and functional Verilog models |
+| `block/` | the routed block: Verilog, SDC, ORFS `config.mk`, the VNW grid script and the platform overlay in `platform/` |
 | `lef/` | committed LEF, compared with the rebuilt files by signoff |
 | `lib/` | committed Liberty at tt and ss, compared with the rebuilt files by signoff |
 | `rules/` | our own KLayout rule deck |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `benches/` | ngspice decks: `rows/` for the cells without logic, `review/` for the plan review's cases |
-| `doc/` | template, sizing, rule and characterisation notes, design review table, results |
+| `doc/` | template, sizing, rule, characterisation and block notes, design review table, results |
 | `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted faults, `mutants/` for deliberate test bugs that the suite must catch |
 
 After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`. After `make lib`, `cp build/lib/*.lib lib/` updates the committed Liberty.
