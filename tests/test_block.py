@@ -8,6 +8,8 @@ from evwell import rows
 RESULTS = Path("build/block/results/ihp-sg13g2/evwell_block/base")
 SYNTHESISED = RESULTS / "1_2_yosys.v"
 FINAL = RESULTS / "6_final.def"
+ROUTE_LOG = Path("build/block/logs/ihp-sg13g2/evwell_block/base/5_2_route.log")
+SITE_UM = (0.48, 5.46)
 
 
 def read(path):
@@ -45,11 +47,6 @@ def test_every_instance_is_a_library_cell():
     assert masters <= library, f"not ours: {sorted(masters - library)}"
 
 
-def test_block_uses_every_library_cell():
-    library = set(rows.read_config(".")["library"]["cells"])
-    assert set(components(read(FINAL)).values()) == library
-
-
 # NOTHING DELETED OR SWAPPED (design review R2)
 def test_every_synthesised_instance_keeps_its_master():
     final = components(read(FINAL))
@@ -84,6 +81,26 @@ def test_vnw_has_a_via_stack_at_every_tap():
     assert taps > 0
     assert len(re.findall(r"\) Via2_s\b", vnw[1])) == taps
     assert len(re.findall(r"\) Via3_s\b", vnw[1])) == taps
+
+
+# AREA BY HAND against the flow's report, which doc/block.md quotes
+def cell_area_um2(cell):
+    text = read(Path(f"build/lef/{cell}.lef"))
+    width, height = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", text).groups()
+    return float(width) * float(height)
+
+
+def test_design_area_and_utilisation_by_hand():
+    text = read(FINAL)
+    placed = [master for master in components(text).values() if master != "ev_fill_1"]
+    area = sum(cell_area_um2(master) for master in placed)
+    sites = sum(int(count) for count in re.findall(r"^ROW \S+ \S+ \d+ \d+ \S+ DO (\d+) BY 1 ", text, re.MULTILINE))
+    core = sites * SITE_UM[0] * SITE_UM[1]
+
+    reported = re.search(r"Design area (\d+) um\^2 (\d+)% utilization", read(ROUTE_LOG))
+    assert reported, f"{ROUTE_LOG}: no design area line"
+    assert abs(area - int(reported[1])) <= 1
+    assert abs(100 * area / core - int(reported[2])) <= 1
 
 
 # PARSERS ON A CASE

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 MUTANTS = Path("tests/mutants")
-COPIED = ("cells", "doc", "evwell", "lef", "lib", "rules", "signoff", "tests")
+COPIED = ("block", "cells", "doc", "evwell", "lef", "lib", "rules", "signoff", "tests")
 PATCHES = sorted(MUTANTS.glob("*.patch"))
 
 
@@ -24,6 +24,8 @@ def caught_by(patch):
 def copy_project(target):
     for folder in COPIED:
         shutil.copytree(folder, target / folder, ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
+    # the VNW grid tests read the built LEF and Liberty, which no patch touches
+    (target / "build").symlink_to(Path("build").resolve())
     return target
 
 

@@ -38,7 +38,7 @@ The latch and clock-gate map files still name kit cells. Synthesis uses them onl
 Other settings of the design's `config.mk`:
 
 - Every instance is set dont_touch before floorplan (`block/dont_touch.tcl`), so that neither the floorplan's repair step nor global placement's `remove_buffers` can delete an ev_buf_2 or swap a drive. `global_connect` skips a dont_touch instance, so the same script joins the supply pins first. Once the block has registers, clock sinks must stay free for clock tree synthesis.
-- tapcell places ev_tap_bias every 14.4 µm in a checkerboard.
+- tapcell places ev_tap_bias in a checkerboard on columns 14.4 µm apart, so a row holds a tap every 28.8 µm. The lowest and highest rows get a tap on every column.
 - `OR_SEED = 7`, `CORE_UTILIZATION = 45`, `PLACE_DENSITY = 0.60`.
 - Fillers come after routing, so `block/connect_fill.tcl` runs `global_connect` again to join their VDD, VSS and VNW pins.
 
@@ -68,15 +68,15 @@ pdngen cannot draw VNW. We tried it on the block's `2_3_floorplan_tapcell.odb` w
 | die area | 70.51 × 70.51 µm |
 | utilisation before fill | 50 % (1806 µm²) |
 | detailed route | 0 violations |
-| worst setup slack at tt | 1.19 ns of 2 ns |
-| flow time on 2 cores | FLOWTIME |
+| flow time on 2 cores | 1 min 14 s for `make block` after the platform copy, of which the ORFS step logs add up to 33 s (global route 13 s, detailed route 15 s) |
 
-The figures come from `make block` at FLOWREF. The flow time is the ORFS steps alone, timed in the clean-clone CI run of that commit under `taskset -c 0,1`.
+The figures come from the clean-clone CI run of afe8034 on 2026-12-20, held to 2 cores with `taskset -c 0,1`. The flow time is a second `make block` in that clone, under the same `taskset`, once `build/block` was removed. A local run on 8 cores gave the same instance counts, areas and route violations.
 
 ## Checks
 
 - signoff's routed check judges `6_final.gds` with the kit's DRC and LVS decks and checks that every row cell is used as now drawn. It does not judge the block's timing, antennas or density. The kit's density rules fail on a block without metal fill, which a tape-out flow adds.
-- `tests/test_block.py` reads the final DEF: every row is on `evwell_site`, every instance is an evwell cell and every cell is used, every instance of the synthesised netlist keeps its master, no logic cell is added after synthesis, VNW is a FIXED Metal4 pin, and its special net holds a Via2 and a Via3 at every tap.
+- `tests/test_block.py` reads the final DEF: every row is on `evwell_site`, every instance is an evwell cell, every instance of the synthesised netlist keeps its master, no logic cell is added after synthesis, VNW is a FIXED Metal4 pin, and its special net holds a Via2 and a Via3 at every tap. It also sums the cell areas from the DEF and the LEF and holds them against the design area and utilisation that the flow reports after routing.
+- The block's timing is not reported here. It has no register yet, and the registered path comes with its own timing report.
 - `tests/test_vnw_grid.py` runs `block/vnw_grid.tcl` in OpenROAD on a three-row floorplan and compares the stripes, straps, pins and via stacks with the rows and taps that OpenDB reports, and runs the script with each of its inputs missing.
 - `tests/test_platform.py` runs the overlay on a small platform in `tests/cases/platform/` and on the kit's.
 
