@@ -27,7 +27,7 @@ def logical_lines(text):
 
 
 def settings(text, source):
-    """Name and whole text of each top-level assignment, in file order."""
+    """Name and whole text of each assignment, in file order. Any other line but a comment is refused."""
     found = []
     for physical in logical_lines(text):
         match = ASSIGNMENT.match(physical[0])
@@ -72,7 +72,7 @@ def overlay_config(kit_text, overlay_text, source="overlay"):
 
 # LEF
 def merged_lef(site_lef, cell_lefs):
-    """One LEF with the site first and each macro once, as ORFS reads SC_LEF."""
+    """One LEF with the site ahead of the macros, for SC_LEF."""
     body = []
     for path in [site_lef, *cell_lefs]:
         text = Path(path).read_text()

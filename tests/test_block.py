@@ -83,14 +83,14 @@ def test_vnw_has_a_via_stack_at_every_tap():
     assert len(re.findall(r"\) Via3_s\b", vnw[1])) == taps
 
 
-# AREA BY HAND against the flow's report, which doc/block.md quotes
+# DESIGN AREA FROM THE DEF AND LEF, against the report that doc/block.md quotes
 def cell_area_um2(cell):
     text = read(Path(f"build/lef/{cell}.lef"))
     width, height = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", text).groups()
     return float(width) * float(height)
 
 
-def test_design_area_and_utilisation_by_hand():
+def test_design_area_and_utilisation_from_def_and_lef():
     text = read(FINAL)
     placed = [master for master in components(text).values() if master != "ev_fill_1"]
     area = sum(cell_area_um2(master) for master in placed)
