@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-ASSIGNMENT = re.compile(r"^\s*(?:export\s+)?(?P<name>[A-Za-z_][A-Za-z0-9_]*)\s*(?P<operator>\?=|:=|\+=|=)")
+ASSIGNMENT = re.compile(r"^\s*(?:export\s+)?(?P<name>[A-Za-z_][A-Za-z0-9_]*)\s*(?:\?=|:=|\+=|=)")
 MERGED_LEF = "evwell.lef"
 
 
@@ -64,7 +64,7 @@ def overlay_config(kit_text, overlay_text, source="overlay"):
         else:
             output.extend(physical)
 
-    missing = sorted(set(replacements) - set(used))
+    missing = sorted(set(replacements) - used)
     if missing:
         raise PlatformError(f"{source}: the kit's config.mk has no top-level {', '.join(missing)} to replace")
     return "".join(output)

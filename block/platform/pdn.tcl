@@ -1,8 +1,5 @@
 # GLOBAL CONNECTIONS
-add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
-add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
-add_global_connection -net {VNW} -pin_pattern {^VNW$} -power
-global_connect
+source $::env(PLATFORM_DIR)/connect.tcl
 
 # VDD AND VSS GRID
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
