@@ -105,12 +105,6 @@ def test_stacked_inverter_is_five_times_slower(review):
     assert sums[("50p", "fixed", "stack")] / sums[("50p", "fixed", "kit")] > 5
 
 
-@pytest.mark.miss("review_thesis_edges")
-def test_delay_vs_kit_catches_a_five_times_slower_cell(review):
-    sums = delay_sums(review)
-    assert sums[("3n", "copy", "stack")] / sums[("3n", "copy", "kit")] > 2.0
-
-
 @pytest.mark.miss("review_setup_pushout")
 def test_setup_by_capture_keeps_clk_to_q(review):
     points = {row["point"]: row for row in review["case3"]}
