@@ -56,7 +56,7 @@ Each finding of the plan's design review is listed with the case that fails, its
      - signoff reads only ``evwell:`` rows, so a stale ``todo:`` or ``match:`` row, or a failing case with no ``miss:`` row, passes unseen.
      - medium
      - ``evwell/rows.py`` checks our own rows against the configuration, the built files, the last report and the cases marked miss.
-     - ``tests/test_rows.py``, with a planted stale row of every kind in ``tests/cases/rows/stale_row``, each of which must fail, and ``tests/mutants/rows_*_never_built.patch``, one for each kind, each caught by its row.
+     - ``tests/test_rows.py``, with a planted stale row of every kind in ``tests/cases/rows/stale_row``, each of which must fail, and ``tests/mutants/rows_*_never_built.patch``, one for each kind, each caught by its row. A ``match:`` row is read against the worst value that signoff's report keeps as ``spec.<row>``, tested on a copy of a real report's figures in ``tests/fixtures/rows/report.json``.
    * - R10
      - The critical-charge hand check C·ΔV misses a correct simulation by 3 to 6 times at τ_fall = 50 ps, because the restoring current acts during the pulse.
      - medium
@@ -70,13 +70,13 @@ Each finding of the plan's design review is listed with the case that fails, its
    * - R12
      - The thesis-bench hand models miss by several times, because crowbar energy dominates power at the bench's slew and the input ramp sets the delay.
      - high
-     - Hand models follow the bench as run: crowbar energy from our Liberty, ramp time to the DC switching level plus RC.
-     - For the sizer, ``tests/test_sizing.py`` holds ev_inv_1's sized power against C·V²·f plus the kit Liberty's internal energy (crowbar and own capacitance) and leakage at the sizing bench's slew, within 25 % (ratio 1.06), and the kit inverter's bench delays against its tables within 5 %. The thesis bench's pavg_nw and delay_rise_ns comparisons come with that bench. Issue: thesis bench.
+     - Hand models follow the bench as run. Power is C·V²·f of the load copy's pin plus leakage plus the rise and fall energy of our Liberty at the bench's 1.8 ns slew. The delay is held against our Liberty's 50 % delay plus two thirds of its 20 % to 80 % slew at the same slew and load.
+     - ``tests/test_thesis.py`` on the thesis_inv deck at tt: ``test_power_against_liberty_energy`` (194.7 nW against 197.4 nW, allowed 10 %), ``test_delay_against_liberty`` (bench over hand 0.89 rising and 0.94 falling, allowed 15 %, and each edge nearer its own hand value than the other's), ``test_delay_vs_kit_against_liberty_ratio`` (1.152 against 1.153 from our Liberty and the kit cell on our characteriser, allowed 3 %), and ``test_figures_against_ngspice_measures`` (every delay, edge and the power against ngspice's own measures of the same run, within 0.5 %). The plan's model of the input ramp to the DC sweep's 90 % level plus an RC lag lands 3.3 times below the bench, because at 3 ns edges the output is current-limited near the switching point. It stays in as ``test_delay_rise_against_ramp_and_rc``, listed as ``miss:thesis_delay_ramp_rc``. For the sizer, ``tests/test_sizing.py`` holds ev_inv_1's sized power against C·V²·f plus the kit Liberty's internal energy and leakage within 25 %.
    * - R13
      - The thesis's 45 ns and 6 µW bounds sit 90 to 350 times above SG13G2 figures, so a cell ten times too slow passes.
      - medium
      - Locked binding rows hold delay and power to twice the kit cell's in the same run.
-     - signoff spec rows inv_delay_vs_kit_bound, inv_pavg_vs_kit_bound, dff_delay_vs_kit_bound, dff_pavg_vs_kit_bound. Issues: thesis bench, flip-flop.
+     - signoff spec rows inv_delay_vs_kit_bound and inv_pavg_vs_kit_bound on the thesis_inv bench at tt and ss in CI; ``tests/test_thesis.py::test_slow_inverter_fails_the_kit_bound`` (case C2). dff_delay_vs_kit_bound and dff_pavg_vs_kit_bound come with the flip-flop.
    * - C1
      - Liberty, signoff's arcs and its logic check all take VNW = VDD, but the window lets a user trim VNW by 0.3 V. At ss, VNW = VDD + 0.3 V raises the PMOS threshold by 45 mV and slows the rising output of ev_inv_1 by 10 %, so a path closed with a few percent of slack fails. Flip-flop setup, hold and delay are never measured at a trimmed bias.
      - high
@@ -85,8 +85,8 @@ Each finding of the plan's design review is listed with the case that fails, its
    * - C2
      - The thesis bench's 3 ns edges and self-loaded cell hide a slow inverter. An inverter 5.6 times slower than sg13g2_inv_1 with 50 ps edges and equal loads scores 1.30 on delay_vs_kit and passes the bound of 2.0.
      - medium
-     - Keep the 3 ns pulse for the thesis figures. Take delay_vs_kit in the same run from a second pulse with 50 ps edges and equal fixed loads on both cells.
-     - ``tests/test_review_cases.py::test_delay_vs_kit_catches_a_five_times_slower_cell``, listed as ``miss:review_thesis_edges``. When the thesis bench is written, the case runs that bench with the slow inverter in place of ev_inv_1. Issue: thesis bench.
+     - Keep the 3 ns pulse for the thesis figures. Take delay_vs_kit in the same run from a second pulse with 50 ps edges, with each cell driving 10 fF.
+     - ``tests/test_thesis.py::test_slow_inverter_fails_the_kit_bound`` runs the thesis_inv deck at tt with the stacked inverter of ``tests/cases/thesis/slow_ev_inv_1.spice`` in place of ev_inv_1, and its delay_vs_kit of 5.62 must exceed the locked bound. ``miss:review_thesis_edges`` is dropped.
    * - C3
      - Bisection on "Q captures D" converges where CLK-to-Q is pushed out. For sg13g2_dfrbp_1 at tt the least capturing setup is 94.7 ps with CLK-to-Q 2.3 times its normal value, while CLK-to-Q is only 10 % late at 117.0 ps. The delay tables assume the normal CLK-to-Q, so a path that just meets setup is timed too early.
      - high

@@ -144,12 +144,11 @@ def match_problems(cell, figure, where, stretch, report):
     report = Path(report)
     if not report.is_file():
         return [f"{where}: match:{cell}:{figure} needs the last report, {report} is missing"]
-    values = {key: value for key, value in figure_values(json.loads(report.read_text())).items()
-              if key == spec["figure"] or key.startswith(spec["figure"] + "@")}
-    if not values:
-        return [f"{where}: the last report holds no {spec['figure']}"]
-    missed = [value for value in values.values()
-              if ("max" in spec and value > spec["max"]) or ("min" in spec and value < spec["min"])]
+    # signoff keeps a spec row's worst value over every corner as spec.<row>
+    value = figure_values(json.loads(report.read_text())).get(f"spec.{spec['name']}")
+    if value is None:
+        return [f"{where}: the last report holds no spec.{spec['name']} ({spec['figure']})"]
+    missed = ("max" in spec and value > spec["max"]) or ("min" in spec and value < spec["min"])
     if not missed:
         return [f"{where}: {cell} meets {spec['name']} in the last report, so the row must go"]
     return []

@@ -93,16 +93,38 @@ def test_missing_pending_list_fails(tmp_path):
 
 
 # MATCH ROWS AGAINST THE LAST REPORT
-# ckdiff_skew is a stretch row with max = 10 ps.
-@pytest.mark.parametrize("values, ok", [((12.0, 8.0), True), ((8.0, 12.0), True), ((8.0, 9.0), False), ((10.0,), False),
-                                        ((10.01,), True)])
-def test_match_row_follows_report(tmp_path, values, ok):
+# ckdiff_skew is a stretch row with max = 10 ps. signoff's report keeps the worst value over the corners
+# under spec.<row>, beside the other rows' figures.
+@pytest.mark.parametrize("value, ok", [(12.0, True), (10.0, False), (10.01, True), (8.0, False)])
+def test_match_row_follows_report(tmp_path, value, ok):
     report = tmp_path / "report.json"
-    figures = {f"ckdiff_skew.skew_abs_ps@{corner}": value for corner, value in zip(("tt", "ss"), values)}
-    report.write_text(json.dumps({"figures": figures}))
+    report.write_text(json.dumps({"figures": {"spec.ckdiff_skew": value, "spec.ckdiff_skew_sigma": 1.0,
+                                              "spec.inv_delay_vs_kit": 12.0}}))
     pending = copy_pending(tmp_path, "match:ev_ckdiff_2:skew_abs_ps   skew of the clock pair is over its goal\n")
     problems = rows.stale(".", pending=pending, report=report)
     assert (problems == []) == ok
+
+
+# the figures of the report that `signoff run --only spec` wrote on 2026-12-21, its other keys left out
+def test_match_row_reads_a_signoff_report():
+    report = Path("tests/fixtures/rows/report.json")
+    figures = json.loads(report.read_text())["figures"]
+    assert "spec.inv_delay_vs_kit" in figures
+    assert rows.match_problems("ev_inv_1", "delay_vs_kit", "row", rows_stretch(), report) == [
+        "row: ev_inv_1 meets inv_delay_vs_kit in the last report, so the row must go"]
+
+
+def rows_stretch():
+    config = rows.read_config(".")
+    return {(spec.get("cell"), spec.get("figure")): spec for spec in config["spec"] if spec.get("stretch")}
+
+
+def test_match_row_without_figure_fails(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": {"ckdiff_skew.skew_abs_ps": 12.0}}))
+    pending = copy_pending(tmp_path, "match:ev_ckdiff_2:skew_abs_ps   skew of the clock pair is over its goal\n")
+    problems = rows.stale(".", pending=pending, report=report)
+    assert any("holds no spec.ckdiff_skew" in problem for problem in problems)
 
 
 def test_match_row_without_report_fails(tmp_path):

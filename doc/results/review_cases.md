@@ -78,6 +78,8 @@ Both parts of the bench hide a weak cell. When the load is a copy of the cell, t
 
 **Conclusion.** The case holds on SG13G2, since stack_inv_1, 5.6 times slower than sg13g2_inv_1 with 50 ps edges and equal loads, scores 1.30 on the thesis bench and passes (slow_inv_1, 3.1 times slower, scores 0.69).
 
+The thesis bench (`benches/thesis_inv.sp`) now takes delay_vs_kit from a second pulse with 50 ps edges and 10 fF on each cell. `tests/test_thesis.py` runs that deck with stack_inv_1 in place of ev_inv_1 (`tests/cases/thesis/slow_ev_inv_1.spice`, extracted sg13g2_inv_1 beside it), and it scores 5.62, above the bound of 2.0. The case has therefore moved to our own bench, and this deck's C2 check is gone from `tests/test_review_cases.py`.
+
 ## C3: setup by bisection on capture
 
 The claim is that setup found by bisection on "Q captures D" converges where CLK-to-Q is pushed out, perhaps to twice its normal value.
