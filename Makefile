@@ -19,7 +19,7 @@ KIT_LIBS := $(CORNERS:%=build/kit/kit_%.lib)
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/evwell_block/base
 BLOCK := $(BLOCK_RESULTS)/6_final.odb
 
-.PHONY: all cells cell lef size extract lib platform block kit-lib kit-table rules test signoff venv clean
+.PHONY: all cells cell lef size extract lib platform block kit-lib kit-table corner-map rules test signoff venv clean
 
 # THE LIBRARY
 all: cells extract lib block rules
@@ -90,6 +90,10 @@ kit-lib: $(KIT_LIBS)
 
 kit-table: $(KIT_LIBS) | $(VENV)/done
 	$(PY) -m evwell.kit_table $(CORNERS)
+
+# STUDIES, outside CI
+corner-map: $(NETLISTS) $(KIT_NETLISTS) | $(VENV)/done
+	$(PY) -m evwell.studies.corners
 
 # OWN RULE DECK, on the cells as built
 rules: $(GDS) | $(VENV)/done
