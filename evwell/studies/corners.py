@@ -319,7 +319,7 @@ def render(results, limits, sections, conditions, run):
         f"| date | {run['date']} |",
         f"| commit | {run['commit']} |",
         f"| simulator | ngspice {run['ngspice']}, one process with one thread per section |",
-        f"| models | `{run['models']}` |",
+        f"| models | `{display(run['models'])}` |",
         f"| netlists | {', '.join(f'`{display(netlist)}`' for netlist in run['netlists'])} |",
         f"| run folders | `{display(run['folder'])}/<section>/` |",
         f"| wall time | {run['wall']:.1f} s on {run['workers']} workers, {run['summed']:.1f} s summed over the "
