@@ -19,7 +19,7 @@ KIT_LIBS := $(CORNERS:%=build/kit/kit_%.lib)
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/evwell_block/base
 BLOCK := $(BLOCK_RESULTS)/6_final.odb
 
-.PHONY: all cells cell lef size extract lib platform block kit-lib kit-table corner-map rules test signoff venv clean
+.PHONY: all cells cell lef size extract lib platform block kit-lib kit-table corner-map datasheets rules test signoff venv clean
 
 # THE LIBRARY
 all: cells extract lib block rules
@@ -94,6 +94,11 @@ kit-table: $(KIT_LIBS) | $(VENV)/done
 # STUDIES, outside CI
 corner-map: $(NETLISTS) $(KIT_NETLISTS) | $(VENV)/done
 	$(PY) -m evwell.studies.corners
+
+# DATASHEETS, from the committed views, the kit cells and signoff's last report (REPORT= names another)
+datasheets: $(GDS) $(KIT_LIBS) $(CORNERS:%=lib/evwell_%.lib) $(CELLS:%=lef/%.lef) $(CELLS:%=cells/%.cdl) \
+		$(CELLS:%=cells/%.v) $(CONFIG) signoff/pending evwell/datasheet.py | $(VENV)/done
+	$(PY) -m evwell.datasheet $(if $(REPORT),--report $(REPORT))
 
 # OWN RULE DECK, on the cells as built
 rules: $(GDS) | $(VENV)/done

@@ -46,7 +46,7 @@ Each finding of the plan's design review is listed with the case that fails, its
      - VNW had no window and nothing orders it at power-up. With VDD up and VNW at 0 every PMOS source junction is forward-biased by 1.2 V.
      - high
      - VNW stays within VDD − 0.3 V and VDD + 0.3 V, power-up included, stated in ``doc/template.md``, the README, every datasheet and the Liberty header. The 0.5 V trial at VNW = 0 is a study outside the window.
-     - The template note states it. ``tests/test_characterise.py`` checks that the Liberty writer prints the window and that both committed Liberty files carry it. The datasheet generator's test comes with the datasheets.
+     - The template note states it. ``tests/test_characterise.py`` checks that the Liberty writer prints the window and that both committed Liberty files carry it. ``tests/test_datasheet.py::test_every_datasheet_states_the_window`` checks every generated and committed datasheet, and ``test_window_follows_the_characteriser`` that the text follows ``VNW_WINDOW_V``. ``benches/body_bias.sp`` and ``doc/results/body_bias.md`` call the trial a study outside the window.
    * - R8
      - A fault patch to the generator with no build step is judged on the unpatched GDS, so the faults check fails.
      - medium

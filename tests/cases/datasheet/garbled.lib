@@ -1,0 +1,4 @@
+library (evwell_tt) {
+  cell (ev_inv_1) {
+    area : ;
+    pin (A) {
