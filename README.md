@@ -23,6 +23,8 @@ make test     # runs the tests
 | `make kit-lib` | the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 on our characteriser, in `build/kit/` | the kit cells' netlists from `signoff extract` |
 | `make kit-table` | prints the comparison with the kit of `doc/characterisation.md` | committed and kit-cell Liberty, the kit's Liberty |
 | `make size CELL=ev_inv_1` | sizes one cell at tt and prints its CDL device lines; not part of CI | schematic bench |
+| `make corner-map` | the thesis inverter bench at the five model sections, into `doc/results/corner_map.md`; not part of CI | extracted ev_inv_1 and sg13g2_inv_1 |
+| `make datasheets` | `doc/cells/<cell>.md` and a layout picture of every cell; not part of CI | committed LEF and Liberty, kit cells on our characteriser, GDS, the last signoff report |
 
 `make test` runs `make kit-lib` and `make block` first, because one test holds a kit-cell delay against a plain transient and another reads the routed block's DEF. The kit cells never go into `build/lib/`, where signoff's `[[rebuilt]]` check would find a Liberty file with no committed copy.
 
@@ -38,6 +40,17 @@ make test     # runs the tests
 | ihp-sg13g2 under `$PDK_ROOT` | rules, device generators, models |
 
 `signoff run signoff/evwell.toml` judges what `make` has built, and `make signoff` runs it after the build. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that still fail are listed in `signoff/pending`, one row each with its reason.
+
+## Benches and studies
+
+signoff runs our own benches at tt and ss on the extracted netlists and holds their figures against the locked rows of `signoff/evwell.limits.toml`. `evwell/thesis.py` reads what each deck writes and prints the figures.
+
+| bench or study | what it measures | results |
+|---|---|---|
+| thesis_inv (`benches/thesis_inv.sp`) | the thesis's inverter bench on ev_inv_1 beside sg13g2_inv_1: levels, edges, delays and power, and the delay against the kit at 50 ps edges | `doc/results/thesis_inverter.md` |
+| body_bias (`benches/body_bias.sp`) | the thesis's inverted body-bias trial at VDD = 0.5 V, with VNW = VDD and VNW = 0, a study outside the VNW window | `doc/results/body_bias.md` |
+| tap_bias, fill (`benches/rows/`) | leakage and VNW capacitance of the cells without logic | signoff's spec table |
+| corner map (`make corner-map`) | the thesis bench at mos_tt, mos_ss, mos_ff, mos_sf and mos_fs | `doc/results/corner_map.md` |
 
 ## CI
 
