@@ -48,7 +48,7 @@ ev_tap_bias has no timing arcs.
 
 ## Testbench figures
 
-These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict PARTIAL, written at 2026-12-21 00:50 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
+These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 01:23 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
 
 | row | measures | limit | where | value | status |
 |---|---|---|---|---|---|
