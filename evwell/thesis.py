@@ -113,30 +113,37 @@ def first_after(found, start, what):
     return later[0]
 
 
+def trigger(time, vin, vdd, output_edge, number):
+    """The number-th input edge at 50 % that moves the output this way, and the input edge before it.
+
+    The output's edge is looked for after the earlier input edge, not after the trigger, so that an output
+    that passes its level before the input reaches 50 % gives a negative delay rather than the next period's.
+    """
+    opposite = {"rise": "fall", "fall": "rise"}
+    if output_edge not in opposite:
+        raise BenchError(f"no output edge {output_edge}")
+    input_edge = opposite[output_edge]
+    moment = nth(crossings(time, vin, DELAY_INPUT * vdd, input_edge), number, f"the input {input_edge}")
+    earlier = [edge for edge in crossings(time, vin, DELAY_INPUT * vdd, output_edge) if edge < moment]
+    return moment, earlier[-1] if earlier else time[0]
+
+
 def delay(time, vin, vout, vdd, output_edge, number=EDGE_NUMBER):
     """Input 50 % to output 90 % rising or 10 % falling, on the number-th input edge; seconds."""
-    if output_edge == "rise":
-        input_edge, level = "fall", DELAY_RISE_OUTPUT
-    elif output_edge == "fall":
-        input_edge, level = "rise", DELAY_FALL_OUTPUT
-    else:
-        raise BenchError(f"no output edge {output_edge}")
-    trigger = nth(crossings(time, vin, DELAY_INPUT * vdd, input_edge), number, f"the input {input_edge}")
-    target = first_after(crossings(time, vout, level * vdd, output_edge), trigger,
+    moment, after = trigger(time, vin, vdd, output_edge, number)
+    level = DELAY_RISE_OUTPUT if output_edge == "rise" else DELAY_FALL_OUTPUT
+    target = first_after(crossings(time, vout, level * vdd, output_edge), after,
                          f"the output {output_edge} through {level:.0%}")
-    return target - trigger
+    return target - moment
 
 
 def transition(time, vin, vout, vdd, output_edge, number=EDGE_NUMBER):
     """10 % to 90 % of the output edge that the number-th input edge causes; seconds."""
-    input_edge = {"rise": "fall", "fall": "rise"}.get(output_edge)
-    if input_edge is None:
-        raise BenchError(f"no output edge {output_edge}")
+    _, after = trigger(time, vin, vdd, output_edge, number)
     start, end = (EDGE_LOW, EDGE_HIGH) if output_edge == "rise" else (EDGE_HIGH, EDGE_LOW)
-    trigger = nth(crossings(time, vin, DELAY_INPUT * vdd, input_edge), number, f"the input {input_edge}")
-    finish = first_after(crossings(time, vout, end * vdd, output_edge), trigger,
+    finish = first_after(crossings(time, vout, end * vdd, output_edge), after,
                          f"the output {output_edge} through {end:.0%}")
-    begun = [moment for moment in crossings(time, vout, start * vdd, output_edge) if moment < finish]
+    begun = [moment for moment in crossings(time, vout, start * vdd, output_edge) if after < moment < finish]
     if not begun:
         raise BenchError(f"the output {output_edge} does not pass {start:.0%} before {finish * 1e9:.4g} ns")
     return finish - begun[-1]

@@ -308,3 +308,10 @@ def test_bias_gains_keep_their_sense(tmp_path):
     assert found["tfall_gain"] == pytest.approx(1 / 1.5, rel=0.02)
     assert found["pavg_increase_pct"] == pytest.approx(20.0)
     assert found["pavg_nw_kit"] == pytest.approx(11.0)
+
+
+def test_output_ahead_of_its_input_gives_a_negative_delay():
+    # the output follows the input 0.5 before it: its edge belongs to this input edge, not the next period's
+    times, vin, vout = pulse_train({"rise": -0.5, "fall": 0.3}, {"rise": 0.2, "fall": 1.0})
+    assert thesis.delay(times, vin, vout, 1.0, "rise") == pytest.approx(-0.5 + 0.18, abs=0.011)
+    assert thesis.transition(times, vin, vout, 1.0, "rise") == pytest.approx(0.16, abs=0.011)
