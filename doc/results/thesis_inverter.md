@@ -69,7 +69,7 @@ At 50 ps edges the delay sums were 191.0 ps against 165.8 ps at tt and 291.6 ps 
 - The plan's delay model, the input ramp from 50 % to the level at which the DC sweep puts the output at 90 %, plus an RC lag taken from our fastest-slew delay, gives 0.097 ns against the bench's 0.323 ns. At 3 ns edges the output is current-limited near the switching point, so the quasi-static picture does not hold. The test stays in and is listed as `miss:thesis_delay_ramp_rc`.
 - Case C2: the deck with a stacked least-width inverter in place of ev_inv_1 (`tests/cases/thesis/slow_ev_inv_1.spice`) gives delay_vs_kit = 5.62, which fails the bound of 2.0. On the thesis pulse alone the same cell would score 1.37.
 
-The post script's own tests use synthetic sweeps and pulse trains with known answers: a gain just short of and just past −1, the second input edge against the first, an output that stops just short of 90 %, both edge senses, and missing, reordered and garbled files.
+The post script's own tests use synthetic sweeps and pulse trains with known answers: a gain just short of and just past −1, the second input edge against the first, an output that stops just short of 90 %, an output that passes its level before the input reaches 50 % (a negative delay, as the thesis's definition gives), both edge senses, and missing, reordered and garbled files.
 
 ## Not run
 
