@@ -111,14 +111,20 @@ def corners(config, names):
     return chosen
 
 
-def lef_area(path, name):
+def lef_size(path, name):
+    """Width and height of a macro, µm."""
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"{path}: no LEF for {name}")
     found = re.search(rf"MACRO\s+{re.escape(name)}\b.*?SIZE\s+({NUMBER})\s+BY\s+({NUMBER})", path.read_text(), re.S)
     if not found:
         raise CharacteriseError(f"{path}: no SIZE for {name}")
-    return round(float(found.group(1)) * float(found.group(2)), 6)
+    return float(found.group(1)), float(found.group(2))
+
+
+def lef_area(path, name):
+    width, height = lef_size(path, name)
+    return round(width * height, 6)
 
 
 def read_cell(name, root=ROOT, extracted="build/extracted"):

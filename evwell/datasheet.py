@@ -125,17 +125,6 @@ def ports(root, cell):
     return found, functions, len(schematic.devices)
 
 
-def lef_size(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no LEF for {name}")
-    found = re.search(rf"MACRO\s+{re.escape(name)}\b.*?SIZE\s+({characterise.NUMBER})\s+BY\s+({characterise.NUMBER})",
-                      path.read_text(), re.S)
-    if not found:
-        raise DatasheetError(f"{path}: no SIZE for {name}")
-    return float(found.group(1)), float(found.group(2))
-
-
 def sites(width, where):
     count = width / template.SITE_WIDTH
     if abs(count - round(count)) > WHOLE_SITES:
@@ -363,14 +352,14 @@ def window_lines(trial):
 
 
 def size_lines(root, cell):
-    width, height = lef_size(Path(root) / "lef" / f"{cell}.lef", cell)
+    width, height = characterise.lef_size(Path(root) / "lef" / f"{cell}.lef", cell)
     area = characterise.lef_area(Path(root) / "lef" / f"{cell}.lef", cell)
     count = sites(width, f"lef/{cell}.lef")
     kit_cell = KIT_CELLS.get(cell)
     if kit_cell is None:
         return [f"{cell} is {count} sites wide ({width:g} µm) and {height:g} µm tall, {area:.4g} µm² in "
                 f"`lef/{cell}.lef`. The kit has no cell of this kind, so there is no kit area to compare with."]
-    kit_width, kit_height = lef_size(kit_lef(), kit_cell)
+    kit_width, kit_height = characterise.lef_size(kit_lef(), kit_cell)
     kit_area = characterise.lef_area(kit_lef(), kit_cell)
     return [f"The sizes are taken from `lef/{cell}.lef` and from the kit's `sg13g2_stdcell.lef`. {kit_cell} is the "
             "kit cell of the same function and drive.", ""] + table(

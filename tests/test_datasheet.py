@@ -7,6 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from evwell import characterise, datasheet, rows, template
+from evwell.characterise import CharacteriseError
 from evwell.datasheet import DatasheetError
 from evwell.kit_table import KitTableError
 
@@ -222,8 +223,8 @@ def test_width_must_be_whole_sites(off, ok):
 
 
 def test_missing_lef_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="no LEF for ev_inv_1"):
-        datasheet.lef_size(tmp_path / "ev_inv_1.lef", "ev_inv_1")
+    with pytest.raises(CharacteriseError, match="no LEF for ev_inv_1"):
+        characterise.lef_size(tmp_path / "ev_inv_1.lef", "ev_inv_1")
 
 
 def test_area_against_the_kit_lef(found, config):

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from datetime import datetime, timezone
 from pathlib import Path
 
-from evwell import kit, thesis
+from evwell import characterise, kit, thesis
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BENCH = "thesis_inv"
@@ -176,10 +176,6 @@ def section_of(name):
 
 
 # RUNNING THE BENCH
-def workers():
-    return len(os.sched_getaffinity(0))
-
-
 def check_netlists(netlists):
     for netlist in netlists:
         if not Path(netlist).is_file():
@@ -199,7 +195,7 @@ def run_sections(sections, vdd, temp, netlists, folder, simulate=thesis.simulate
     """Figures and run seconds of each section, one ngspice process each in folder/<section>."""
     check_netlists(netlists)
     done = {}
-    executor = ThreadPoolExecutor(max_workers=pool or min(len(sections), workers()))
+    executor = ThreadPoolExecutor(max_workers=pool or min(len(sections), characterise.workers()))
     try:
         futures = {executor.submit(run_one, simulate, section, vdd, temp, netlists, Path(folder) / section): section
                    for section in sections}
@@ -381,7 +377,7 @@ def study(argv=(), folder=FOLDER, note=NOTE, limits_path=LIMITS, models=None, ne
     head, changed = commit(keep_out=[note])
     started = datetime.now(timezone.utc)
 
-    size = pool or min(len(THESIS_CORNERS), workers())
+    size = pool or min(len(THESIS_CORNERS), characterise.workers())
     began = time.monotonic()
     runs = run_sections([corner.section for corner in THESIS_CORNERS], *conditions, netlists, folder,
                         simulate=simulate, pool=size)
