@@ -4,22 +4,27 @@ PY := $(VENV)/bin/python
 CELLS := ev_inv_1 ev_inv_4 ev_buf_2 ev_tiehi ev_tielo ev_tap_bias ev_fill_1
 KIT_CELLS := sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_2
 CORNERS := tt ss
+TRIMMED := tt_vnw_low tt_vnw_high ss_vnw_low ss_vnw_high
 CONFIG := signoff/evwell.toml
+VNW_CONFIG := signoff/evwell_vnw.toml
 
 DRAWING := evwell/build.py evwell/cdl.py evwell/kit.py evwell/layout.py evwell/lef.py evwell/magic_devices.py \
 	evwell/rings.py evwell/template.py evwell/templates/devices.tcl.j2 $(wildcard evwell/cells/*.py)
 CHARACTERISER := evwell/characterise.py evwell/cdl.py evwell/kit.py evwell/logic.py evwell/ngspice.py \
-	evwell/rows.py evwell/templates/liberty.lib.j2
+	evwell/rows.py evwell/templates/liberty.lib.j2 evwell/delay_index.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
-LIBS := $(CORNERS:%=build/lib/evwell_%.lib)
+LIBDIR := build/lib
+LIBS := $(CORNERS:%=$(LIBDIR)/evwell_%.lib)
+TRIMMED_LIBS := $(TRIMMED:%=$(LIBDIR)/evwell_%.lib)
 KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_LIBS := $(CORNERS:%=build/kit/kit_%.lib)
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/evwell_block/base
 BLOCK := $(BLOCK_RESULTS)/6_final.odb
 
-.PHONY: all cells cell lef size extract lib platform block kit-lib kit-table corner-map datasheets rules test signoff venv clean
+.PHONY: all cells cell lef size extract lib platform block kit-lib kit-table index-study vnw-table corner-map datasheets rules test \
+	signoff venv clean
 
 # THE LIBRARY
 all: cells extract lib block rules
@@ -56,11 +61,14 @@ $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
 
 extract: $(NETLISTS)
 
-# LIBERTY, on the extracted netlists
-$(LIBS) &: $(NETLISTS) $(CELLS:%=cells/%.v) $(CELLS:%=lef/%.lef) $(CHARACTERISER) | $(VENV)/done
-	$(PY) -m evwell.characterise $(CORNERS)
+# LIBERTY, on the extracted netlists, at VNW = VDD and trimmed
+$(LIBS) $(TRIMMED_LIBS) &: $(NETLISTS) $(CELLS:%=cells/%.v) $(CELLS:%=lef/%.lef) $(CHARACTERISER) $(VNW_CONFIG) \
+		| $(VENV)/done
+	$(PY) -m evwell.characterise $(CORNERS) $(TRIMMED) --out $(LIBDIR)
 
-lib: $(LIBS)
+# every view checked again, whether or not it was remade
+lib: $(LIBS) $(TRIMMED_LIBS)
+	$(PY) -m evwell.characterise --check $(LIBS) $(TRIMMED_LIBS)
 
 # ROUTED BLOCK, ORFS on a copy of the kit's platform with our cells laid over it
 build/platform/config.mk: $(GDS) $(LIBS) $(wildcard block/platform/*) evwell/platform.py | $(VENV)/done
@@ -92,12 +100,19 @@ kit-table: $(KIT_LIBS) | $(VENV)/done
 	$(PY) -m evwell.kit_table $(CORNERS)
 
 # STUDIES, outside CI
+index-study: $(NETLISTS) | $(VENV)/done
+	$(PY) -m evwell.studies.index
+
+vnw-table: | $(VENV)/done
+	$(PY) -m evwell.studies.vnw_views
+
 corner-map: $(NETLISTS) $(KIT_NETLISTS) | $(VENV)/done
 	$(PY) -m evwell.studies.corners
 
 # DATASHEETS, from the committed views, the kit cells and signoff's last report (REPORT= names another)
-datasheets: $(GDS) $(KIT_LIBS) $(CORNERS:%=lib/evwell_%.lib) $(CELLS:%=lef/%.lef) $(CELLS:%=cells/%.cdl) \
-		$(CELLS:%=cells/%.v) $(CONFIG) signoff/pending evwell/datasheet.py | $(VENV)/done
+datasheets: $(GDS) $(KIT_LIBS) $(CORNERS:%=lib/evwell_%.lib) $(TRIMMED:%=lib/evwell_%.lib) $(CELLS:%=lef/%.lef) \
+		$(CELLS:%=cells/%.cdl) $(CELLS:%=cells/%.v) $(CONFIG) $(VNW_CONFIG) signoff/pending evwell/datasheet.py \
+		evwell/kit_table.py | $(VENV)/done
 	$(PY) -m evwell.datasheet $(if $(REPORT),--report $(REPORT))
 
 # OWN RULE DECK, on the cells as built
@@ -109,7 +124,7 @@ test: $(KIT_LIBS) $(BLOCK) | $(VENV)/done
 	$(PY) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(VNW_CONFIG) || status=$$?; exit $$status
 
 clean:
 	rm -rf build

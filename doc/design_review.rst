@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``).
+Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``). V1 to V4 come from the review of the trimmed views, and D5 from the review of release 0.2. The other D findings belong to the flip-flop and get their rows with it.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ Each finding of the plan's design review is listed with the case that fails, its
    * - C1
      - Liberty, signoff's arcs and its logic check all take VNW = VDD, but the window lets a user trim VNW by 0.3 V. At ss, VNW = VDD + 0.3 V raises the PMOS threshold by 45 mV and slows the rising output of ev_inv_1 by 10 %, so a path closed with a few percent of slack fails. Flip-flop setup, hold and delay are never measured at a trimmed bias.
      - high
-     - Characterise every cell at VNW = VDD − 0.3 V and VDD + 0.3 V at both corners, constraints included, and ship the results as Liberty views or derates, on a reduced grid if CI time requires.
-     - ``tests/test_review_cases.py::test_timing_covers_trimmed_vnw``, listed as ``miss:review_vnw_trim`` until trimmed views exist. Issue: Liberty.
+     - Characterise every cell at VNW = VDD − 0.3 V and VDD + 0.3 V at both corners, constraints included, as four Liberty views of their own, judged by a second signoff configuration at their own bias.
+     - Six Liberty views, every 0.1 cell characterised in full at VNW = VDD − 0.3 V and VDD + 0.3 V at tt and ss (``doc/characterisation.md``). signoff's logic, liberty and arcs checks on the four trimmed views in ``signoff/evwell_vnw.toml`` in CI. ``tests/test_review_cases.py::test_timing_covers_trimmed_vnw`` now reads our own views, which move ev_inv_1's rising delay at ss by −10.6 % and +10.4 % against the review deck's −10.5 % and +10.2 %, and ``miss:review_vnw_trim`` is dropped. Flip-flop constraints at a trimmed bias come with the flip-flop.
    * - C2
      - The thesis bench's 3 ns edges and self-loaded cell hide a slow inverter. An inverter 5.6 times slower than sg13g2_inv_1 with 50 ps edges and equal loads scores 1.30 on delay_vs_kit and passes the bound of 2.0.
      - medium
@@ -92,3 +92,28 @@ Each finding of the plan's design review is listed with the case that fails, its
      - high
      - A constraint point passes only when Q and QN capture and CLK-to-Q and CLK-to-QN stay within 10 % of their values at ample setup and hold. A bracket that does not span the limit stops the cell with an error.
      - ``tests/test_review_cases.py::test_setup_by_capture_keeps_clk_to_q``, listed as ``miss:review_setup_pushout``; the characteriser's own test replaces it. Issue: Liberty, with the flip-flop's constraints.
+   * - V1
+     - Four trimmed views at the rate of the two main ones need about 20 min on 2 cores, not 8, and six full views with the flip-flop's constraints about 35 min.
+     - high
+     - The trimmed views of the 0.1 cells are characterised in full, on the same index, in one pool with the main views. The flip-flop's issue times one view at ss before its budget is fixed.
+     - The characteriser's run counts and times in ``doc/characterisation.md`` (six views on 8 cores and on 2 cores) and the CI time on 2 cores in the README.
+   * - V2
+     - signoff's kind models check simulates a point between grid points of every delay and slew table, and that miss cannot be pending. On the kit's 7 × 7 grid an inverter's rising delay interpolates 14 % low at (0.95 ns, 12 fF).
+     - high
+     - The index holds the kit's seven slews and seven loads plus points halfway between them wherever linear interpolation misses a fresh run by more than 3 % and 1 ps, chosen once by ``make index-study`` from ev_inv_1 and ev_inv_4 at ss and used for every view. The kit's grid gave 15.9 % at worst, the chosen 11 × 12 index 3.6 % (0.6 ps). The characteriser refuses an index without the kit's points.
+     - signoff's arcs check in ``signoff/evwell_vnw.toml`` in CI, between grid points included; ``doc/results/delay_index.md``; ``tests/test_index_study.py`` on the study's interpolation, miss test and refinement.
+   * - V3
+     - Timing a block with a moving VNW on the slowest view alone is optimistic for hold, because a trim of −0.3 V makes every rising stage faster.
+     - medium
+     - All three views of a corner are separate analysis corners, with setup at the slowest and hold at the fastest. The Liberty header of every view and every datasheet state the rule.
+     - ``tests/test_characterise.py::test_header_states_the_bias_the_window_and_the_rule`` and ``test_committed_library_states_its_bias_the_window_and_the_rule``; ``tests/test_datasheet.py::test_written_datasheet_gives_the_window_rule_and_views``.
+   * - V4
+     - ``evwell_vnw.toml`` could hold no locked specification, so the trimmed corners could drift unseen.
+     - medium
+     - ``signoff/evwell_vnw.toml`` includes the locked ``signoff/evwell_vnw.limits.toml`` (kind models, the four corners with their trim), and the characteriser takes the trims from it.
+     - signoff's lock check in both configurations in CI; ``tests/test_characterise.py::test_trim_outside_the_window_is_refused`` (±0.31 V) and ``tests/test_vnw_views.py``, which holds the trimmed rising delay against a plain transient at VNW = VDD + 0.3 V.
+   * - D5
+     - Power counted at VDD's voltage is wrong once VNW is trimmed. At ss with VNW = VDD − 0.3 V and the output high, VDD delivers current while VNW takes some back, so both currents at VDD's voltage miss the leakage by several times.
+     - medium
+     - Every source's power is its own voltage times its current, in leakage and in internal energy.
+     - signoff's leakage and energy items of the arcs check in ``signoff/evwell_vnw.toml`` in CI; ``tests/test_characterise.py::test_leakage_at_a_trimmed_bias_against_a_hand_sum`` (ev_inv_1 at ss with VNW = VDD − 0.3 V, within 1 % of VDD·I_VDD + VNW·I_VNW, where both currents at VDD's voltage miss by far more).

@@ -9,6 +9,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+import tomllib
+
 import jinja2
 from liberty.parser import parse_liberty
 
@@ -16,9 +18,10 @@ from evwell import cdl, kit, logic, ngspice, rows
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# INDEX, the kit's 7 x 7 grid; loads scale with the drive as in the kit
-SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# THE KIT'S 7 X 7 GRID; loads scale with the drive as in the kit
+KIT_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+KIT_LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+INDEX_FILE = ROOT / "evwell" / "delay_index.toml"
 
 # THRESHOLDS, shares of VDD
 DELAY_LEVEL = 0.5
@@ -30,12 +33,18 @@ START_NS = 0.1             # the input edge begins
 SETTLE_NS = 1.0            # after the ramp, at the least load
 TAIL_NS = 12.0             # more at the cell's largest load
 STEP_PS = (1.0, 5.0)       # least and most of the largest time step
-CAPACITANCE_POINT = (1, 1)     # slew and load index of the pin capacitance run
+CAPACITANCE_POINT = (0.0966, 0.0234)     # ns and drive-1 pF of the pin capacitance run
 
 # CHECKS AND WINDOW
 RAIL_SHARE = 0.1           # a leakage state's output lies this close to its rail
 LEAKAGE_RESOLUTION_PW = 1e-3
 VNW_WINDOW_V = 0.3         # VNW within VDD -+ this, power-up included
+THREE_VIEWS_RULE = ("Each corner has three views, at VNW = VDD - 0.3 V, VDD and VDD + 0.3 V. A block whose VNW "
+                    "moves at run time is analysed in all three views of its corner as separate analysis corners, "
+                    "with setup taken at the slowest view and hold at the fastest.")
+
+# CONFIGURATIONS THAT NAME CORNERS
+CONFIGS = ("signoff/evwell.toml", "signoff/evwell_vnw.toml")
 
 # SUPPLIES, port to node; a kit cell has no VNW
 SUPPLIES = {"VDD": "vdd", "VNW": "vnw", "VSS": "0"}
@@ -51,12 +60,44 @@ class CharacteriseError(Exception):
     pass
 
 
+# DELAY INDEX, chosen by the index study
+def read_index(path=INDEX_FILE):
+    """Slews (ns) and drive-1 loads (pF) of every view; each must hold the kit's grid, in rising order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no delay index; run make index-study")
+    try:
+        with path.open("rb") as handle:
+            found = tomllib.load(handle)
+        slews, loads = tuple(float(value) for value in found["slews_ns"]), tuple(float(value) for value in found["loads_pf"])
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{path}: cannot read the delay index: {error}") from error
+    for name, values, kit_values in (("slews_ns", slews, KIT_SLEWS_NS), ("loads_pf", loads, KIT_LOADS_PF)):
+        if list(values) != sorted(set(values)):
+            raise CharacteriseError(f"{path}: {name} is not in strictly rising order")
+        missing = [value for value in kit_values if value not in values]
+        if missing:
+            raise CharacteriseError(f"{path}: {name} lacks the kit's {', '.join(f'{value:g}' for value in missing)}")
+    return slews, loads
+
+
+SLEWS_NS, LOADS_PF = read_index()
+
+
 @dataclass
 class Corner:
     name: str
     section: str
     vdd: float
     temp: float
+    vnw_trim: float = 0.0
+
+    @property
+    def vnw(self):
+        return self.vdd + self.vnw_trim
+
+    def voltage(self, port):
+        return {"VDD": self.vdd, "VNW": self.vnw}[port]
 
 
 @dataclass
@@ -100,6 +141,14 @@ class Job:
 
 
 # CORNERS AND CELLS
+def read_corners(root=ROOT, configs=CONFIGS):
+    """The corners that carry a process, from every configuration."""
+    found = []
+    for config in configs:
+        found += [corner for corner in rows.read_config(root, config).get("corner", []) if "process" in corner]
+    return {"corner": found}
+
+
 def corners(config, names):
     known = {corner["name"]: corner for corner in config.get("corner", []) if "process" in corner}
     chosen = []
@@ -107,7 +156,11 @@ def corners(config, names):
         if name not in known:
             raise CharacteriseError(f"no corner {name} in the configuration; it has {', '.join(known) or 'none'}")
         corner = known[name]
-        chosen.append(Corner(name, f"mos_{corner['process']}", float(corner["vdd"]), float(corner["temp"])))
+        trim = float(corner.get("params", {}).get("vnw_trim", 0.0))
+        if abs(trim) > VNW_WINDOW_V + 1e-9:
+            raise CharacteriseError(f"corner {name}: a VNW trim of {trim:+g} V is outside the window of "
+                                    f"VDD - {VNW_WINDOW_V:g} V to VDD + {VNW_WINDOW_V:g} V")
+        chosen.append(Corner(name, f"mos_{corner['process']}", float(corner["vdd"]), float(corner["temp"]), trim))
     return chosen
 
 
@@ -218,7 +271,7 @@ def header(cell, corner, title):
         raise CharacteriseError(f"{cell.name}: no VDD port among {' '.join(cell.ports)}")
     return (f"* evwell characterisation, {cell.name} {title}, {corner.name}\n"
             f".lib cornerMOSlv.lib {corner.section}\n.include {cell.netlist}\n.temp {corner.temp:g}\n\n"
-            + "".join(f"v{SUPPLIES[port]} {SUPPLIES[port]} 0 {corner.vdd:g}\n" for port in cell.sources))
+            + "".join(f"v{SUPPLIES[port]} {SUPPLIES[port]} 0 {corner.voltage(port):g}\n" for port in cell.sources))
 
 
 def instance(cell, nets):
@@ -242,8 +295,14 @@ def step_ps(cell, ramp_ns, load_pf):
     return min(STEP_PS[1], max(STEP_PS[0], scale_ns))
 
 
-def table_deck(cell, corner, arc, edge):
-    """The arc's 7 x 7 points in one process: delay, slew and supply charge for one output edge."""
+def grid(cell):
+    """Every point of the index: key, slew (ns) and load (pF)."""
+    return [(f"{row} {column}", slew, load) for row, slew in enumerate(SLEWS_NS) for column, load in enumerate(cell.loads)]
+
+
+def table_deck(cell, corner, arc, edge, points=None):
+    """The arc's points in one process, the whole index unless points are given: delay, slew and the energy
+    from every supply for one output edge."""
     rising = edge == "rise"
     input_rises = rising == arc.positive
     vdd = corner.vdd
@@ -258,19 +317,18 @@ def table_deck(cell, corner, arc, edge):
     deck += side_sources(arc.side, vdd) + instance(cell, nets) + "cload out 0 {load}\n\n.control\n"
     sources = [SUPPLIES[port] for port in cell.sources]
     charges = " ".join(f"$&q_{node}" for node in sources)
-    for row, slew in enumerate(SLEWS_NS):
-        for column, load in enumerate(cell.loads):
-            ramp = slew / RAMP_SHARE
-            stop = stop_ns(cell, ramp, load)
-            step = step_ps(cell, ramp, load)
-            deck += (f"alterparam ramp={ramp * 1e-9:.6e}\nalterparam load={load * 1e-12:.6e}\nreset\n"
-                     f"tran {step:g}p {stop:.6f}n 0 {step:g}p\n"
-                     f"meas tran t_in when v(in)={vdd * DELAY_LEVEL:g} {'rise' if input_rises else 'fall'}=1\n"
-                     f"meas tran t_out when v(out)={vdd * DELAY_LEVEL:g} {edge}=1\n"
-                     f"meas tran t_first when v(out)={first:g} {edge}=1\n"
-                     f"meas tran t_second when v(out)={second:g} {edge}=1\n"
-                     + "".join(f"meas tran q_{node} integ i(v{node}) from=0 to={stop:.6f}n\n" for node in sources)
-                     + f'echo "point {row} {column} $&t_in $&t_out $&t_first $&t_second {charges}"\n')
+    for key, slew, load in points or grid(cell):
+        ramp = slew / RAMP_SHARE
+        stop = stop_ns(cell, ramp, load)
+        step = step_ps(cell, ramp, load)
+        deck += (f"alterparam ramp={ramp * 1e-9:.6e}\nalterparam load={load * 1e-12:.6e}\nreset\n"
+                 f"tran {step:g}p {stop:.6f}n 0 {step:g}p\n"
+                 f"meas tran t_in when v(in)={vdd * DELAY_LEVEL:g} {'rise' if input_rises else 'fall'}=1\n"
+                 f"meas tran t_out when v(out)={vdd * DELAY_LEVEL:g} {edge}=1\n"
+                 f"meas tran t_first when v(out)={first:g} {edge}=1\n"
+                 f"meas tran t_second when v(out)={second:g} {edge}=1\n"
+                 + "".join(f"meas tran q_{node} integ i(v{node}) from=0 to={stop:.6f}n\n" for node in sources)
+                 + f'echo "point {key} $&t_in $&t_out $&t_first $&t_second {charges}"\n')
     return deck + ".endc\n.end\n"
 
 
@@ -283,8 +341,8 @@ def leakage_deck(cell, corner):
         deck += "".join(f"alter vin_{pin} dc={vdd * value:g}\n" for pin, value in state.items()) + "op\n"
         deck += "".join(f"let level_{pin} = v(out_{pin})\n" for pin in cell.outputs)
         levels = " ".join(f"$&level_{pin}" for pin in cell.outputs)
-        deck += "let supplied = -({vdd:g} * ({supplies}){inputs})\n".format(
-            vdd=vdd, supplies=" + ".join(f"i(v{SUPPLIES[port]})" for port in cell.sources),
+        deck += "let supplied = -({supplies}{inputs})\n".format(
+            supplies=" + ".join(f"{corner.voltage(port):g} * i(v{SUPPLIES[port]})" for port in cell.sources),
             inputs="".join(f" + {vdd * value:g} * i(vin_{pin})" for pin, value in state.items()))
         deck += f'echo "state {number} $&supplied {levels}"\n'
     return deck + ".endc\n.end\n"
@@ -293,7 +351,7 @@ def leakage_deck(cell, corner):
 def capacitance_deck(cell, corner, arc):
     """Charge from the input source over a rising and then a falling ramp."""
     vdd = corner.vdd
-    slew, load = SLEWS_NS[CAPACITANCE_POINT[0]], cell.loads[CAPACITANCE_POINT[1]]
+    slew, load = CAPACITANCE_POINT[0], round(CAPACITANCE_POINT[1] * cell.drive, 6)
     ramp = slew / RAMP_SHARE
     half = stop_ns(cell, ramp, load)
     step = step_ps(cell, ramp, load)
@@ -332,24 +390,36 @@ def values(text, tag, keys, count, log):
     return found
 
 
-def read_table(cell, corner, edge):
+def read_points(cell, corner, edge, keys):
+    """Delay and slew (ns) and the energy that the supplies deliver (J) at each point, by key."""
+    voltages = [corner.voltage(port) for port in cell.sources]
+
     def read(text, log):
-        points = values(text, "point", 2, 4 + len(cell.sources), log)
-        wanted = [(str(row), str(column)) for row in range(len(SLEWS_NS)) for column in range(len(cell.loads))]
-        missing = [key for key in wanted if key not in points]
+        points = values(text, "point", len(keys[0].split()), 4 + len(cell.sources), log)
+        missing = [key for key in keys if tuple(key.split()) not in points]
         if missing:
-            raise CharacteriseError(f"no result for grid point {' '.join(missing[0])}, see {log}")
-        delay = [[0.0] * len(cell.loads) for _ in SLEWS_NS]
-        slew = [[0.0] * len(cell.loads) for _ in SLEWS_NS]
-        charge = [[0.0] * len(cell.loads) for _ in SLEWS_NS]
-        for (row, column), (t_in, t_out, t_first, t_second, *charges) in points.items():
-            row, column = int(row), int(column)
-            slew[row][column] = (t_second - t_first) * 1e9
-            if slew[row][column] <= 0:
-                raise CharacteriseError(f"the output {edge} has no positive slew at point {row} {column}, see {log}")
-            delay[row][column] = (t_out - t_in) * 1e9
-            charge[row][column] = -sum(charges)
-        return {"delay": delay, "slew": slew, "charge": charge}
+            raise CharacteriseError(f"no result for point {missing[0]}, see {log}")
+        found = {}
+        for key in keys:
+            t_in, t_out, t_first, t_second, *charges = points[tuple(key.split())]
+            slew = (t_second - t_first) * 1e9
+            if slew <= 0:
+                raise CharacteriseError(f"the output {edge} has no positive slew at point {key}, see {log}")
+            found[key] = ((t_out - t_in) * 1e9, slew, -sum(volts * charge for volts, charge in zip(voltages, charges)))
+        return found
+    return read
+
+
+def read_table(cell, corner, edge):
+    keys = [key for key, _, _ in grid(cell)]
+    points = read_points(cell, corner, edge, keys)
+
+    def read(text, log):
+        found = points(text, log)
+        tables = {name: [[found[f"{row} {column}"][part] for column in range(len(cell.loads))]
+                         for row in range(len(SLEWS_NS))]
+                  for part, name in enumerate(("delay", "slew", "energy"))}
+        return tables
     return read
 
 
@@ -404,28 +474,28 @@ def worst_leakage(states):
     return max(power for _, power in states)
 
 
-def internal_energy(charge, vdd, load_pf, stop_s, leakage_w, rising):
-    """pJ from the supplies, less leakage and, on a rising output, the load's C V^2."""
-    energy = charge * vdd - leakage_w * stop_s
+def internal_energy(supplied_j, vdd, load_pf, stop_s, leakage_w, rising):
+    """pJ from the supplies, each at its own voltage, less leakage and, on a rising output, the load's C V^2."""
+    energy = supplied_j - leakage_w * stop_s
     if rising:
         energy -= load_pf * 1e-12 * vdd * vdd
     return energy * 1e12
 
 
-def least_energy(input_pf, vdd, stop_s):
-    """pJ. The input's gate charge that can flow back into VDD and VNW, and the leakage resolution over
-    the run."""
-    return -(input_pf * vdd * vdd + LEAKAGE_RESOLUTION_PW * stop_s)
+def least_energy(input_pf, vdd, stop_s, highest):
+    """pJ. The input's gate charge that can flow back into VDD and VNW, at the higher of the two, and the
+    leakage resolution over the run."""
+    return -(input_pf * vdd * highest + LEAKAGE_RESOLUTION_PW * stop_s)
 
 
-def energy_table(cell, corner, charge, rising, leakage_w, input_pf, where):
+def energy_table(cell, corner, supplied, rising, leakage_w, input_pf, where):
     found = []
     for row, slew in enumerate(SLEWS_NS):
         found.append([])
         for column, load in enumerate(cell.loads):
             stop_s = stop_ns(cell, slew / RAMP_SHARE, load) * 1e-9
-            energy = internal_energy(charge[row][column], corner.vdd, load, stop_s, leakage_w, rising)
-            floor = least_energy(input_pf, corner.vdd, stop_s)
+            energy = internal_energy(supplied[row][column], corner.vdd, load, stop_s, leakage_w, rising)
+            floor = least_energy(input_pf, corner.vdd, stop_s, max(corner.vdd, corner.vnw))
             if energy < floor:
                 raise CharacteriseError(f"{where}: internal energy {energy * 1e3:.4g} fJ at point {row} {column} is "
                                         f"below {floor * 1e3:.4g} fJ, more than the input's gate charge can return")
@@ -478,7 +548,7 @@ def assemble(cell, corner, done):
                 table = results[f"{arc.pin}_{arc.output}_{edge}"]
                 timing[f"cell_{edge}"] = table["delay"]
                 timing[f"{edge}_transition"] = table["slew"]
-                timing[f"{edge}_power"] = energy_table(cell, corner, table["charge"], edge == "rise", mean_leakage_w,
+                timing[f"{edge}_power"] = energy_table(cell, corner, table["energy"], edge == "rise", mean_leakage_w,
                                                        capacitance[arc.pin], f"{cell.name} {arc.pin} to {output} {edge}")
             timings.append(timing)
         figures["outputs"].append({"name": output, "function": logic.liberty(cell.functions[output]),
@@ -497,9 +567,18 @@ def render(corner, cells, library="evwell"):
                                      trim_blocks=True, lstrip_blocks=True)
     environment.filters["number"] = number
     environment.filters["index"] = lambda row: ", ".join(number(value) for value in row)
+    size = f"{len(SLEWS_NS)}x{len(LOADS_PF)}"
     return environment.get_template("liberty.lib.j2").render(
         library=f"{library}_{corner.name}", kit=library == "kit", corner=corner, cells=cells, slews=SLEWS_NS,
-        loads=LOADS_PF, window=VNW_WINDOW_V, delay_pct=round(DELAY_LEVEL * 100), slew_pct=[round(level * 100) for level in SLEW_LEVELS])
+        loads=LOADS_PF, window=VNW_WINDOW_V, bias=bias_text(corner), rule=THREE_VIEWS_RULE,
+        table_name=f"delay_{size}", power_name=f"energy_{size}", delay_pct=round(DELAY_LEVEL * 100),
+        slew_pct=[round(level * 100) for level in SLEW_LEVELS])
+
+
+def bias_text(corner):
+    if not corner.vnw_trim:
+        return "VNW = VDD"
+    return f"VNW = VDD {'+' if corner.vnw_trim > 0 else '-'} {abs(corner.vnw_trim):g} V = {number(corner.vnw)} V"
 
 
 def number(value):
@@ -553,6 +632,34 @@ def compare_cell(group, figures, path):
                             raise CharacteriseError(f"{where}: {table} reads back {got} for {want}")
 
 
+# WRITTEN VIEWS, as make lib leaves them
+def check_views(paths, root=ROOT, library="evwell"):
+    """Each view exists, reads back, states its corner's VNW and holds every cell of the library."""
+    known = read_corners(root)
+    names = rows.read_config(root).get("library", {}).get("cells", [])
+    for path in map(Path, paths):
+        found = re.fullmatch(rf"{library}_(\w+)\.lib", path.name)
+        if not found:
+            raise CharacteriseError(f"{path}: not a view of {library}")
+        corner, = corners(known, [found.group(1)])
+        if not path.is_file():
+            raise CharacteriseError(f"{path}: the view of corner {corner.name} is missing")
+        text = path.read_text()
+        try:
+            parsed = parse_liberty(text)
+        except Exception as error:
+            raise CharacteriseError(f"{path}: liberty-parser cannot read it: {error}") from error
+        if parsed.args[0] != f"{library}_{corner.name}":
+            raise CharacteriseError(f"{path}: the library is named {parsed.args[0]}, not {library}_{corner.name}")
+        if f"evwell, {bias_text(corner)}," not in str(parsed["comment"]):
+            raise CharacteriseError(f"{path}: the comment does not state {bias_text(corner)}")
+        held = {group.args[0] for group in parsed.get_groups("cell")}
+        missing = [name for name in names if name not in held]
+        if missing:
+            raise CharacteriseError(f"{path}: no cell {', '.join(missing)}")
+        print(f"{path}: {bias_text(corner)}, {len(held)} cells")
+
+
 # RUNNING
 def workers():
     return len(os.sched_getaffinity(0))
@@ -575,8 +682,7 @@ def characterise(names, corner_names, out, root=ROOT, run_folder=None, extracted
                  library="evwell"):
     """library "kit" takes the kit's own cells as the kit ships them."""
     root = Path(root)
-    config = rows.read_config(root)
-    chosen = corners(config, corner_names)
+    chosen = corners(read_corners(root), corner_names)
     reader = read_kit_cell if library == "kit" else read_cell
     cells = [reader(name, root, extracted) for name in names]
     run_folder = Path(run_folder or root / "build" / "char")
@@ -619,11 +725,14 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+")
     parser.add_argument("--kit", nargs="+", metavar="CELL", help="kit cells as the kit ships them, into build/kit")
     parser.add_argument("--out")
+    parser.add_argument("--check", action="store_true", help="the arguments are written views to check")
     args = parser.parse_args(argv)
     if args.kit and args.cells:
         parser.error("--cells and --kit go into different libraries; give one")
     try:
-        if args.kit:
+        if args.check:
+            check_views(args.corners)
+        elif args.kit:
             characterise(args.kit, args.corners, ROOT / (args.out or "build/kit"), library="kit")
         else:
             names = args.cells or rows.read_config(ROOT).get("library", {}).get("cells", [])

@@ -150,11 +150,10 @@ def cell_figures(library, cell, where):
             indexes = {(tuple(table["slews"]), tuple(table["loads"])) for table in tables.values()}
             if len(indexes) != 1:
                 raise DatasheetError(f"{where}: the tables of one arc have different indexes")
-            row, column = kit_table.POINT
-            first = next(iter(tables.values()))
-            arcs.append(Arc(kit_table.text(timing["related_pin"]), kit_table.text(output.args[0]),
-                            first["slews"][row], first["loads"][column],
-                            {name: table["values"][row][column] for name, table in tables.items()}))
+            slew, load = kit_table.POINT_SLEW_NS, kit_table.point_load(cell)
+            arcs.append(Arc(kit_table.text(timing["related_pin"]), kit_table.text(output.args[0]), slew, load,
+                            {name: kit_table.value_at(table, slew, load, f"{where} {name}")
+                             for name, table in tables.items()}))
     leakage = float(group["cell_leakage_power"])
     if states and abs(leakage - max(value for _, value in states)) > characterise.LEAKAGE_RESOLUTION_PW:
         raise DatasheetError(f"{where}: cell_leakage_power {leakage:g} pW is not the largest of its states")
@@ -200,6 +199,7 @@ class Sources:
     thresholds: tuple = ()                          # delay in, delay out, slew low and high, percent
     ours: dict = field(default_factory=dict)        # corner name to (path, library, commit, date)
     kits: dict = field(default_factory=dict)        # corner name to (path, library, date)
+    views: dict = field(default_factory=dict)       # corner name to [(characterise.Corner, path)], by VNW
 
 
 def sources(root, config, kit_folder):
@@ -218,6 +218,27 @@ def sources(root, config, kit_folder):
     if len(levels) != 1:
         raise DatasheetError(f"the libraries measure delay and slew at different levels: {sorted(levels)}")
     found.thresholds = levels.pop()
+    found.views = views(root, found.corners)
+    return found
+
+
+def views(root, corners):
+    """The view at VNW = VDD of each corner and its trimmed views, the same process, VDD and temperature."""
+    known = characterise.read_corners(root)
+    every = characterise.corners(known, [corner["name"] for corner in known["corner"]])
+    found = {}
+    for corner in corners:
+        trimmed = [view for view in every if view.vnw_trim and (view.section, view.vdd, view.temp) ==
+                   (corner.section, corner.vdd, corner.temp)]
+        if not (any(view.vnw_trim < 0 for view in trimmed) and any(view.vnw_trim > 0 for view in trimmed)):
+            raise DatasheetError(f"corner {corner.name} needs a view with VNW below VDD and one above, "
+                                 f"and has {', '.join(view.name for view in trimmed) or 'neither'}")
+        found[corner.name] = []
+        for view in sorted([corner] + trimmed, key=lambda view: view.vnw_trim):
+            path = root / "lib" / f"evwell_{view.name}.lib"
+            if not path.is_file():
+                raise DatasheetError(f"{path}: no Liberty for the view {view.name}; run make lib")
+            found[corner.name].append((view, path))
     return found
 
 
@@ -339,12 +360,21 @@ def table(header, lines):
     return [f"| {' | '.join(header)} |", "|" + "---|" * len(header)] + [f"| {' | '.join(line)} |" for line in lines]
 
 
-def window_lines(trial):
+def vnw_text(view):
+    trim = f" {'+' if view.vnw_trim > 0 else '−'} {abs(view.vnw_trim):g} V" if view.vnw_trim else ""
+    return f"VDD{trim} = {view.vnw:.4g} V"
+
+
+def window_lines(trial, found):
     window = f"{characterise.VNW_WINDOW_V:g} V"
     lines = [f"VNW must stay within VDD − {window} and VDD + {window} at all times, power-up included, so that no "
              f"PMOS source junction is forward-biased by more than {window} (design review, finding R7). A block "
              "must sequence or clamp its VNW source. Every figure below is taken at VNW = VDD unless its row "
-             "says otherwise."]
+             "says otherwise.", "", characterise.THREE_VIEWS_RULE, "",
+             "The views of each corner are written by `make lib`:", ""]
+    lines += table(["corner", "VNW", "Liberty"],
+                   [[name, vnw_text(view), f"`{shown(path, found.root)}`"]
+                    for name, listed in found.views.items() for view, path in listed])
     if trial:
         lines += ["", "The body-bias trial at VNW = 0 and VDD = 0.5 V (the body_bias rows below) is a simulation "
                       "study outside this window, not a condition of use."]
@@ -438,11 +468,11 @@ def liberty_lines(cell, found):
                              f"{kit_table.ratio(arc.values[table_name], match.values[table_name], cell):.2f}"]
                 timing.append(line)
     point = "; ".join(f"input slew {slew * 1e3:.4g} ps and load {load * 1e3:.4g} fF" for slew, load in sorted(points))
-    row, column = kit_table.POINT
     into, out, low, high = found.thresholds
     lines += ["", "### Timing", "",
               f"Delay is taken from input {into:g} % to output {out:g} % and slew from {low:g} % to {high:g} %, at "
-              f"{point} (slew index {row} and load index {column} of the tables).", ""]
+              f"{point}. This is the kit's second slew and its second load at the cell's drive, a point of "
+              "every table.", ""]
     header = ["corner", "arc", "figure", f"{cell} (ps)"]
     if kit_cell:
         header += [f"{kit_cell}, our characteriser (ps)", "ours over kit"]
@@ -492,7 +522,7 @@ def sheet(cell, found, config, bench):
     lines += ["", "## Function and size", "",
               f"Function: {function or 'none, the cell has no logic'} (`cells/{cell}.v`).", ""]
     lines += size_lines(root, cell)
-    lines += ["", "## VNW window", ""] + window_lines(trial)
+    lines += ["", "## VNW window", ""] + window_lines(trial, found)
     lines += ["", "## Liberty figures", ""] + liberty_lines(cell, found)
     lines += ["", "## Testbench figures", ""] + list(bench)
     return "\n".join(lines) + "\n"

@@ -1,4 +1,5 @@
 import argparse
+import math
 import statistics
 import sys
 from pathlib import Path
@@ -12,7 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # OUR CELL TO THE KIT CELL OF THE SAME FUNCTION AND DRIVE
 PAIRS = {"ev_inv_1": "sg13g2_inv_1", "ev_inv_4": "sg13g2_inv_4", "ev_buf_2": "sg13g2_buf_2"}
 
-POINT = (1, 1)    # slew and load index: 96.6 ps and the second load
+# COMPARISON POINT, the kit's second slew and its second load times the drive
+POINT_SLEW_NS = characterise.KIT_SLEWS_NS[1]
+POINT_LOAD_PF = characterise.KIT_LOADS_PF[1]
+INDEX_MATCH = 1e-6    # relative, as index values are read back from printed Liberty
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -83,9 +87,34 @@ def lookup(group, table, where):
 
 
 # FIGURES AT THE POINT
-def at_point(found):
-    row, column = POINT
-    value = {table: found[table]["values"][row][column] for table in TABLES + ("rise_power", "fall_power")}
+def point_load(cell):
+    """pF, the second kit load at the cell's drive, rounded as the characteriser rounds its loads."""
+    return round(POINT_LOAD_PF * characterise.drive_of(cell), 6)
+
+
+def position(index, value, what, where):
+    found = [number for number, item in enumerate(index) if math.isclose(item, value, rel_tol=INDEX_MATCH)]
+    if not found:
+        raise KitTableError(f"{where}: no {what} of {value:g} in the index {', '.join(f'{item:g}' for item in index)}")
+    return found[0]
+
+
+def filled(table):
+    return len(table["values"]) == len(table["slews"]) and all(len(row) == len(table["loads"])
+                                                                for row in table["values"])
+
+
+def value_at(table, slew, load, where):
+    """The table's value at a slew (ns) and load (pF) of its index."""
+    if not filled(table):
+        raise KitTableError(f"{where}: the table does not fill its index")
+    return table["values"][position(table["slews"], slew, "slew", where)][position(table["loads"], load, "load", where)]
+
+
+def at_point(found, cell, where):
+    load = point_load(cell)
+    value = {table: value_at(found[table], POINT_SLEW_NS, load, f"{where}: {cell} {table}")
+             for table in TABLES + ("rise_power", "fall_power")}
     return [
         ("cell_rise", "ps", value["cell_rise"] * 1e3),
         ("cell_fall", "ps", value["cell_fall"] * 1e3),
@@ -106,13 +135,17 @@ def ratio(ours, theirs, where):
 
 # WHOLE TABLES
 def table_ratios(ours, theirs, where):
-    """Median, least and greatest of ours over theirs, point by point, on one index."""
-    if ours["slews"] != theirs["slews"] or ours["loads"] != theirs["loads"]:
-        raise KitTableError(f"{where}: the two tables have different indexes")
-    ratios = [ratio(mine, kits, where) for row_mine, row_kits in zip(ours["values"], theirs["values"])
-              for mine, kits in zip(row_mine, row_kits)]
-    if len(ratios) != len(ours["slews"]) * len(ours["loads"]):
+    """Median, least and greatest of ours over theirs, point by point, at the points of their index only.
+
+    Our index is the kit's grid with points between, so each of the kit's points must be one of ours.
+    """
+    if not (filled(ours) and filled(theirs)):
         raise KitTableError(f"{where}: the tables do not fill their index")
+    ratios = []
+    for row, slew in enumerate(theirs["slews"]):
+        for column, load in enumerate(theirs["loads"]):
+            mine = value_at(ours, slew, load, f"{where}, ours at a point of the kit")
+            ratios.append(ratio(mine, theirs["values"][row][column], where))
     return statistics.median(ratios), min(ratios), max(ratios)
 
 
@@ -137,7 +170,8 @@ def report(corners, ours_folder, kit_folder):
             kits = figures(kit_shipped, kit_cell, paths[2])
             lines.append(f"| {corner} | **{cell}** against {kit_cell} | | | | |")
             for (figure, unit, value), (_, _, on_ours), (_, _, shipped) in zip(
-                    at_point(mine), at_point(kits_ours), at_point(kits)):
+                    at_point(mine, cell, paths[0]), at_point(kits_ours, kit_cell, paths[1]),
+                    at_point(kits, kit_cell, paths[2])):
                 lines.append(f"| {corner} | {figure} | {value:.4g} {unit} | {on_ours:.4g} {unit} | "
                              f"{shipped:.4g} {unit} | {ratio(value, on_ours, f'{cell} {figure}'):.2f} |")
             for table in TABLES:

@@ -1,4 +1,7 @@
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,6 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = "tests/cases/characterise"
 TT = Corner("tt", "mos_tt", 1.2, 25.0)
 SMALL_GRID = {"SLEWS_NS": (0.0186, 0.0966), "LOADS_PF": (0.001, 0.0234)}
+VIEWS = {"tt": "VNW = VDD", "ss": "VNW = VDD", "tt_vnw_low": "VNW = VDD - 0.3 V = 0.9 V",
+         "tt_vnw_high": "VNW = VDD + 0.3 V = 1.5 V", "ss_vnw_low": "VNW = VDD - 0.3 V = 0.78 V",
+         "ss_vnw_high": "VNW = VDD + 0.3 V = 1.38 V"}
+WINDOW = "VNW must stay between VDD - 0.3 V and VDD + 0.3 V at all times, power-up included"
 
 
 @pytest.fixture
@@ -30,26 +37,26 @@ def run(tmp_path, case, out=None):
                                      run_folder=tmp_path / "run")
 
 
-def charge_for(energy_pj, cell, row, column, leakage_w, rising):
-    """Supply charge at one point that gives an internal energy, the inverse of internal_energy."""
+def supplied_for(energy_pj, cell, row, column, leakage_w, rising):
+    """Energy (J) the supplies deliver at one point for an internal energy, the inverse of internal_energy."""
     stop_s = characterise.stop_ns(cell, characterise.SLEWS_NS[row] / characterise.RAMP_SHARE, cell.loads[column]) * 1e-9
     load_j = cell.loads[column] * 1e-12 * TT.vdd ** 2 if rising else 0.0
-    return (energy_pj * 1e-12 + leakage_w * stop_s + load_j) / TT.vdd, stop_s
+    return energy_pj * 1e-12 + leakage_w * stop_s + load_j, stop_s
 
 
-def energy_charges(cell, energy_pj, rising):
-    return [[charge_for(energy_pj, cell, row, column, 50e-12, rising)[0] for column in range(len(cell.loads))]
+def energy_supplied(cell, energy_pj, rising):
+    return [[supplied_for(energy_pj, cell, row, column, 50e-12, rising)[0] for column in range(len(cell.loads))]
             for row in range(len(characterise.SLEWS_NS))]
 
 
-def finished(cell, charges=None, capacitance=(0.002, 0.002)):
+def finished(cell, supplied=None, capacitance=(0.002, 0.002)):
     """Jobs of an inverting one-input cell as the pool returns them: 40 and 60 pW of leakage, and 5 fJ of
-    internal energy at every point unless charges gives an edge's table."""
+    internal energy at every point unless supplied gives an edge's table."""
     grid = [[0.05] * len(cell.loads) for _ in characterise.SLEWS_NS]
     results = {"leakage": [({"A": 0}, 40.0), ({"A": 1}, 60.0)], "A_capacitance": capacitance}
     for edge in ("rise", "fall"):
-        charge = (charges or {}).get(edge) or energy_charges(cell, 0.005, edge == "rise")
-        results[f"A_Y_{edge}"] = {"delay": grid, "slew": grid, "charge": charge}
+        energy = (supplied or {}).get(edge) or energy_supplied(cell, 0.005, edge == "rise")
+        results[f"A_Y_{edge}"] = {"delay": grid, "slew": grid, "energy": energy}
     return [Job(cell.name, "tt", name, "", 0, None, result) for name, result in results.items()]
 
 
@@ -167,7 +174,7 @@ def test_garbled_output_fails(text, message):
 def test_missing_grid_point_fails(small_grid):
     read = characterise.read_table(case_cell(), TT, "rise")
     text = "".join(f"point {row} {column} 0 1e-10 1e-10 2e-10 -1e-15 0\n" for row, column in ((0, 0), (0, 1), (1, 0)))
-    with pytest.raises(CharacteriseError, match="no result for grid point 1 1"):
+    with pytest.raises(CharacteriseError, match="no result for point 1 1"):
         read(text, "log")
 
 
@@ -203,10 +210,21 @@ def test_output_level_limit():
 
 
 def test_internal_energy_takes_the_load_from_a_rising_edge_only():
-    # 5 fC at 1.2 V is 6 fJ; a 1 fF load takes 1.44 fJ of it on a rising edge
-    assert characterise.internal_energy(5e-15, 1.2, 0.001, 1e-9, 0.0, True) == pytest.approx(0.00456)
-    assert characterise.internal_energy(5e-15, 1.2, 0.001, 1e-9, 0.0, False) == pytest.approx(0.006)
-    assert characterise.internal_energy(5e-15, 1.2, 0.0, 1e-9, 1e-6, False) == pytest.approx(0.005)
+    # a 1 fF load takes 1.44 fJ of the 6 fJ supplied on a rising edge
+    assert characterise.internal_energy(6e-15, 1.2, 0.001, 1e-9, 0.0, True) == pytest.approx(0.00456)
+    assert characterise.internal_energy(6e-15, 1.2, 0.001, 1e-9, 0.0, False) == pytest.approx(0.006)
+    assert characterise.internal_energy(6e-15, 1.2, 0.0, 1e-9, 1e-6, False) == pytest.approx(0.005)
+
+
+def test_energy_weights_each_source_by_its_own_voltage():
+    corner = Corner("tt_vnw_high", "mos_tt", 1.2, 25.0, 0.3)
+    cell = case_cell()
+    assert cell.sources == ["VDD", "VNW"]
+    read = characterise.read_points(cell, corner, "rise", ["0 0"])
+    delay, slew, energy = read("point 0 0 1e-9 1.1e-9 1.02e-9 1.08e-9 -4e-15 -1e-15\n", "log")["0 0"]
+    assert (delay, slew) == (pytest.approx(0.1), pytest.approx(0.06))
+    assert energy * 1e15 == pytest.approx(1.2 * 4 + 1.5 * 1)
+    assert energy * 1e15 != pytest.approx(1.2 * (4 + 1))
 
 
 # An internal energy may be negative by the input's gate charge, C_in VDD^2 (2 fF, 2.88 fJ), and the
@@ -215,11 +233,11 @@ def test_internal_energy_takes_the_load_from_a_rising_edge_only():
 @pytest.mark.parametrize("margin_fj, refused", [(-1e-3, True), (1e-3, False)])
 def test_negative_energy_past_the_input_charge_stops_the_cell(small_grid, edge, margin_fj, refused):
     cell = case_cell()
-    charges = {edge: energy_charges(cell, 0.005, edge == "rise")}
-    _, stop_s = charge_for(0.0, cell, 1, 0, 50e-12, edge == "rise")
+    supplied = {edge: energy_supplied(cell, 0.005, edge == "rise")}
+    _, stop_s = supplied_for(0.0, cell, 1, 0, 50e-12, edge == "rise")
     floor_pj = -(0.002 * TT.vdd ** 2 + characterise.LEAKAGE_RESOLUTION_PW * stop_s)
-    charges[edge][1][0], _ = charge_for(floor_pj + margin_fj * 1e-3, cell, 1, 0, 50e-12, edge == "rise")
-    done = finished(cell, charges)
+    supplied[edge][1][0], _ = supplied_for(floor_pj + margin_fj * 1e-3, cell, 1, 0, 50e-12, edge == "rise")
+    done = finished(cell, supplied)
     if refused:
         with pytest.raises(CharacteriseError, match=f"ev_case_1 A to Y {edge}: internal energy -2.881 fJ at point 1 0"):
             characterise.assemble(cell, TT, done)
@@ -261,8 +279,9 @@ def test_library_without_max_capacitance_is_refused_unwritten(tmp_path, small_gr
     assert not path.exists()
 
 
-def test_loads_scale_with_drive():
+def test_loads_scale_with_drive(monkeypatch):
     assert case_cell(drive=1).loads == characterise.LOADS_PF
+    monkeypatch.setattr(characterise, "LOADS_PF", characterise.KIT_LOADS_PF)
     assert case_cell(drive=4).loads == (0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2)
 
 
@@ -297,15 +316,196 @@ def test_table_of_the_wrong_size_is_refused(tmp_path):
     assert not path.exists()
 
 
-def test_header_states_the_window():
-    text = characterise.render(TT, [])
-    assert "VNW = VDD in every table" in text
-    assert "between VDD - 0.3 V and VDD + 0.3 V at all times" in text
-    assert "power-up included" in text
+def flat(text):
+    return " ".join(text.split())
+
+
+@pytest.mark.parametrize("name", ["tt", "tt_vnw_low", "ss_vnw_high"])
+def test_header_states_the_bias_the_window_and_the_rule(name):
+    corner, = characterise.corners(characterise.read_corners(), [name])
+    text = flat(characterise.render(corner, []))
+    assert f"{VIEWS[name]} in every table" in text
+    assert WINDOW in text
+    assert characterise.THREE_VIEWS_RULE in text
+    assert f'comment : "evwell, {VIEWS[name]}, VNW window VDD - 0.3 V to VDD + 0.3 V"' in text
+
+
+# CORNERS AND THE VNW WINDOW
+def trimmed_root(tmp_path, name, trim):
+    """A copy of the signoff configurations with one trimmed corner moved to the given trim."""
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    path = tmp_path / "signoff" / "evwell_vnw.limits.toml"
+    text, count = re.subn(rf'(name = "{name}"\n(?:[^\[\n]*\n)*?params = {{vnw_trim = )[-\d.]+', rf"\g<1>{trim}",
+                          path.read_text())
+    assert count == 1, f"{path}: no vnw_trim for {name}"
+    path.write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("name, trim", [("tt_vnw_high", 0.31), ("ss_vnw_low", -0.31)])
+def test_trim_outside_the_window_is_refused(tmp_path, name, trim):
+    root = trimmed_root(tmp_path, name, trim)
+    message = f"corner {name}: a VNW trim of {trim:+g} V is outside the window of VDD - 0.3 V to VDD + 0.3 V"
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        characterise.corners(characterise.read_corners(root), [name])
+
+
+@pytest.mark.parametrize("name, trim", [("tt_vnw_high", -0.3), ("ss_vnw_low", 0.3)])
+def test_trim_at_the_edge_of_the_window_is_taken(tmp_path, name, trim):
+    corner, = characterise.corners(characterise.read_corners(trimmed_root(tmp_path, name, trim)), [name])
+    assert corner.vnw_trim == trim
+    assert corner.vnw == pytest.approx(corner.vdd + trim)
+
+
+# DELAY INDEX
+def index_text(slews=characterise.KIT_SLEWS_NS, loads=characterise.KIT_LOADS_PF):
+    return f"slews_ns = [{', '.join(map(str, slews))}]\nloads_pf = [{', '.join(map(str, loads))}]\n"
+
+
+def test_committed_index_holds_the_kit_grid(tmp_path):
+    assert characterise.read_index() == (characterise.SLEWS_NS, characterise.LOADS_PF)
+    assert set(characterise.KIT_SLEWS_NS) <= set(characterise.SLEWS_NS)
+    assert set(characterise.KIT_LOADS_PF) <= set(characterise.LOADS_PF)
+    path = tmp_path / "index.toml"
+    path.write_text(index_text())
+    assert characterise.read_index(path) == (characterise.KIT_SLEWS_NS, characterise.KIT_LOADS_PF)
+
+
+KIT_SLEWS, KIT_LOADS = list(characterise.KIT_SLEWS_NS), list(characterise.KIT_LOADS_PF)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no delay index"),
+    (index_text()[:30], "cannot read the delay index"),
+    (index_text().replace("loads_pf", "load_pf"), "cannot read the delay index"),
+    (index_text(loads=KIT_LOADS[:2] + KIT_LOADS[3:]), "loads_pf lacks the kit's 0.039"),
+    (index_text(slews=KIT_SLEWS[:1] + [0.05] + KIT_SLEWS[2:]), "slews_ns lacks the kit's 0.0966"),
+    (index_text(slews=KIT_SLEWS[:1] + KIT_SLEWS[2:3] + KIT_SLEWS[1:2] + KIT_SLEWS[3:]),
+     "slews_ns is not in strictly rising order"),
+    (index_text(loads=KIT_LOADS[:2] + KIT_LOADS[1:]), "loads_pf is not in strictly rising order"),
+], ids=["missing", "garbled", "no_loads", "kit_load_lacking", "kit_slew_lacking", "slews_unordered",
+        "loads_repeated"])
+def test_bad_index_is_refused(tmp_path, text, message):
+    path = tmp_path / "delay_index.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.read_index(path)
+
+
+# LEAKAGE AT A TRIMMED VNW
+def plain_currents(tmp_path, corner, cell, level):
+    """Currents of the VDD, VNW and input sources in one operating point."""
+    deck = (f"* {cell.name} leakage in a plain operating point\n.lib cornerMOSlv.lib {corner.section}\n"
+            f".include {cell.netlist}\n.temp {corner.temp:g}\n"
+            f"vvdd vdd 0 {corner.vdd:g}\nvvnw vnw 0 {corner.vnw:g}\nvin a 0 {level:g}\n"
+            f"xdut a y vdd vnw 0 {cell.name}\n"
+            ".control\nop\nprint i(vvdd) i(vvnw) i(vin)\n.endc\n.end\n")
+    text, returncode, log = ngspice.run(deck, tmp_path / f"plain_{level:g}")
+    assert returncode == 0, log
+    found = dict(re.findall(r"^i\((\w+)\)\s*=\s*(\S+)", text, re.M))
+    return float(found["vvdd"]), float(found["vvnw"]), float(found["vin"])
+
+
+def test_leakage_at_a_trimmed_bias_against_a_hand_sum(tmp_path):
+    corner, = characterise.corners(characterise.read_corners(), ["ss_vnw_low"])
+    cell = characterise.read_cell("ev_inv_1")
+    assert cell.netlist == ROOT / "build" / "extracted" / "ev_inv_1.spice"
+    assert re.search(r"^\.subckt ev_inv_1 A Y VDD VNW VSS$", cell.netlist.read_text(), re.M)
+    job = Job(cell.name, corner.name, "leakage", characterise.leakage_deck(cell, corner), 2,
+              characterise.read_leakage(cell, corner))
+    table = dict((logic.when(state), power) for state, power in characterise.run_job(job, tmp_path / "run").result)
+
+    for state, level in (("!A", 0.0), ("A", corner.vdd)):
+        i_vdd, i_vnw, i_in = plain_currents(tmp_path, corner, cell, level)
+        hand = -(corner.vdd * i_vdd + corner.vnw * i_vnw + level * i_in) * 1e12
+        vnw_at_vdd = -(corner.vdd * (i_vdd + i_vnw) + level * i_in) * 1e12
+        assert table[state] == pytest.approx(hand, rel=0.01), state
+        assert vnw_at_vdd != pytest.approx(hand, rel=0.01), f"{state}: VNW's current is too small to tell"
+
+
+# WRITTEN VIEWS
+def copied_view(tmp_path, name):
+    path = tmp_path / f"evwell_{name}.lib"
+    shutil.copy(ROOT / "lib" / path.name, path)
+    return path
+
+
+def test_committed_views_pass_the_check():
+    characterise.check_views([ROOT / "lib" / f"evwell_{name}.lib" for name in VIEWS])
+
+
+def test_view_stating_the_wrong_bias_is_refused(tmp_path):
+    path = copied_view(tmp_path, "ss_vnw_high")
+    text = path.read_text()
+    assert text.count('comment : "evwell, VNW = VDD + 0.3 V = 1.38 V,') == 1
+    path.write_text(text.replace('comment : "evwell, VNW = VDD + 0.3 V = 1.38 V,', 'comment : "evwell, VNW = VDD,'))
+    with pytest.raises(CharacteriseError, match=r"the comment does not state VNW = VDD \+ 0\.3 V = 1\.38 V"):
+        characterise.check_views([path])
+
+
+def test_view_lacking_a_cell_is_refused(tmp_path):
+    path = copied_view(tmp_path, "tt_vnw_low")
+    text, count = re.subn(r"\n  cell \(ev_fill_1\) \{.*?\n  \}\n", "\n", path.read_text(), flags=re.S)
+    assert count == 1
+    path.write_text(text)
+    parse_liberty(text)
+    with pytest.raises(CharacteriseError, match="no cell ev_fill_1"):
+        characterise.check_views([path])
+
+
+# MAKE LIB ON COPIES OF THE BUILT VIEWS
+def built_views(folder):
+    folder.mkdir()
+    for name in VIEWS:
+        source = ROOT / "build" / "lib" / f"evwell_{name}.lib"
+        assert source.is_file(), f"{source} is missing; make lib builds it"
+        shutil.copy(source, folder)
+        os.utime(folder / source.name)
+    return folder
+
+
+def make_lib(folder, *options):
+    """make lib on the given folder, refused before it runs if make would characterise again."""
+    command = ["make", "lib", f"LIBDIR={folder}", *options]
+    planned = subprocess.run([*command, "--dry-run"], cwd=ROOT, capture_output=True, text=True)
+    assert planned.returncode == 0, planned.stderr
+    steps = planned.stdout.splitlines()
+    assert len(steps) == 1 and " --check " in steps[0], f"make would do more than the check:\n{planned.stdout}"
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def test_make_lib_checks_all_six_views(tmp_path):
+    folder = built_views(tmp_path / "lib")
+    done = make_lib(folder)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for name, bias in VIEWS.items():
+        assert f"{folder}/evwell_{name}.lib: {bias}, 7 cells" in done.stdout
+
+
+def test_make_lib_fails_on_a_garbled_trimmed_view(tmp_path):
+    folder = built_views(tmp_path / "lib")
+    path = folder / "evwell_tt_vnw_low.lib"
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    done = make_lib(folder)
+    assert done.returncode != 0
+    assert f"{path}: liberty-parser cannot read it" in done.stderr
+
+
+def test_make_lib_fails_on_a_missing_trimmed_view(tmp_path):
+    folder = built_views(tmp_path / "lib")
+    (folder / "evwell_ss_vnw_high.lib").unlink()
+
+    # make remakes the whole group of views when one is missing, even one given with -o, so every view is given
+    kept = [option for name in VIEWS for option in ("-o", str(folder / f"evwell_{name}.lib"))]
+    done = make_lib(folder, *kept)
+    assert done.returncode != 0
+    assert f"{folder}/evwell_ss_vnw_high.lib: the view of corner ss_vnw_high is missing" in done.stderr
 
 
 # COMMITTED LIBRARIES
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", list(VIEWS))
 def test_committed_library_holds_every_cell(corner):
     text = (ROOT / "lib" / f"evwell_{corner}.lib").read_text()
     library = parse_liberty(text)
@@ -314,7 +514,18 @@ def test_committed_library_holds_every_cell(corner):
     assert "VDD - 0.3 V and VDD + 0.3 V" in text
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", list(VIEWS))
+def test_committed_library_states_its_bias_the_window_and_the_rule(corner):
+    text = (ROOT / "lib" / f"evwell_{corner}.lib").read_text()
+    header = flat(text.split("*/", 1)[0])
+    assert f"{VIEWS[corner]} in every table" in header
+    assert WINDOW in header
+    assert characterise.THREE_VIEWS_RULE in header
+    comment = str(parse_liberty(text)["comment"]).strip('"')
+    assert comment == f"evwell, {VIEWS[corner]}, VNW window VDD - 0.3 V to VDD + 0.3 V"
+
+
+@pytest.mark.parametrize("corner", list(VIEWS))
 def test_committed_max_capacitance_is_the_last_load_of_each_table(corner):
     library = parse_liberty((ROOT / "lib" / f"evwell_{corner}.lib").read_text())
     checked = 0
@@ -331,7 +542,9 @@ def test_committed_max_capacitance_is_the_last_load_of_each_table(corner):
 
 
 def test_verilog_delays_are_the_tt_table_point():
+    """The point the Verilog names, 96.6 ps and the kit grid's second load times the drive."""
     library = parse_liberty((ROOT / "lib" / "evwell_tt.lib").read_text())
+    column = characterise.LOADS_PF.index(characterise.KIT_LOADS_PF[1])
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
@@ -339,7 +552,11 @@ def test_verilog_delays_are_the_tt_table_point():
                 text = (ROOT / "cells" / f"{name}.v").read_text()
                 found = re.search(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)
                 assert found, name
+                assert "at 96.6 ps and the second load" in text, name
                 for table, written in (("cell_rise", found.group(3)), ("cell_fall", found.group(4))):
-                    value = timing.get_groups(table)[0].get_array("values")[1][1]
+                    group = timing.get_groups(table)[0]
+                    row = list(group.get_array("index_1")[0]).index(0.0966)
+                    assert group.get_array("index_2")[0][column] == pytest.approx(
+                        characterise.KIT_LOADS_PF[1] * characterise.drive_of(name)), name
+                    value = group.get_array("values")[row][column]
                     assert float(written) == pytest.approx(value, abs=0.001), (name, table)
-

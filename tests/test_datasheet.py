@@ -75,9 +75,58 @@ def test_every_datasheet_states_the_window(found, config):
 
 def test_window_follows_the_characteriser(found, config, monkeypatch):
     monkeypatch.setattr(characterise, "VNW_WINDOW_V", 0.25)
-    window = "\n".join(section(generated("ev_buf_2", found, config), "## VNW window"))
+    window = section(generated("ev_buf_2", found, config), "## VNW window")[0]
     assert "VDD − 0.25 V and VDD + 0.25 V" in window
     assert "0.3 V" not in window
+
+
+def test_written_datasheet_gives_the_window_rule_and_views(tmp_path, config):
+    fill_leak = next(row for row in config["spec"] if row["name"] == "fill_leak")
+    datasheet.write(["ev_fill_1"], ROOT, {**config, "spec": [fill_leak]}, "evwell", report_case(tmp_path),
+                    tmp_path / "out", KIT)
+    window = section((tmp_path / "out" / "ev_fill_1.md").read_text(), "## VNW window")
+    assert "VDD − 0.3 V and VDD + 0.3 V at all times, power-up included" in window[0]
+    assert characterise.THREE_VIEWS_RULE in window
+    assert "setup taken at the slowest view and hold at the fastest" in characterise.THREE_VIEWS_RULE
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in window if line.startswith("| tt")
+            or line.startswith("| ss")]
+    assert rows == [
+        ["tt", "VDD − 0.3 V = 0.9 V", "`lib/evwell_tt_vnw_low.lib`"],
+        ["tt", "VDD = 1.2 V", "`lib/evwell_tt.lib`"],
+        ["tt", "VDD + 0.3 V = 1.5 V", "`lib/evwell_tt_vnw_high.lib`"],
+        ["ss", "VDD − 0.3 V = 0.78 V", "`lib/evwell_ss_vnw_low.lib`"],
+        ["ss", "VDD = 1.08 V", "`lib/evwell_ss.lib`"],
+        ["ss", "VDD + 0.3 V = 1.38 V", "`lib/evwell_ss_vnw_high.lib`"],
+    ]
+
+
+def trimmed_root(tmp_path, dropped=None, missing=None):
+    """A root with the configurations, less one trimmed corner, and the views, less one file."""
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    shutil.copytree(ROOT / "lib", tmp_path / "lib")
+    if dropped:
+        limits = tmp_path / "signoff" / "evwell_vnw.limits.toml"
+        blocks = limits.read_text().split("[[corner]]")
+        kept = [block for block in blocks if f'name = "{dropped}"' not in block]
+        assert len(kept) == len(blocks) - 1
+        limits.write_text("[[corner]]".join(kept))
+    if missing:
+        (tmp_path / "lib" / f"evwell_{missing}.lib").unlink()
+    return tmp_path
+
+
+def test_corner_without_a_view_above_vdd_fails(tmp_path, found):
+    root = trimmed_root(tmp_path, dropped="ss_vnw_high")
+    with pytest.raises(DatasheetError, match="corner ss needs a view with VNW below VDD and one above"):
+        datasheet.views(root, found.corners)
+    assert [view.name for view, _ in datasheet.views(ROOT, found.corners)["ss"]] == [
+        "ss_vnw_low", "ss", "ss_vnw_high"]
+
+
+def test_view_without_liberty_fails(tmp_path, found):
+    root = trimmed_root(tmp_path, missing="tt_vnw_low")
+    with pytest.raises(DatasheetError, match="no Liberty for the view tt_vnw_low; run make lib"):
+        datasheet.views(root, found.corners)
 
 
 def test_trial_outside_the_window_only_where_the_cell_has_its_rows(found, config):
@@ -89,11 +138,15 @@ def test_trial_outside_the_window_only_where_the_cell_has_its_rows(found, config
 
 
 # LIBERTY FIGURES AT THE POINT
-def table_value(path, cell, table):
+def table_value(path, cell, table, load=0.0234):
+    """ps, at 96.6 ps and a load in pF, found by value in the table's index."""
     library = parse_liberty(Path(path).read_text())
     group = next(group for group in library.get_groups("cell") if group.args[0] == cell)
     output = next(pin for pin in group.get_groups("pin") if str(pin["direction"]) == "output")
-    return output.get_groups("timing")[0].get_groups(table)[0].get_array("values")[1][1] * 1e3
+    found = output.get_groups("timing")[0].get_groups(table)[0]
+    row = [float(value) for value in found.get_array("index_1")[0]].index(0.0966)
+    column = [float(value) for value in found.get_array("index_2")[0]].index(load)
+    return found.get_array("values")[row][column] * 1e3
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -181,10 +234,19 @@ def test_missing_kit_liberty_fails(tmp_path, config):
 def test_kit_tabled_at_another_point_fails(tmp_path, config):
     for corner in ("tt", "ss"):
         text = (KIT / f"kit_{corner}.lib").read_text()
-        (tmp_path / f"kit_{corner}.lib").write_text(text.replace("0.001, 0.0234,", "0.001, 0.0235,"))
+        assert ", 0.0234," in text
+        (tmp_path / f"kit_{corner}.lib").write_text(text.replace(", 0.0234,", ", 0.0235,"))
     moved = datasheet.sources(ROOT, config, tmp_path)
-    with pytest.raises(DatasheetError, match="tabled at different points"):
+    with pytest.raises(KitTableError, match="sg13g2_inv_1 cell_rise: no load of 0.0234 in the index"):
         datasheet.sheet("ev_inv_1", moved, config, ["none"])
+
+
+def test_own_table_without_the_point_fails():
+    text = (ROOT / "lib" / "evwell_ss.lib").read_text()
+    assert "0.0966, " in text
+    library = parse_liberty(text.replace("0.0966, ", "0.0967, "))
+    with pytest.raises(KitTableError, match="ev_inv_4 cell_rise: no slew of 0.0966 in the index"):
+        datasheet.cell_figures(library, "ev_inv_4", "evwell_ss.lib")
 
 
 # PORTS AND SIZE

@@ -47,11 +47,13 @@ def plain_delays(tmp_path, slew_ns, load_pf):
 
 
 def test_kit_delay_against_a_plain_transient(tmp_path):
-    row, column = 1, 1
     rise_table = kit_run_table("sg13g2_inv_1", "Y", "cell_rise")
     fall_table = kit_run_table("sg13g2_inv_1", "Y", "cell_fall")
-    slew = rise_table.get_array("index_1")[0][row]
-    load = rise_table.get_array("index_2")[0][column]
+
+    # the kit grid's second slew and load, wherever the delay index places them
+    slew, load = characterise.KIT_SLEWS_NS[1], characterise.KIT_LOADS_PF[1]
+    row = list(rise_table.get_array("index_1")[0]).index(slew)
+    column = list(rise_table.get_array("index_2")[0]).index(load)
     table_rise = rise_table.get_array("values")[row][column]
     table_fall = fall_table.get_array("values")[row][column]
     assert abs(table_rise - table_fall) > 0.1 * table_fall, "the edges must differ for a swap to show"

@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from evwell.rows import read_config
+
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
 ALPHA = 1.3   # alpha-power law exponent of a 130 nm device
 
@@ -29,12 +31,16 @@ def review(tmp_path_factory):
 
 
 @functools.cache
-def kit_library(corner_file):
-    return parse_liberty((KIT_LIB / corner_file).read_text())
+def read_library(path):
+    return parse_liberty(Path(path).read_text())
 
 
 def kit_table(corner_file, cell, pin, related, table):
-    library = kit_library(corner_file)
+    return library_table(KIT_LIB / corner_file, cell, pin, related, table)
+
+
+def library_table(path, cell, pin, related, table):
+    library = read_library(path)
     found = next(group for group in library.get_groups("cell") if group.args[0] == cell)
     output = next(group for group in found.get_groups("pin") if group.args[0] == pin)
     timing = next(group for group in output.get_groups("timing") if group["related_pin"] == related)
@@ -87,13 +93,29 @@ def test_flip_flop_clk_to_q_against_kit_liberty(review):
     assert 0.75 < generous["clkq"] * 1e9 / kit < 1.33
 
 
-# CASES OF THE SECOND PLAN REVIEW THAT STILL FAIL
-@pytest.mark.miss("review_vnw_trim")
+# CASES OF THE SECOND PLAN REVIEW
 def test_timing_covers_trimmed_vnw(review):
-    rows = {row["vnw_offset"]: row for row in review["case1"]}
-    trimmed_views = list(Path("lib").glob("evwell_*_vnw*.lib"))
-    worst = max(abs(rows[offset]["rise_cap"] / rows[0]["rise_cap"] - 1) for offset in (-0.3, 0.3))
-    assert trimmed_views or worst <= 0.05
+    cells = read_config(".")["library"]["cells"]
+    for folder in ("lib", "build/lib"):
+        for process in ("tt", "ss"):
+            for side, sign in (("low", "-"), ("high", "+")):
+                path = Path(folder) / f"evwell_{process}_vnw_{side}.lib"
+                assert path.is_file(), f"{path}: no trimmed view"
+                library = read_library(path)
+                assert f"VNW = VDD {sign} 0.3 V" in str(library["comment"]), path
+                held = {group.args[0] for group in library.get_groups("cell")}
+                assert not set(cells) - held, f"{path}: no {', '.join(sorted(set(cells) - held))}"
+
+    deck = {row["vnw_offset"]: row["rise_cap"] for row in review["case1"]}
+    views = {-0.3: "ss_vnw_low", 0: "ss", 0.3: "ss_vnw_high"}
+    for folder in ("lib", "build/lib"):
+        liberty = {offset: interpolate(library_table(Path(folder) / f"evwell_{view}.lib", "ev_inv_1", "Y", "A",
+                                                     "cell_rise"), 0.05, 0.01)
+                   for offset, view in views.items()}
+        for offset in (-0.3, 0.3):
+            shift, expected = liberty[offset] / liberty[0] - 1, deck[offset] / deck[0] - 1
+            assert np.sign(shift) == np.sign(expected), (folder, offset)
+            assert 0.5 < shift / expected < 2, (folder, offset)
 
 
 def delay_sums(review):
@@ -105,6 +127,7 @@ def test_stacked_inverter_is_five_times_slower(review):
     assert sums[("50p", "fixed", "stack")] / sums[("50p", "fixed", "kit")] > 5
 
 
+# CASES OF THE SECOND PLAN REVIEW THAT STILL FAIL
 @pytest.mark.miss("review_setup_pushout")
 def test_setup_by_capture_keeps_clk_to_q(review):
     points = {row["point"]: row for row in review["case3"]}

@@ -1,54 +1,90 @@
 # Characterisation
 
-`make lib` writes `build/lib/evwell_tt.lib` and `build/lib/evwell_ss.lib` with `evwell/characterise.py`. The committed copies in `lib/` are compared with them by signoff's `[[rebuilt]]` check, and signoff's logic, liberty and arcs checks simulate them again.
+`make lib` writes six Liberty views to `build/lib/` with `evwell/characterise.py`: `evwell_tt.lib` and `evwell_ss.lib` at VNW = VDD, and `evwell_tt_vnw_low.lib`, `evwell_tt_vnw_high.lib`, `evwell_ss_vnw_low.lib` and `evwell_ss_vnw_high.lib` at VNW = VDD − 0.3 V and VDD + 0.3 V. The committed copies in `lib/` are compared with them by signoff's `[[rebuilt]]` check. signoff's logic, liberty and arcs checks simulate the two main views again in `signoff/evwell.toml`, and the four trimmed views, each at its own bias, in `signoff/evwell_vnw.toml`.
 
 ## Method
 
-We simulate the netlists that `signoff extract` writes to `build/extracted/`, the same ones that signoff simulates, with the kit's `cornerMOSlv.lib` section of each corner. VNW is tied to VDD through a source of its own, so that its current counts as supply current.
+We simulate the netlists that `signoff extract` writes to `build/extracted/`, the same ones that signoff simulates, with the kit's `cornerMOSlv.lib` section of each corner. VDD, VNW and every input have a source of their own.
 
-| corner | section | VDD | temperature |
-|---|---|---|---|
-| tt | mos_tt | 1.20 V | 25 °C |
-| ss | mos_ss | 1.08 V | 125 °C |
+| view | section | VDD | VNW | temperature |
+|---|---|---|---|---|
+| tt | mos_tt | 1.20 V | 1.20 V | 25 °C |
+| tt_vnw_low | mos_tt | 1.20 V | 0.90 V | 25 °C |
+| tt_vnw_high | mos_tt | 1.20 V | 1.50 V | 25 °C |
+| ss | mos_ss | 1.08 V | 1.08 V | 125 °C |
+| ss_vnw_low | mos_ss | 1.08 V | 0.78 V | 125 °C |
+| ss_vnw_high | mos_ss | 1.08 V | 1.38 V | 125 °C |
+
+The trimmed corners and their trims are locked in `signoff/evwell_vnw.limits.toml`, and the characteriser reads them from there. A trim outside the window of ±0.3 V stops it.
 
 The conventions are the kit's, so our tables can be read beside `sg13g2_stdcell`:
 
 - Delay is taken between the 50 % points of input and output. Slew is the output's 20 % to 80 % time.
 - The input is a straight ramp whose 20 % to 80 % time is the index slew, so the full ramp takes the slew divided by 0.6.
-- The index is the kit's seven slews (18.6 ps to 2.5074 ns) and seven loads. The loads scale with the drive as in the kit, for example 1 fF to 300 fF for ev_inv_1 and 1 fF to 1.2 pF for ev_inv_4.
+- The loads scale with the drive as in the kit, for example 1 fF to 300 fF for ev_inv_1 and 1 fF to 1.2 pF for ev_inv_4.
 - Units are ns, pF, pW and pJ.
 
-Each arc and output edge is one ngspice process in its own folder under `build/char/<corner>/<cell>/`, and gives the delay, slew and energy tables of that edge. Its `.control` block runs the 49 points one after another with `alterparam` and `reset`, and echoes one line for each point. A failed measure, an ngspice error, a missing or unreadable point line, or a slew of zero or less stops the cell with an error, and no Liberty is written. A pool of workers, one for each core that the process may use, runs the processes.
+Each arc and output edge is one ngspice process in its own folder under `build/char/<corner>/<cell>/`, and gives the delay, slew and energy tables of that edge. Its `.control` block runs the points one after another with `alterparam` and `reset`, and echoes one line for each point. A failed measure, an ngspice error, a missing or unreadable point line, or a slew of zero or less stops the cell with an error, and no Liberty is written. A pool of workers, one for each core that the process may use, runs the processes of all six views together.
 
 ngspice 45 sets OpenMP to its own `num_threads` variable, which defaults to 2, and ignores `OMP_NUM_THREADS`. With eight processes on eight cores the tables then ran more than 100 times slower. Every run folder's `.spiceinit` therefore ends with `set num_threads=1`.
 
 The other figures are:
 
-- Leakage: an operating point for every input vector. It is the power drawn from every source, VDD, VNW and the input drivers, because gate leakage from a high input is about a quarter of ev_inv_1's leakage at tt. The output must lie within 10 % of its rail in each state, or the cell stops. `cell_leakage_power` is the largest state, where the kit gives the mean of its states.
+- Leakage: an operating point for every input vector. It is the power drawn from every source, VDD, VNW and the input drivers, each at its own voltage. Gate leakage from a high input is about a quarter of ev_inv_1's leakage at tt. The output must lie within 10 % of its rail in each state, or the cell stops. `cell_leakage_power` is the largest state, where the kit gives the mean of its states.
 - Pin capacitance: the charge that the input source delivers over one rising and one falling ramp at 96.6 ps, with the second load on the output, divided by VDD.
-- Internal energy: the charge from VDD and VNW over the whole run times VDD, less leakage over the run, and less C·VDD² of the load on a rising output.
+- Internal energy: the energy from VDD and VNW over the whole run, each source's charge times its own voltage, less leakage over the run, and less C·VDD² of the load on a rising output.
 - Tie cells get their function and leakage. The tap and the filler get area and leakage only, with `dont_use` and `dont_touch`, and the filler is `is_filler_cell` like the kit's.
 
-The internal energy of an edge can be negative. As the input rises, the charge of the PMOS gate's overlap and body capacitance flows back into VDD and VNW, and at a fast slew that outweighs the crowbar charge. ev_inv_1's falling output reaches −0.62 fJ at tt (96.6 ps, 1 fF), and sg13g2_inv_1 on our characteriser gives −0.60 fJ at the same point. The kit's own typical Liberty has 8 of its 526 output power tables with negative values. No more charge can come back than the input delivers, so an energy below −C_in·VDD² of the related pin, less the leakage resolution over the run, stops the cell. Our cells reach at most 0.19 of that bound (ev_inv_4 at tt).
+VNW's current must be counted at VNW's voltage. At a trimmed bias VDD and VNW carry currents of opposite sign (design review D5), so counting both at VDD's voltage would give a leakage several times off.
 
-The Liberty text is rendered from `evwell/templates/liberty.lib.j2`. liberty-parser reads it back, and each cell's area and every delay and slew table must read back as written before the file is moved into place. Each output's `max_capacitance` must equal the last load of every one of its delay tables. The header states that VNW = VDD and gives the window VDD − 0.3 V to VDD + 0.3 V.
+The internal energy of an edge can be negative. As the input rises, the charge of the PMOS gate's overlap and body capacitance flows back into VDD and VNW, and at a fast slew that outweighs the crowbar charge. ev_inv_1's falling output reaches −0.62 fJ at tt (96.6 ps, 1 fF), and sg13g2_inv_1 on our characteriser gives −0.60 fJ at the same point. The kit's own typical Liberty has 8 of its 526 output power tables with negative values. No more charge can come back than the input delivers, so an energy below −C_in·VDD·V of the related pin, with V the higher of VDD and VNW, less the leakage resolution over the run, stops the cell.
+
+The Liberty text is rendered from `evwell/templates/liberty.lib.j2`. liberty-parser reads it back, and each cell's area and every delay and slew table must read back as written before the file is moved into place. Each output's `max_capacitance` must equal the last load of every one of its delay tables. The header of every view states its VNW, the window VDD − 0.3 V to VDD + 0.3 V and the rule for a block whose VNW moves (below). After writing, `make lib` runs `python -m evwell.characterise --check` on all six views, which fails on a view that is missing, cannot be read, states another VNW, or lacks a cell.
 
 `tests/test_characterise.py` holds point 1 1 (96.6 ps, 23.4 fF) of ev_inv_1's rise_power and fall_power, from a small-grid run on its schematic netlist, against a plain transient of the same cell. That second run integrates the VDD and VNW current of each edge over 15 ns, takes off the leakage of the states before and after the edge and, on the rising output only, C·VDD². Both edges agree within 0.01 fJ, and the test allows 0.05 fJ, where swapping the edges would move each by 33.7 fJ.
 
 The Verilog models carry a specify path delay for each arc, taken from the tt table at 96.6 ps and the second load. An SDF written from Liberty replaces them, and `tests/test_characterise.py` keeps them equal to the committed tt table.
 
-## Runs and time
+## Delay index
 
-We ran `taskset -c 0,1 make lib` on 2026-12-20 on this project's 8-core machine, restricted to 2 cores. The characteriser printed:
+Every view uses one index, the kit's seven slews and seven loads plus points between them. signoff's arcs check in `signoff/evwell_vnw.toml` simulates a point between the grid points of every delay and slew table and allows 5 % or 2 ps, and such a miss cannot be pending (design review V2). On the kit's 7 × 7 grid, the rising delay of ev_inv_4 at 1.885 ns and 12.2 fF (drive-1 loads) interpolates 15.9 % low, because the delay grows with the square root of the load where the input ramp is slow.
 
-| cell | processes per corner | runs per corner | tt | ss |
-|---|---|---|---|---|
-| ev_inv_1 | 4 | 101 | 12.2 s | 12.8 s |
-| ev_inv_4 | 4 | 101 | 31.5 s | 37.5 s |
-| ev_buf_2 | 4 | 101 | 28.0 s | 31.5 s |
-| ev_tiehi, ev_tielo, ev_tap_bias, ev_fill_1 | 1 each | 1 each | 0.2 s each | 0.1 to 0.2 s each |
+`make index-study` (`evwell/studies/index.py`) chose the index once, from ev_inv_1 and ev_inv_4 at ss, with the characteriser's own decks on their extracted netlists. It interpolates each delay and slew table linearly halfway between every two index points, along either axis and both, and compares the result with a fresh run. Where a probe misses by more than 3 % and more than 1 ps, a point goes in halfway along that interval, and the study runs again, at most four times. `doc/results/delay_index.md` gives each round. The run of 2026-12-21 on the 8-core machine took 1,932 runs and 79 s, and ended after four rounds with no probe missing.
 
-In total this was 32 processes and 614 runs, with 155.2 s of ngspice time, and it finished in 77.7 s on 2 workers. That is well inside the budget of 6 minutes for both corners. On all 8 cores, the same command took 23.5 s. The files from both runs were identical.
+| axis | index |
+|---|---|
+| slew (ns) | 0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.885, 2.5074 |
+| load of a drive-1 cell (pF) | 0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0178, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+
+| index | points | largest interpolation error of ev_inv_1 and ev_inv_4 at ss |
+|---|---|---|
+| the kit's 7 × 7 | 49 | 15.9 %, ev_inv_4 rising delay at 1.885 ns and 12.2 fF (382.4 against 454.8 ps) |
+| ours, 11 × 12 | 132 | 3.6 %, ev_inv_4 falling slew at 28.4 ps and 1 fF (16.3 against 15.7 ps, 0.6 ps) |
+
+The new points lie at the slow end of the slews and at the light end of the loads, where the curves bend. `evwell/delay_index.toml` holds the index, and the characteriser refuses an index that lacks a point of the kit's grid, so that our tables can always be compared with the kit's point by point.
+
+## Views at a trimmed VNW
+
+A user may trim VNW anywhere in its window, and a trim of +0.3 V raises the PMOS threshold and slows every rising output (design review C1). We therefore characterise every cell in full at VNW = VDD − 0.3 V and VDD + 0.3 V at both corners, on the same index and with the same decks, only VNW's source set apart. The tables are not derated from the VNW = VDD view.
+
+A block whose VNW moves at run time must be analysed in all three views of its corner as separate analysis corners, with setup taken at the slowest view and hold at the fastest (design review V3). A trim of −0.3 V shortens every rising edge, and a hold failure cannot be mended with a slower clock. The header of every view and every datasheet state this rule.
+
+The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of 2026-12-21, at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
+
+| corner | cell | delay | VNW = VDD − 0.3 V | VNW = VDD | VNW = VDD + 0.3 V | change at − 0.3 V | change at + 0.3 V |
+|---|---|---|---|---|---|---|---|
+| tt | ev_inv_1 | cell_rise | 109.3 ps | 119.9 ps | 129.9 ps | -8.8% | +8.3% |
+| tt | ev_inv_1 | cell_fall | 120.3 ps | 120.2 ps | 120.3 ps | +0.0% | +0.0% |
+| tt | ev_buf_2 | cell_rise | 152.4 ps | 161.9 ps | 171.4 ps | -5.9% | +5.9% |
+| tt | ev_buf_2 | cell_fall | 146.8 ps | 154.2 ps | 160.6 ps | -4.8% | +4.2% |
+| ss | ev_inv_1 | cell_rise | 148.6 ps | 166.5 ps | 184.1 ps | -10.8% | +10.5% |
+| ss | ev_inv_1 | cell_fall | 173.6 ps | 173.5 ps | 173.4 ps | +0.1% | -0.0% |
+| ss | ev_buf_2 | cell_rise | 217.2 ps | 235.0 ps | 252.9 ps | -7.6% | +7.6% |
+| ss | ev_buf_2 | cell_fall | 216.7 ps | 227.1 ps | 237.0 ps | -4.6% | +4.4% |
+
+The PMOS drives ev_inv_1's rising output, so its rise delay moves by 8 to 11 % and its fall delay not at all. ev_buf_2's second stage rises when its first stage falls, so both of its edges move, by 4 to 8 %. At ss the rise of ev_inv_1 moves by +10.5 %, as the review deck gave (+10 %).
+
+`tests/test_vnw_views.py` holds ev_inv_1's rising delay at ss with VNW = VDD + 0.3 V, from the built Liberty, against a plain ngspice transient of the same netlist at the same slew and load. At 96.6 ps and 23.4 fF the view gives 184.07 ps and the transient 184.08 ps, and at VNW = VDD 166.53 ps both. The test allows 5 % and asks that the trimmed view be the slower one in the Liberty and in the transient alike. A characteriser that swapped the trim's sign would write 148.6 ps, 19 % off, and `tests/mutants/vnw_trim_swapped.patch` shows that the test catches it.
 
 ## Against the kit
 
@@ -159,7 +195,7 @@ Our characteriser reads the kit cells 1 to 5 % faster at the median, up to 20 % 
 
 ## Not covered yet
 
-- The index is the kit's 7 × 7 grid. Points between the kit's points, chosen where linear interpolation misses by more than 3 %, come with the trimmed views.
-- Every table is at VNW = VDD. The views at VDD − 0.3 V and VDD + 0.3 V are later work, and until then `miss:review_vnw_trim` stands.
+- The index was chosen on two inverters at ss. ev_buf_2 and the other views share it. signoff's between-point check runs only in `signoff/evwell_vnw.toml` (kind models), so it holds the trimmed views to the index, and the two main views, which `signoff/evwell.toml` judges as kind cells, are checked at grid points only.
+- The reference check of `signoff/evwell_vnw.toml` has no kit table to compare with, because no kit cell has a separate NWell, and signoff notes it as not applicable.
 - The characteriser takes one side state per arc. A pin that reaches an output in more than one side state, as in the mux, stops it with an error until the 0.2 cells need it.
 - Tie cells have no timing arc, as in the kit.
