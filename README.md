@@ -2,12 +2,12 @@
 
 evwell is a radiation-tolerant, body-biased standard-cell library for IHP SG13G2. Every cell keeps its NMOS inside a closed ptap ring tied to VSS and its PMOS inside a closed ntap ring tied to VNW, an NWell bias on its own Metal2 track. A block can therefore trim the PMOS body voltage without touching VDD. VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up included.
 
-The library is built from source. Each cell is sized on its schematic first (`doc/sizing.md`). A Python generator then reads the cell's CDL, has Magic draw the transistors, and draws the template, rings and wiring in KLayout's database. The LEF abstract is written from the same drawing. Liberty at tt and ss comes from our own ngspice runs on the extracted cells, with VNW = VDD.
+The library is built from source. Each cell is sized on its schematic first (`doc/sizing.md`). A Python generator then reads the cell's CDL, has Magic draw the transistors, and draws the template, rings and wiring in KLayout's database. The LEF abstract is written from the same drawing. Liberty comes from our own ngspice runs on the extracted cells, at tt and ss with VNW = VDD and with VNW trimmed to VDD − 0.3 V and VDD + 0.3 V. A block whose VNW moves at run time is analysed in all three views of its corner, with setup at the slowest and hold at the fastest.
 
 ## Set-up
 
 ```
-make          # builds the library: GDS and LEF, extracted netlists, Liberty at tt and ss, the routed block, our rule deck
+make          # builds the library: GDS and LEF, extracted netlists, six Liberty views, the routed block, our rule deck
 make test     # runs the tests
 ```
 
@@ -17,12 +17,14 @@ make test     # runs the tests
 |---|---|---|
 | `make cells` | GDS and LEF of every cell under `build/` | CDL schematics, generator |
 | `make extract` | `signoff extract`, netlists under `build/extracted/` | GDS |
-| `make lib` | Liberty at tt and ss in `build/lib/` (`doc/characterisation.md`) | extracted netlists, Verilog models, committed LEF |
+| `make lib` | Liberty in `build/lib/` at tt and ss, each at VNW = VDD and VDD ∓ 0.3 V, then a check of all six views (`doc/characterisation.md`) | extracted netlists, Verilog models, committed LEF, `evwell/delay_index.toml` |
 | `make block` | the routed block, ORFS on our copy of the kit's platform, under `build/block/` (`doc/block.md`) | GDS, LEF, Liberty, `block/` |
 | `make rules` | our own rule deck on the cells and their rows (`doc/rules.md`) | GDS |
 | `make kit-lib` | the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 on our characteriser, in `build/kit/` | the kit cells' netlists from `signoff extract` |
 | `make kit-table` | prints the comparison with the kit of `doc/characterisation.md` | committed and kit-cell Liberty, the kit's Liberty |
 | `make size CELL=ev_inv_1` | sizes one cell at tt and prints its CDL device lines; not part of CI | schematic bench |
+| `make index-study` | chooses the delay index from ev_inv_1 and ev_inv_4 at ss, into `evwell/delay_index.toml` and `doc/results/delay_index.md`; not part of CI | extracted netlists |
+| `make vnw-table` | prints the delays at the three VNW values of `doc/characterisation.md` | committed Liberty |
 | `make corner-map` | the thesis inverter bench at the five model sections, into `doc/results/corner_map.md`; not part of CI | extracted ev_inv_1 and sg13g2_inv_1 |
 | `make datasheets` | `doc/cells/<cell>.md` and a layout picture of every cell; not part of CI | committed LEF and Liberty, kit cells on our characteriser, GDS, the last signoff report |
 
@@ -39,7 +41,7 @@ make test     # runs the tests
 | `signoff` | the project's sign-off |
 | ihp-sg13g2 under `$PDK_ROOT` | rules, device generators, models |
 
-`signoff run signoff/evwell.toml` judges what `make` has built, and `make signoff` runs it after the build. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that still fail are listed in `signoff/pending`, one row each with its reason.
+`signoff run signoff/evwell.toml` judges what `make` has built, and `signoff run signoff/evwell_vnw.toml` judges the four trimmed Liberty views at their own bias. `make signoff` runs both after the build. The last line of each is its verdict, and only SIGNOFF PASS is signed off. Items that still fail are listed in `signoff/pending`, one row each with its reason.
 
 ## Benches and studies
 
@@ -65,7 +67,7 @@ signoff runs our own benches at tt and ss on the extracted netlists and holds th
 | `cells/` | CDL schematics and functional Verilog models |
 | `block/` | the routed block: Verilog, SDC, ORFS `config.mk`, the VNW grid script and the platform overlay in `platform/` |
 | `lef/` | committed LEF, compared with the rebuilt files by signoff |
-| `lib/` | committed Liberty at tt and ss, compared with the rebuilt files by signoff |
+| `lib/` | committed Liberty, six views, compared with the rebuilt files by signoff |
 | `rules/` | our own KLayout rule deck |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `benches/` | ngspice decks: `rows/` for the cells without logic, `review/` for the plan review's cases |

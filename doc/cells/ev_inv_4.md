@@ -35,12 +35,25 @@ The sizes are taken from `lef/ev_inv_4.lef` and from the kit's `sg13g2_stdcell.l
 
 VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up included, so that no PMOS source junction is forward-biased by more than 0.3 V (design review, finding R7). A block must sequence or clamp its VNW source. Every figure below is taken at VNW = VDD unless its row says otherwise.
 
+Each corner has three views, at VNW = VDD - 0.3 V, VDD and VDD + 0.3 V. A block whose VNW moves at run time is analysed in all three views of its corner as separate analysis corners, with setup taken at the slowest view and hold at the fastest.
+
+The views of each corner are written by `make lib`:
+
+| corner | VNW | Liberty |
+|---|---|---|
+| tt | VDD − 0.3 V = 0.9 V | `lib/evwell_tt_vnw_low.lib` |
+| tt | VDD = 1.2 V | `lib/evwell_tt.lib` |
+| tt | VDD + 0.3 V = 1.5 V | `lib/evwell_tt_vnw_high.lib` |
+| ss | VDD − 0.3 V = 0.78 V | `lib/evwell_ss_vnw_low.lib` |
+| ss | VDD = 1.08 V | `lib/evwell_ss.lib` |
+| ss | VDD + 0.3 V = 1.38 V | `lib/evwell_ss_vnw_high.lib` |
+
 ## Liberty figures
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit e95940e of 2026-12-20
-- `lib/evwell_ss.lib`, last changed in commit e95940e of 2026-12-20
+- `lib/evwell_tt.lib`, last changed in commit cadac55 of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit cadac55 of 2026-12-21
 
 sg13g2_inv_4 is the kit's cell characterised by our own characteriser and extraction, so the two columns compare like with like:
 
@@ -71,7 +84,7 @@ The cell's figure is its `cell_leakage_power`, the largest of its states.
 
 ### Timing
 
-Delay is taken from input 50 % to output 50 % and slew from 20 % to 80 %, at input slew 96.6 ps and load 93.6 fF (slew index 1 and load index 1 of the tables).
+Delay is taken from input 50 % to output 50 % and slew from 20 % to 80 %, at input slew 96.6 ps and load 93.6 fF. This is the kit's second slew and its second load at the cell's drive, a point of every table.
 
 | corner | arc | figure | ev_inv_4 (ps) | sg13g2_inv_4, our characteriser (ps) | ours over kit |
 |---|---|---|---|---|---|
