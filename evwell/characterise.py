@@ -69,7 +69,8 @@ def read_index(path=INDEX_FILE):
     try:
         with path.open("rb") as handle:
             found = tomllib.load(handle)
-        slews, loads = tuple(float(value) for value in found["slews_ns"]), tuple(float(value) for value in found["loads_pf"])
+        slews = tuple(float(value) for value in found["slews_ns"])
+        loads = tuple(float(value) for value in found["loads_pf"])
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise CharacteriseError(f"{path}: cannot read the delay index: {error}") from error
     for name, values, kit_values in (("slews_ns", slews, KIT_SLEWS_NS), ("loads_pf", loads, KIT_LOADS_PF)):
@@ -297,7 +298,8 @@ def step_ps(cell, ramp_ns, load_pf):
 
 def grid(cell):
     """Every point of the index: key, slew (ns) and load (pF)."""
-    return [(f"{row} {column}", slew, load) for row, slew in enumerate(SLEWS_NS) for column, load in enumerate(cell.loads)]
+    return [(f"{row} {column}", slew, load)
+            for row, slew in enumerate(SLEWS_NS) for column, load in enumerate(cell.loads)]
 
 
 def table_deck(cell, corner, arc, edge, points=None):

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from evwell.studies import vnw_views
-from evwell.studies.vnw_views import ViewError
+from evwell.kit_table import KitTableError
 
 LIB = Path("lib")
 
@@ -26,15 +26,15 @@ def test_point_is_taken_by_value():
 def test_missing_view_fails(tmp_path):
     for name in ("evwell_tt.lib", "evwell_tt_vnw_low.lib"):
         shutil.copy(LIB / name, tmp_path / name)
-    with pytest.raises(ViewError, match="evwell_tt_vnw_high.lib: no such view"):
+    with pytest.raises(KitTableError, match="evwell_tt_vnw_high.lib: no such Liberty file"):
         vnw_views.lines(tmp_path)
 
 
 def test_missing_point_fails():
-    with pytest.raises(ViewError, match="no point at 0.1 ns"):
+    with pytest.raises(KitTableError, match="no slew of 0.1 in the index"):
         vnw_views.delay_at(LIB / "evwell_tt.lib", "ev_inv_1", "cell_rise", 0.1, 0.0234)
 
 
 def test_missing_cell_fails():
-    with pytest.raises(ViewError, match="no cell nokit_inv_1"):
+    with pytest.raises(KitTableError, match="no cell nokit_inv_1"):
         vnw_views.delay_at(LIB / "evwell_tt.lib", "nokit_inv_1", "cell_rise", 0.0966, 0.0234)

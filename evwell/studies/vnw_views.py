@@ -2,38 +2,21 @@ import argparse
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from evwell import characterise
+from evwell import kit_table
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = ("ev_inv_1", "ev_buf_2")
-SLEW_NS = 0.0966
 VIEWS = (("vnw_low", "VDD − 0.3 V"), ("", "VDD"), ("vnw_high", "VDD + 0.3 V"))
 TABLES = ("cell_rise", "cell_fall")
 
 
-class ViewError(Exception):
-    pass
-
-
 # LOOKUP BY VALUE
 def delay_at(path, cell, table, slew_ns, load_pf):
-    path = Path(path)
-    if not path.is_file():
-        raise ViewError(f"{path}: no such view")
-    library = parse_liberty(path.read_text())
-    group = next((item for item in library.get_groups("cell") if item.args[0] == cell), None)
-    if group is None:
-        raise ViewError(f"{path}: no cell {cell}")
-    output = next(pin for pin in group.get_groups("pin") if str(pin["direction"]) == "output")
-    found = output.get_groups("timing")[0].get_groups(table)[0]
-    slews, loads = list(found.get_array("index_1")[0]), list(found.get_array("index_2")[0])
-    row = next((i for i, value in enumerate(slews) if abs(value - slew_ns) < 1e-9), None)
-    column = next((j for j, value in enumerate(loads) if abs(value - load_pf) < 1e-9), None)
-    if row is None or column is None:
-        raise ViewError(f"{path}: {cell} {table} has no point at {slew_ns:g} ns and {load_pf:g} pF")
-    return float(found.get_array("values")[row][column])
+    where = f"{path}: {cell}"
+    group = kit_table.cell_group(kit_table.read_library(path), cell, path)
+    output = kit_table.only(kit_table.pins(group, "output"), "outputs", where)
+    timing = kit_table.only(output.get_groups("timing"), "timing groups", where)
+    return kit_table.value_at(kit_table.lookup(timing, table, where), slew_ns, load_pf, f"{where} {table}")
 
 
 def view(folder, corner, trim):
@@ -46,9 +29,9 @@ def figures(folder):
     found = []
     for corner in ("tt", "ss"):
         for cell in CELLS:
-            load = round(characterise.KIT_LOADS_PF[1] * characterise.drive_of(cell), 6)
+            slew, load = kit_table.POINT_SLEW_NS, kit_table.point_load(cell)
             for table in TABLES:
-                found.append((corner, cell, table, [delay_at(view(folder, corner, trim), cell, table, SLEW_NS, load) * 1e3
+                found.append((corner, cell, table, [delay_at(view(folder, corner, trim), cell, table, slew, load) * 1e3
                                                     for trim, _ in VIEWS]))
     return found
 
@@ -68,7 +51,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         print("\n".join(lines(args.lib)))
-    except ViewError as error:
+    except kit_table.KitTableError as error:
         print(f"vnw views: {error}", file=sys.stderr)
         return 1
     return 0
