@@ -4,12 +4,11 @@ import os
 import re
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
-
-import tomllib
 
 import jinja2
 from liberty.parser import parse_liberty
@@ -39,9 +38,10 @@ CAPACITANCE_POINT = (0.0966, 0.0234)     # ns and drive-1 pF of the pin capacita
 RAIL_SHARE = 0.1           # a leakage state's output lies this close to its rail
 LEAKAGE_RESOLUTION_PW = 1e-3
 VNW_WINDOW_V = 0.3         # VNW within VDD -+ this, power-up included
-THREE_VIEWS_RULE = ("Each corner has three views, at VNW = VDD - 0.3 V, VDD and VDD + 0.3 V. A block whose VNW "
-                    "moves at run time is analysed in all three views of its corner as separate analysis corners, "
-                    "with setup taken at the slowest view and hold at the fastest.")
+THREE_VIEWS_RULE = (f"Each corner has three views, at VNW = VDD - {VNW_WINDOW_V:g} V, VDD and "
+                    f"VDD + {VNW_WINDOW_V:g} V. A block whose VNW moves at run time is analysed in all three views "
+                    "of its corner as separate analysis corners, with setup taken at the slowest view and hold at "
+                    "the fastest.")
 
 # CONFIGURATIONS THAT NAME CORNERS
 CONFIGS = ("signoff/evwell.toml", "signoff/evwell_vnw.toml")
