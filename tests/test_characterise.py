@@ -467,12 +467,14 @@ def built_views(folder):
 
 def make_lib(folder, *options):
     """make lib on the given folder, refused before it runs if make would characterise again."""
-    command = ["make", "lib", f"LIBDIR={folder}", *options]
-    planned = subprocess.run([*command, "--dry-run"], cwd=ROOT, capture_output=True, text=True)
+    command = ["make", "--no-print-directory", "lib", f"LIBDIR={folder}", *options]
+    # under make test the flags of the outer make would reach this one
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    planned = subprocess.run([*command, "--dry-run"], cwd=ROOT, capture_output=True, text=True, env=env)
     assert planned.returncode == 0, planned.stderr
     steps = planned.stdout.splitlines()
     assert len(steps) == 1 and " --check " in steps[0], f"make would do more than the check:\n{planned.stdout}"
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
 
 
 def test_make_lib_checks_all_six_views(tmp_path):

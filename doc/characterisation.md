@@ -86,15 +86,33 @@ The PMOS drives ev_inv_1's rising output, so its rise delay moves by 8 to 11 % a
 
 `tests/test_vnw_views.py` holds ev_inv_1's rising delay at ss with VNW = VDD + 0.3 V, from the built Liberty, against a plain ngspice transient of the same netlist at the same slew and load. At 96.6 ps and 23.4 fF the view gives 184.07 ps and the transient 184.08 ps, and at VNW = VDD 166.53 ps both. The test allows 5 % and asks that the trimmed view be the slower one in the Liberty and in the transient alike. A characteriser that swapped the trim's sign would write 148.6 ps, 19 % off, and `tests/mutants/vnw_trim_swapped.patch` shows that the test catches it.
 
+## Runs and time
+
+Each cell with an arc takes four processes a view: one table for each output edge with 132 points, the leakage states and the pin capacitance, 267 runs in all. The six views are 96 processes and 4,830 runs, which one `make lib` runs in one pool.
+
+| run | machine | ngspice time | wall time |
+|---|---|---|---|
+| `make lib`, 2026-12-21 | this project's 8-core machine, 8 workers | 1,227.8 s | 163.7 s |
+| `make lib` in `.ci/run` on a clean clone of 57b0bcf, 2026-12-21 | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers | 986.7 s | 493.4 s |
+
+| cell | ngspice time a view, 2 workers | 8 workers |
+|---|---|---|
+| ev_inv_1 | 23 to 33 s | 30 to 35 s |
+| ev_inv_4 | 66 to 87 s | 82 to 103 s |
+| ev_buf_2 | 52 to 78 s | 72 to 85 s |
+| ev_tiehi, ev_tielo, ev_tap_bias, ev_fill_1 | 0.1 to 0.3 s each | 0.1 to 0.3 s each |
+
+On 2 cores the four trimmed views took 611 s of the 987 s of ngspice, about 5 min of wall time, inside the budget of 8 min that they may add. The two main views took about 3 min, against 78 s on the kit's 7 × 7 grid. A transient costs more on 8 busy cores than on 2, so the ngspice time of the 8-core run is larger.
+
 ## Against the kit
 
 A comparison with the kit must put both cells through the same extraction and characteriser. The kit's Liberty came from another characteriser on another extraction, and it differs from ours on the same kit cell by as much as our cells differ from the kit's. `make kit-lib` therefore runs the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 through `evwell/characterise.py` on their netlists from `signoff extract`, into `build/kit/kit_tt.lib` and `build/kit/kit_ss.lib`. The decks are ours, with the kit cell's own ports. The kit cell ties its NWell to VDD inside, so it has no VNW source and its supply charge is that of VDD alone. Function, pin directions and area come from the kit's Liberty and LEF. A cell that the kit does not have stops the run.
 
-We ran `taskset -c 0,1 make kit-lib` on 2026-12-20 on this project's 8-core machine, restricted to 2 cores. It took 24 processes and 606 runs, 82.1 s of ngspice and 41.1 s on 2 workers. `tests/test_kit_cells.py` holds one point of that run, sg13g2_inv_1 at tt, 96.6 ps and 23.4 fF, against a plain ngspice pulse on the same netlist at a fixed 0.5 ps step. Both delays agree within 0.01 % (115.45 ps rising, 103.02 ps falling), and the test allows 5 %, which still catches swapped edges, 12 % apart at that point.
+The kit cells are characterised on our own index, which holds the kit's grid, so that every point of the kit's tables has one of ours. On 2026-12-21 `make kit-lib` took 24 processes and 1,602 runs, 432.0 s of ngspice and 64.1 s on 8 workers. `tests/test_kit_cells.py` holds one point of such a run, sg13g2_inv_1 at tt, 96.6 ps and 23.4 fF, against a plain ngspice pulse on the same netlist at a fixed 0.5 ps step. Both delays agree within 0.01 % (115.45 ps rising, 103.02 ps falling), and the test allows 5 %, which still catches swapped edges, 12 % apart at that point.
 
 ### Our cells against the kit cells
 
-The table is the output of `make kit-table` on 2026-12-20, on the committed `lib/` and the `make kit-lib` run above. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
+The table is the output of `make kit-table` on 2026-12-21, on the committed `lib/` of cadac55 and the `make kit-lib` run above. It is the same as on the kit's 7 × 7 grid, because the kit's points are the same simulations. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
 
 | corner | figure | ours | kit cell, our characteriser | kit's Liberty | ratio |
 |---|---|---|---|---|---|
@@ -162,7 +180,7 @@ On the same characteriser our cells are slower than the kit's, which the earlier
 
 ### Our characteriser against the kit's Liberty
 
-Each whole table of a kit cell on our characteriser, divided point by point by the same table of the kit's Liberty, from the same `make kit-table` run:
+Each whole table of a kit cell on our characteriser, divided point by point by the same table of the kit's Liberty at the kit's own 49 points, from the same `make kit-table` run:
 
 | corner | kit cell | table | median | least | greatest |
 |---|---|---|---|---|---|
