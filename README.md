@@ -56,7 +56,7 @@ signoff runs our own benches at tt and ss on the extracted netlists and holds th
 
 ## CI
 
-`.ci/run` installs what it needs, runs `make` and `make test`, then `signoff run signoff/evwell.toml` whole, and prints `signoff/pending`. Three runs on clean clones of 2026-12-20, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 4 min 35 s to 6 min 0 s, of which `make lib` took 36 to 64 s, `make kit-lib` 32 to 54 s and pytest 2 min 10 s to 2 min 17 s. The tests of `tests/mutants/` then added about 40 s: the next clean-clone run, the same day, took 6 min 43 s with pytest at 2 min 51 s. Each run ended SIGNOFF OPEN with routed and spec open. With the routed block (`make block`, about 1 min 15 s on 2 cores), the clean-clone run of afe8034 took 8 min 40 s with pytest at 3 min 15 s, and ended SIGNOFF OPEN with spec alone open. With the thesis inverter bench, the body-bias trial and the datasheet and corner-map tests, the clean-clone run of 26f01f1 on 2026-12-21 took 9 min 30 s, with pytest at 3 min 44 s and signoff's spec check at 54 s, and ended SIGNOFF OPEN with spec alone open, for the flip-flop's rows.
+`.ci/run` installs what it needs, runs `make` and `make test`, then `signoff run signoff/evwell.toml` and `signoff run signoff/evwell_vnw.toml` whole, and prints `signoff/pending`. It fails when either configuration fails. The clean-clone run of 6c68179 on 2026-12-21, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 21 min 6 s. `make lib` took 9 min 17 s for the six views, `make kit-lib` 2 min 42 s and pytest 4 min 38 s. It ended SIGNOFF OPEN for `signoff/evwell.toml`, with spec alone open for the flip-flop's rows, and SIGNOFF PASS for `signoff/evwell_vnw.toml`.
 
 ## Layout of the repository
 

@@ -69,7 +69,7 @@ A user may trim VNW anywhere in its window, and a trim of +0.3 V raises the PMOS
 
 A block whose VNW moves at run time must be analysed in all three views of its corner as separate analysis corners, with setup taken at the slowest view and hold at the fastest (design review V3). A trim of −0.3 V shortens every rising edge, and a hold failure cannot be mended with a slower clock. The header of every view and every datasheet state this rule.
 
-The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of 2026-12-21, at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
+The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of cadac55 (2026-12-21), at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
 
 | corner | cell | delay | VNW = VDD − 0.3 V | VNW = VDD | VNW = VDD + 0.3 V | change at − 0.3 V | change at + 0.3 V |
 |---|---|---|---|---|---|---|---|
@@ -94,15 +94,16 @@ Each cell with an arc takes four processes a view: one table for each output edg
 |---|---|---|---|
 | `make lib`, 2026-12-21 | this project's 8-core machine, 8 workers | 1,227.8 s | 163.7 s |
 | `make lib` in `.ci/run` on a clean clone of 57b0bcf, 2026-12-21 | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers | 986.7 s | 493.4 s |
+| `make lib` in `.ci/run` on a clean clone of 6c68179, 2026-12-21 | the same, 2 cores, 2 workers | 1,114.7 s | 557.4 s |
 
-| cell | ngspice time a view, 2 workers | 8 workers |
+| cell | ngspice time a view, 2 workers (57b0bcf) | 8 workers |
 |---|---|---|
 | ev_inv_1 | 23 to 33 s | 30 to 35 s |
 | ev_inv_4 | 66 to 87 s | 82 to 103 s |
 | ev_buf_2 | 52 to 78 s | 72 to 85 s |
 | ev_tiehi, ev_tielo, ev_tap_bias, ev_fill_1 | 0.1 to 0.3 s each | 0.1 to 0.3 s each |
 
-On 2 cores the four trimmed views took 611 s of the 987 s of ngspice, about 5 min of wall time, inside the budget of 8 min that they may add. The two main views took about 3 min, against 78 s on the kit's 7 × 7 grid. A transient costs more on 8 busy cores than on 2, so the ngspice time of the 8-core run is larger.
+On 2 cores the four trimmed views took 611 s and 739 s of ngspice in the two runs, 5 to 6 min of wall time, inside the budget of 8 min that they may add. The two main views took about 3 min, against 78 s on the kit's 7 × 7 grid. A transient costs more on 8 busy cores than on 2, so the ngspice time of the 8-core run is larger.
 
 ## Against the kit
 
