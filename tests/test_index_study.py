@@ -29,11 +29,10 @@ def test_bilinear_is_exact_on_a_plane_and_its_cross_term():
         assert index.bilinear(SLEWS, LOADS, table, slew, load) == pytest.approx(plane(slew, load))
 
 
-def test_miss_needs_both_the_share_and_the_floor():
-    assert index.missed(0.1031, 0.1)                 # 3.1 % and 3.1 ps
-    assert not index.missed(0.1029, 0.1)             # 2.9 %
-    assert not index.missed(0.0299 * 1.031, 0.0299)  # 3.1 % but 0.93 ps
-    assert index.missed(0.1, 0.1031) and index.missed(0.0969, 0.1)
+def test_miss_is_a_share_past_three_percent_either_way():
+    assert index.missed(0.1031, 0.1) and index.missed(0.0969, 0.1)
+    assert not index.missed(0.1029, 0.1) and not index.missed(0.0971, 0.1)
+    assert index.missed(0.0299 * 1.031, 0.0299)      # 0.93 ps, still 3.1 %
 
 
 # WHERE POINTS GO

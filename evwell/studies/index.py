@@ -16,7 +16,6 @@ NOTE = ROOT / "doc" / "results" / "delay_index.md"
 
 # LIMITS, counts and shares
 MISS_SHARE = 0.03          # interpolation may miss a fresh run by this share
-MISS_FLOOR_NS = 0.001      # or by this much, as signoff allows 2 ps beside its 5 %
 ROUNDS = 4                 # refinements at most
 CHUNK = 32                 # points in one ngspice process
 DIGITS = 4                 # significant digits of a new index point
@@ -54,8 +53,7 @@ def bilinear(slews, loads, table, slew, load):
 
 
 def missed(interpolated, fresh):
-    error = abs(interpolated - fresh)
-    return error > MISS_SHARE * abs(fresh) and error > MISS_FLOOR_NS
+    return abs(interpolated - fresh) > MISS_SHARE * abs(fresh)
 
 
 def judge(slews, loads, found):
@@ -182,7 +180,7 @@ def note_text(result, when, wall, command):
              "with the characteriser's own decks, at every index point and at every point halfway between two "
              "index points along one axis or both. Each delay and slew table, rising and falling, was interpolated "
              "linearly in slew and load, as a timing tool reads it, and compared with the fresh run. A probe misses "
-             f"when it is more than {MISS_SHARE:.0%} and more than {MISS_FLOOR_NS * 1e3:g} ps off. Where a probe "
+             f"when it is more than {MISS_SHARE:.0%} off. Where a probe "
              "misses, a point is added halfway in that interval, and the study runs again on the new index, at "
              f"most {ROUNDS} times.", "",
              "| round | slews | loads | probes | missed | runs | largest error |", "|---|---|---|---|---|---|---|"]
