@@ -100,7 +100,7 @@ Each finding of the plan's design review is listed with the case that fails, its
    * - V2
      - signoff's kind models check simulates a point between grid points of every delay and slew table, and that miss cannot be pending. On the kit's 7 × 7 grid an inverter's rising delay interpolates 14 % low at (0.95 ns, 12 fF).
      - high
-     - The index holds the kit's seven slews and seven loads plus points halfway between them wherever linear interpolation misses a fresh run by more than 3 % and 1 ps, chosen once by ``make index-study`` from ev_inv_1 and ev_inv_4 at ss and used for every view. The kit's grid gave 15.9 % at worst, the chosen 11 × 12 index 3.6 % (0.6 ps). The characteriser refuses an index without the kit's points.
+     - The index holds the kit's seven slews and seven loads plus points halfway between them wherever linear interpolation misses a fresh run by more than 3 %, chosen once by ``make index-study`` from ev_inv_1 and ev_inv_4 at ss and used for every view. The kit's grid gave 15.9 % at worst, the chosen 12 × 12 index 2.7 %. The characteriser refuses an index without the kit's points.
      - signoff's arcs check in ``signoff/evwell_vnw.toml`` in CI, between grid points included; ``doc/results/delay_index.md``; ``tests/test_index_study.py`` on the study's interpolation, miss test and refinement.
    * - V3
      - Timing a block with a moving VNW on the slowest view alone is optimistic for hold, because a trim of −0.3 V makes every rising stage faster.

@@ -49,19 +49,19 @@ The Verilog models carry a specify path delay for each arc, taken from the tt ta
 
 Every view uses one index, the kit's seven slews and seven loads plus points between them. signoff's arcs check in `signoff/evwell_vnw.toml` simulates a point between the grid points of every delay and slew table and allows 5 % or 2 ps, and such a miss cannot be pending (design review V2). On the kit's 7 × 7 grid, the rising delay of ev_inv_4 at 1.885 ns and 12.2 fF (drive-1 loads) interpolates 15.9 % low, because the delay grows with the square root of the load where the input ramp is slow.
 
-`make index-study` (`evwell/studies/index.py`) chose the index once, from ev_inv_1 and ev_inv_4 at ss, with the characteriser's own decks on their extracted netlists. It interpolates each delay and slew table linearly halfway between every two index points, along either axis and both, and compares the result with a fresh run. Where a probe misses by more than 3 % and more than 1 ps, a point goes in halfway along that interval, and the study runs again, at most four times. `doc/results/delay_index.md` gives each round. The run of 2026-12-21 on the 8-core machine took 1,932 runs and 79 s, and ended after four rounds with no probe missing.
+`make index-study` (`evwell/studies/index.py`) chose the index once, from ev_inv_1 and ev_inv_4 at ss, with the characteriser's own decks on their extracted netlists. It interpolates each delay and slew table linearly halfway between every two index points, along either axis and both, and compares the result with a fresh run. Where a probe misses by more than 3 %, a point goes in halfway along that interval, and the study runs again, at most four times. `doc/results/delay_index.md` gives each round. The run of 2026-12-21 on the 8-core machine took 2,116 runs and 81 s, and ended after four rounds with no probe missing.
 
 | axis | index |
 |---|---|
-| slew (ns) | 0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.885, 2.5074 |
+| slew (ns) | 0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.885, 2.5074 |
 | load of a drive-1 cell (pF) | 0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0178, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 
 | index | points | largest interpolation error of ev_inv_1 and ev_inv_4 at ss |
 |---|---|---|
 | the kit's 7 × 7 | 49 | 15.9 %, ev_inv_4 rising delay at 1.885 ns and 12.2 fF (382.4 against 454.8 ps) |
-| ours, 11 × 12 | 132 | 3.6 %, ev_inv_4 falling slew at 28.4 ps and 1 fF (16.3 against 15.7 ps, 0.6 ps) |
+| ours, 12 × 12 | 144 | 2.7 %, ev_inv_4 rising delay at 0.4851 ns and 9.4 fF (215.8 against 221.7 ps) |
 
-The new points lie at the slow end of the slews and at the light end of the loads, where the curves bend. `evwell/delay_index.toml` holds the index, and the characteriser refuses an index that lacks a point of the kit's grid, so that our tables can always be compared with the kit's point by point.
+The new points lie at both ends of the slews and at the light end of the loads, where the curves bend. `evwell/delay_index.toml` holds the index, and the characteriser refuses an index that lacks a point of the kit's grid, so that our tables can always be compared with the kit's point by point.
 
 ## Views at a trimmed VNW
 
@@ -88,11 +88,11 @@ The PMOS drives ev_inv_1's rising output, so its rise delay moves by 8 to 11 % a
 
 ## Runs and time
 
-Each cell with an arc takes four processes a view: one table for each output edge with 132 points, the leakage states and the pin capacitance, 267 runs in all. The six views are 96 processes and 4,830 runs, which one `make lib` runs in one pool.
+Each cell with an arc takes four processes a view: one table for each output edge with 144 points, the leakage states and the pin capacitance, 291 runs in all. The six views are 96 processes and 5,262 runs, which one `make lib` runs in one pool.
 
 | run | machine | ngspice time | wall time |
 |---|---|---|---|
-| `make lib`, 2026-12-21 | this project's 8-core machine, 8 workers | 1,227.8 s | 163.7 s |
+| `make lib`, 2026-12-21 | this project's 8-core machine, 8 workers | 1,184.9 s | 159.1 s |
 | `make lib` in `.ci/run` on a clean clone of 57b0bcf, 2026-12-21 | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers | 986.7 s | 493.4 s |
 | `make lib` in `.ci/run` on a clean clone of 6c68179, 2026-12-21 | the same, 2 cores, 2 workers | 1,114.7 s | 557.4 s |
 
@@ -109,7 +109,7 @@ On 2 cores the four trimmed views took 611 s and 739 s of ngspice in the two run
 
 A comparison with the kit must put both cells through the same extraction and characteriser. The kit's Liberty came from another characteriser on another extraction, and it differs from ours on the same kit cell by as much as our cells differ from the kit's. `make kit-lib` therefore runs the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 through `evwell/characterise.py` on their netlists from `signoff extract`, into `build/kit/kit_tt.lib` and `build/kit/kit_ss.lib`. The decks are ours, with the kit cell's own ports. The kit cell ties its NWell to VDD inside, so it has no VNW source and its supply charge is that of VDD alone. Function, pin directions and area come from the kit's Liberty and LEF. A cell that the kit does not have stops the run.
 
-The kit cells are characterised on our own index, which holds the kit's grid, so that every point of the kit's tables has one of ours. On 2026-12-21 `make kit-lib` took 24 processes and 1,602 runs, 432.0 s of ngspice and 64.1 s on 8 workers. `tests/test_kit_cells.py` holds one point of such a run, sg13g2_inv_1 at tt, 96.6 ps and 23.4 fF, against a plain ngspice pulse on the same netlist at a fixed 0.5 ps step. Both delays agree within 0.01 % (115.45 ps rising, 103.02 ps falling), and the test allows 5 %, which still catches swapped edges, 12 % apart at that point.
+The kit cells are characterised on our own index, which holds the kit's grid, so that every point of the kit's tables has one of ours. On 2026-12-21 `make kit-lib` took 24 processes and 1,746 runs, 360.8 s of ngspice and 61.0 s on 8 workers. `tests/test_kit_cells.py` holds one point of such a run, sg13g2_inv_1 at tt, 96.6 ps and 23.4 fF, against a plain ngspice pulse on the same netlist at a fixed 0.5 ps step. Both delays agree within 0.01 % (115.45 ps rising, 103.02 ps falling), and the test allows 5 %, which still catches swapped edges, 12 % apart at that point.
 
 ### Our cells against the kit cells
 
