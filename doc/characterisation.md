@@ -69,7 +69,7 @@ A user may trim VNW anywhere in its window, and a trim of +0.3 V raises the PMOS
 
 A block whose VNW moves at run time must be analysed in all three views of its corner as separate analysis corners, with setup taken at the slowest view and hold at the fastest (design review V3). A trim of −0.3 V shortens every rising edge, and a hold failure cannot be mended with a slower clock. The header of every view and every datasheet state this rule.
 
-The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of cadac55 (2026-12-21), at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
+The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of 5819461 (2026-12-21), at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
 
 | corner | cell | delay | VNW = VDD − 0.3 V | VNW = VDD | VNW = VDD + 0.3 V | change at − 0.3 V | change at + 0.3 V |
 |---|---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The kit cells are characterised on our own index, which holds the kit's grid, so
 
 ### Our cells against the kit cells
 
-The table is the output of `make kit-table` on 2026-12-21, on the committed `lib/` of cadac55 and the `make kit-lib` run above. It is the same as on the kit's 7 × 7 grid, because the kit's points are the same simulations. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
+The table is the output of `make kit-table` on 2026-12-21, on the committed `lib/` of 5819461 and the `make kit-lib` run above. It is the same as on the kit's 7 × 7 grid, because the kit's points are the same simulations. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
 
 | corner | figure | ours | kit cell, our characteriser | kit's Liberty | ratio |
 |---|---|---|---|---|---|
