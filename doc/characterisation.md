@@ -93,17 +93,16 @@ Each cell with an arc takes four processes a view: one table for each output edg
 | run | machine | ngspice time | wall time |
 |---|---|---|---|
 | `make lib`, 2026-12-21 | this project's 8-core machine, 8 workers | 1,184.9 s | 159.1 s |
-| `make lib` in `.ci/run` on a clean clone of 57b0bcf, 2026-12-21 | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers | 986.7 s | 493.4 s |
-| `make lib` in `.ci/run` on a clean clone of 6c68179, 2026-12-21 | the same, 2 cores, 2 workers | 1,114.7 s | 557.4 s |
+| `make lib` in `.ci/run` on a clean clone of 803ab2b, 2026-12-21 | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers | 1,136.1 s | 568.1 s |
 
-| cell | ngspice time a view, 2 workers (57b0bcf) | 8 workers |
+| cell | ngspice time a view, 2 workers | 8 workers |
 |---|---|---|
-| ev_inv_1 | 23 to 33 s | 30 to 35 s |
-| ev_inv_4 | 66 to 87 s | 82 to 103 s |
-| ev_buf_2 | 52 to 78 s | 72 to 85 s |
+| ev_inv_1 | 29 to 34 s | 28 to 36 s |
+| ev_inv_4 | 79 to 96 s | 86 to 105 s |
+| ev_buf_2 | 60 to 77 s | 64 to 79 s |
 | ev_tiehi, ev_tielo, ev_tap_bias, ev_fill_1 | 0.1 to 0.3 s each | 0.1 to 0.3 s each |
 
-On 2 cores the four trimmed views took 611 s and 739 s of ngspice in the two runs, 5 to 6 min of wall time, inside the budget of 8 min that they may add. The two main views took about 3 min, against 78 s on the kit's 7 × 7 grid. A transient costs more on 8 busy cores than on 2, so the ngspice time of the 8-core run is larger.
+On 2 cores the four trimmed views took 750 s of the 1,136 s of ngspice, about 6 min 15 s of wall time, inside the budget of 8 min that they may add. The two main views took about 3 min 10 s, against 78 s on the kit's 7 × 7 grid. Two earlier 2-core runs on an 11 × 12 index took 493 and 557 s for all six views.
 
 ## Against the kit
 
