@@ -680,6 +680,17 @@ def run_job(job, folder):
     return job
 
 
+def run_jobs(placed, pool):
+    """Each (job, folder) in a pool of workers; the first failure cancels the jobs not started."""
+    executor = ThreadPoolExecutor(max_workers=pool)
+    try:
+        futures = [executor.submit(run_job, job, folder) for job, folder in placed]
+        for future in as_completed(futures):
+            future.result()
+    finally:
+        executor.shutdown(wait=True, cancel_futures=True)
+
+
 def characterise(names, corner_names, out, root=ROOT, run_folder=None, extracted="build/extracted", pool=None,
                  library="evwell"):
     """library "kit" takes the kit's own cells as the kit ships them."""
@@ -694,14 +705,8 @@ def characterise(names, corner_names, out, root=ROOT, run_folder=None, extracted
         (Path(out) / f"{library}_{corner.name}.lib").unlink(missing_ok=True)
 
     began = time.monotonic()
-    executor = ThreadPoolExecutor(max_workers=pool or workers())
-    try:
-        futures = [executor.submit(run_job, job, run_folder / corner.name / cell.name / job.name)
-                   for cell, corner, job in planned]
-        for future in as_completed(futures):
-            future.result()
-    finally:
-        executor.shutdown(wait=True, cancel_futures=True)
+    run_jobs([(job, run_folder / corner.name / cell.name / job.name) for cell, corner, job in planned],
+             pool or workers())
     wall = time.monotonic() - began
 
     written = []

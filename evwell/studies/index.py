@@ -1,7 +1,6 @@
 import argparse
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -57,7 +56,8 @@ def missed(interpolated, fresh):
 
 
 def judge(slews, loads, found):
-    """Every probe of every cell, edge and table: (share, probe, where) for each, largest first."""
+    """Every probe of every cell, edge and table, largest share of a miss first: (share, probe, where, missed,
+    interpolated, fresh)."""
     judged = []
     for (name, edge), values in found.items():
         drive = characterise.drive_of(name)
@@ -98,22 +98,18 @@ def simulate(cells, corner, points, folder, workers):
             wanted = sorted({(slew, load) for name, point_edge, slew, load in points
                              if name == cell.name and point_edge == edge})
             for start in range(0, len(wanted), CHUNK):
-                chunk = wanted[start:start + CHUNK]
-                keyed = [(f"p{number}", slew, load) for number, (slew, load) in enumerate(chunk)]
-                planned.append((cell, edge, chunk, keyed, characterise.Job(
-                    cell.name, corner.name, f"{edge}_{start // CHUNK}",
-                    characterise.table_deck(cell, corner, arc, edge, keyed), len(chunk),
-                    characterise.read_points(cell, corner, edge, [key for key, _, _ in keyed]))))
+                keyed = [(f"p{number}", slew, load) for number, (slew, load) in enumerate(wanted[start:start + CHUNK])]
+                job = characterise.Job(cell.name, corner.name, f"{edge}_{start // CHUNK}",
+                                       characterise.table_deck(cell, corner, arc, edge, keyed), len(keyed),
+                                       characterise.read_points(cell, corner, edge, [key for key, _, _ in keyed]))
+                planned.append((cell, edge, keyed, job))
+    characterise.run_jobs([(job, folder / cell.name / job.name) for cell, _, _, job in planned], workers)
+
     found = {}
-    with ThreadPoolExecutor(max_workers=workers) as executor:
-        futures = {executor.submit(characterise.run_job, job, folder / cell.name / job.name): (cell, edge, chunk, keyed)
-                   for cell, edge, chunk, keyed, job in planned}
-        for future in as_completed(futures):
-            cell, edge, chunk, keyed = futures[future]
-            job = future.result()
-            for (key, slew, load) in keyed:
-                delay, slew_ns, _ = job.result[key]
-                found[(cell.name, edge, slew, load)] = (delay, slew_ns)
+    for cell, edge, keyed, job in planned:
+        for key, slew, load in keyed:
+            delay, slew_ns, _ = job.result[key]
+            found[(cell.name, edge, slew, load)] = (delay, slew_ns)
     return found, sum(job.seconds for *_, job in planned), len(planned)
 
 
