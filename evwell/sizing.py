@@ -1,14 +1,16 @@
 import argparse
 import math
 import re
+import statistics
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from scipy import optimize
 
-from evwell import cdl, kit, ngspice
+from evwell import cdl, characterise, kit, ngspice
 from evwell import template as tp
 
 # BENCH CONDITIONS, the tt corner
@@ -22,6 +24,13 @@ POWER_WINDOW_NS = (0.5, 4.5)
 PERIOD_NS = POWER_WINDOW_NS[1] - POWER_WINDOW_NS[0]
 STOP_NS = 5.0
 TIE_STOP_NS = 2.0
+
+# TABLE POINTS, slew (ns) by drive-1 load (pF): four of the delay index's positions, its first and last included
+TABLE_INDEX = (0, 4, 8, -1)
+TABLE_POINTS = tuple((characterise.SLEWS_NS[row], characterise.LOADS_PF[column])
+                     for row in TABLE_INDEX for column in TABLE_INDEX)
+TABLE_CORNERS = ("tt", "ss")
+TABLE_MATCH_PCT = 3.0      # below the library's 5 %, to leave room for extraction
 
 # COST LEVELS
 # A strong bound that fails outweighs an unmatched edge pair, which outweighs any power.
@@ -57,7 +66,8 @@ class Target:
 TARGETS = {
     "ev_inv_1": Target("ev_inv_1", "sg13g2_inv_1", "gate", 10.0),
     "ev_inv_4": Target("ev_inv_4", "sg13g2_inv_4", "gate", 40.0),
-    "ev_buf_2": Target("ev_buf_2", "sg13g2_buf_2", "gate", 20.0, budget=400, inverting=False),
+    "ev_buf_2": Target("ev_buf_2", "sg13g2_buf_2", "gate", 20.0, budget=800, inverting=False,
+                       fingers={"MN1": 2, "MP1": 2}),
     "ev_tiehi": Target("ev_tiehi", "sg13g2_tiehi", "tiehi", 10.0, match_pct=0.0, fingers={"MP1": 2}),
     "ev_tielo": Target("ev_tielo", "sg13g2_tielo", "tielo", 10.0, match_pct=0.0, fingers={"MN1": 2}),
 }
@@ -68,6 +78,15 @@ class Figures:
     power: float              # W, the cell's own supplies
     delays: dict              # edge of the output (rise, fall) -> s; a tie cell's recovery
     sizes: tuple = ()
+    matches: dict = field(default_factory=dict)   # (corner, part, point) -> rise and fall mismatch, %
+
+    @property
+    def medians(self):
+        """Median mismatch over the table points of each corner and part (the output or one stage)."""
+        grouped = {}
+        for (corner, part, _), pct in self.matches.items():
+            grouped.setdefault((corner, part), []).append(pct)
+        return {key: statistics.median(found) for key, found in grouped.items()}
 
     @property
     def mismatch_pct(self):
@@ -89,17 +108,32 @@ def violations(figures, bounds):
     return {edge: delay / bounds.delay for edge, delay in figures.delays.items() if delay > bounds.delay}
 
 
+def unmatched(figures, bounds):
+    """Each mismatch past its weak bound, over that bound: the bench point's, and the median over the table
+    points of the output and of every stage at each corner."""
+    if not bounds.match_pct:
+        return {}
+    found = {("bench", "out"): (figures.mismatch_pct, bounds.match_pct)}
+    found |= {key: (pct, TABLE_MATCH_PCT) for key, pct in figures.medians.items()}
+    return {key: pct / bound for key, (pct, bound) in found.items() if pct > bound}
+
+
 def cost(figures, bounds):
-    """Strong bounds first, then the weak edge match, then the log of power, in the manner of the
+    """Strong bounds first, then the weak edge matches, then the log of power, in the manner of the
     statistical sizing paper, section 3."""
     over = violations(figures, bounds)
     if over:
         return STRONG + sum(math.log(ratio) for ratio in over.values())
-    if bounds.match_pct and figures.mismatch_pct > bounds.match_pct:
-        return WEAK + math.log(figures.mismatch_pct / bounds.match_pct)
     if figures.power <= 0:
         raise SizingError(f"power {figures.power:g} W is not positive")
-    return math.log(figures.power / bounds.power)
+    power = math.log(figures.power / bounds.power)
+
+    # Matching hardly depends on the scale of a cell, so power still counts while a match is missed, or the
+    # widths would drift up unchecked.
+    weak = unmatched(figures, bounds)
+    if weak:
+        return WEAK + sum(math.log(ratio) for ratio in weak.values()) + power
+    return power
 
 
 def best(found, bounds):
@@ -214,6 +248,75 @@ cstill y_still 0 {load_ff}f
 """
 
 
+# TABLE POINT DECKS
+def stages(schematic, input_pin, output_pin):
+    """The chain from the input to the output as (stage input net, stage output net), traced back through
+    the gates of the devices on each net."""
+    chain, net = [], output_pin
+    while net != input_pin:
+        gates = {device.gate for device in schematic.devices if net in (device.drain, device.source)} - {net}
+        if len(gates) != 1 or any(net == later for _, later in chain):
+            raise SizingError(f"{schematic.name}: {net} is not driven by one stage "
+                              f"(gates {', '.join(sorted(gates)) or 'none'})")
+        chain.insert(0, (gates.pop(), net))
+        net = chain[0][0]
+    return chain
+
+
+def table_load(load, drive):
+    """pF, the characteriser's load at a drive-1 index load; the least load is not scaled."""
+    return load if load == characterise.LOADS_PF[0] else round(load * drive, 6)
+
+
+def table_deck(cell, ports, input_pin, output_pin, nodes, corner, input_rises, drive, include):
+    """The table points of one input edge at one corner in one process, with the characteriser's ramp, load,
+    step and thresholds. Every stage node is timed too, so that each stage's own edges can be compared."""
+    vdd = corner.vdd
+    begin, end = (0, vdd) if input_rises else (vdd, 0)
+    start, largest = characterise.START_NS, characterise.LOADS_PF[-1] * drive
+    nets = {input_pin: "in", output_pin: "out", "VDD": "vdd", "VNW": "vnw", "VSS": "0"}
+    deck = (f"* evwell sizing table points, {cell}, input {'rise' if input_rises else 'fall'}, {corner.name}\n"
+            f".lib cornerMOSlv.lib {corner.section}\n{include}\n.temp {corner.temp:g}\n\n"
+            f"vvdd vdd 0 {vdd:g}\nvvnw vnw 0 {corner.vnw:g}\n.param ramp=1e-10 load=1e-15\n"
+            f"vin in 0 pwl(0 {begin:g} {start:g}n {begin:g} {{{start:g}n+ramp}} {end:g})\n"
+            f"xdut {connect(ports, nets)} {cell}\ncload out 0 {{load}}\n\n.control\n")
+    level = vdd * characterise.DELAY_LEVEL
+    probes = ["in", *(f"xdut.{node}" for node in nodes), "out"]
+    names = [f"t_{number}" for number in range(len(probes))]
+    for number, (slew, index_load) in enumerate(TABLE_POINTS):
+        load = table_load(index_load, drive)
+        ramp = slew / characterise.RAMP_SHARE
+        tail = characterise.TAIL_NS * load / largest
+        stop = start + ramp + characterise.SETTLE_NS + tail
+        step = min(characterise.STEP_PS[1], max(characterise.STEP_PS[0], ramp + tail))
+        deck += (f"alterparam ramp={ramp * 1e-9:.6e}\nalterparam load={load * 1e-12:.6e}\nreset\n"
+                 f"tran {step:g}p {stop:.6f}n 0 {step:g}p\n"
+                 + "".join(f"meas tran {name} when v({probe})={level:g} cross=1\n"
+                           for name, probe in zip(names, probes))
+                 + f'echo "point {number} {" ".join(f"$&{name}" for name in names)}"\n')
+    return deck + ".endc\n.end\n"
+
+
+def table_matches(corner, nodes, rising, falling):
+    """Mismatch at every table point after the rising and the falling input: of the output, over the mean of
+    its two delays, and of each stage when there are several, over the same mean, because a stage's own delay
+    has no sign at a slow input edge."""
+    probes = [*nodes, "out"]
+    found = {}
+    for number in range(len(TABLE_POINTS)):
+        times = [edge[(str(number),)] for edge in (rising, falling)]
+        delays = [time[-1] - time[0] for time in times]
+        mean = sum(delays) / 2
+        if mean <= 0:
+            raise SizingError(f"{corner}, table point {number}: the output delays have no positive mean")
+        found[(corner, "out", number)] = 100.0 * abs(delays[0] - delays[1]) / mean
+        if nodes:
+            for index, probe in enumerate(probes):
+                skews = [time[index + 1] - time[index] for time in times]
+                found[(corner, f"stage {probe}", number)] = 100.0 * abs(skews[0] - skews[1]) / mean
+    return found
+
+
 # SIMULATION
 def simulate(deck, folder, binary="ngspice"):
     """One ngspice run in its own folder; every .meas must succeed."""
@@ -274,18 +377,75 @@ def bench(target, schematic, include, ports, cell):
     raise SizingError(f"unknown bench kind {target.kind}")
 
 
-def evaluate(target, schematic, totals, folder):
-    deck, figures = bench(target, schematic, spice_subckt(schematic, totals), schematic.ports, schematic.name)
-    result = figures(simulate(deck, folder))
+def table_jobs(target, schematic, include, ports, cell, nodes, folder):
+    """The table decks at every corner and input edge, keyed by corner name and whether the input rises."""
+    if target.kind != "gate":
+        return []
+    inputs, outputs = pins(schematic)
+    try:
+        chosen = characterise.corners(characterise.read_corners(), TABLE_CORNERS)
+    except (characterise.CharacteriseError, OSError) as error:
+        raise SizingError(f"the table corners: {error}") from error
+    jobs = []
+    for corner in chosen:
+        for rises in (True, False):
+            deck = table_deck(cell, ports, inputs[0], outputs[0], nodes, corner, rises,
+                              characterise.drive_of(cell), include)
+            jobs.append(((corner.name, rises), deck, Path(folder) / f"{corner.name}_{'rise' if rises else 'fall'}"))
+    return jobs
+
+
+def crossings(text, returncode, log, count):
+    if returncode != 0:
+        raise SizingError(f"ngspice exited with {returncode}, see {log}")
+    try:
+        found = characterise.values(text, "point", 1, count, log)
+    except characterise.CharacteriseError as error:
+        raise SizingError(str(error)) from error
+    missing = [number for number in range(len(TABLE_POINTS)) if (str(number),) not in found]
+    if missing:
+        raise SizingError(f"no crossing times for table point {missing[0]}, see {log}")
+    return found
+
+
+def run_decks(target, schematic, include, ports, cell, nodes, folder, bounds=None):
+    """The bench deck, then the table decks side by side, one ngspice process each. A sizing that misses a
+    delay bound skips its table, whose cost it cannot change, and whose slowest points may not switch in
+    their window."""
+    deck, figures = bench(target, schematic, include, ports, cell)
+    result = figures(simulate(deck, Path(folder) / "bench"))
+    if bounds and violations(result, bounds):
+        return result
+    tables = table_jobs(target, schematic, include, ports, cell, nodes, folder)
+    if not tables:
+        return result
+    with ThreadPoolExecutor(max_workers=len(tables)) as pool:
+        runs = {key: pool.submit(ngspice.run, text, place, SizingError) for key, text, place in tables}
+        times = {key: crossings(*run.result(), len(nodes) + 2) for key, run in runs.items()}
+    for corner in dict.fromkeys(name for name, _ in times):
+        result.matches.update(table_matches(corner, nodes, times[(corner, True)], times[(corner, False)]))
+    return result
+
+
+def stage_nodes(target, schematic):
+    if target.kind != "gate":
+        return []
+    inputs, outputs = pins(schematic)
+    return [net for _, net in stages(schematic, inputs[0], outputs[0])][:-1]
+
+
+def evaluate(target, schematic, totals, folder, bounds=None):
+    result = run_decks(target, schematic, spice_subckt(schematic, totals), schematic.ports, schematic.name,
+                       stage_nodes(target, schematic), folder, bounds)
     result.sizes = tuple(sorted(totals.items()))
     return result
 
 
 def reference(target, schematic, folder):
-    """The kit cell of the same function and drive on the same bench: bounds and power scale."""
+    """The kit cell of the same function and drive on the same benches: bounds and power scale. Its stages
+    are not timed, because its inner nets are not read from the kit's netlist."""
     include = f".include {kit_netlist()}"
-    deck, figures = bench(target, schematic, include, kit_ports(target.kit), target.kit)
-    kit = figures(simulate(deck, folder))
+    kit = run_decks(target, schematic, include, kit_ports(target.kit), target.kit, [], folder)
     slower = max(kit.delays.values())
     return kit, Bounds(delay=target.delay_factor * slower, match_pct=target.match_pct, power=kit.power)
 
@@ -335,7 +495,7 @@ def size(target, schematic, out, seed=1, budget=None):
         key = tuple(totals[name] for name in names)
         if key not in seen:
             counts["runs"] += 1
-            seen[key] = evaluate(target, schematic, totals, out / f"run_{counts['runs']:04d}")
+            seen[key] = evaluate(target, schematic, totals, out / f"run_{counts['runs']:04d}", bounds)
         return seen[key]
 
     def objective(widths):
@@ -390,6 +550,9 @@ def report(target, schematic, result):
         match = f", match {found.mismatch_pct:.1f} %" if len(found.delays) == 2 else ""
         lines.append(f"{label:6} power {found.power * 1e6:.4g} uW, {edges}{match}, "
                      f"cost {cost(found, result.bounds):.4f}")
+        if found.medians:
+            lines.append("       table medians " + ", ".join(f"{corner} {part} {pct:.2f} %"
+                                                           for (corner, part), pct in found.medians.items()))
     lines.append("sized devices:")
     lines += ["  " + line for line in device_lines(schematic, result.totals)]
     return "\n".join(lines)

@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from evwell import cdl, sizing
+from evwell import cdl, characterise, ngspice, sizing
 from evwell.sizing import Bounds, Figures, SizingError
 
 CASES = Path("tests/cases/sizing")
@@ -14,6 +15,11 @@ BOUNDS = Bounds(delay=70e-12, match_pct=5.0, power=5e-6)
 
 def figures(power, rise, fall):
     return Figures(power=power, delays={"rise": rise, "fall": fall})
+
+
+def tier(found):
+    """The cost without its power term."""
+    return sizing.cost(found, BOUNDS) - math.log(found.power / BOUNDS.power)
 
 
 # COST
@@ -44,7 +50,7 @@ def test_a_sizing_past_the_bound_loses_to_a_costlier_one_within_it(order):
 def test_unmatched_edges_cost_more_than_any_power():
     matched, unmatched = figures(50e-6, 62e-12, 60e-12), figures(1e-6, 66e-12, 60e-12)
     assert unmatched.mismatch_pct == pytest.approx(9.524, abs=1e-3)
-    assert sizing.WEAK <= sizing.cost(unmatched, BOUNDS) < sizing.STRONG
+    assert sizing.WEAK <= tier(unmatched) < sizing.STRONG
     assert sizing.best([unmatched, matched], BOUNDS) is matched
 
 
@@ -63,14 +69,149 @@ def test_match_just_past_its_bound_is_weak():
     # 5.01 % and 4.99 % difference over mean
     past = figures(1e-6, 60e-12 * (1 + 0.02505), 60e-12 * (1 - 0.02505))
     within = figures(1e-6, 60e-12 * (1 + 0.02495), 60e-12 * (1 - 0.02495))
-    assert sizing.cost(past, BOUNDS) >= sizing.WEAK
-    assert sizing.cost(within, BOUNDS) < 0
+    assert tier(past) >= sizing.WEAK
+    assert tier(within) == 0
 
 
 def test_tie_cell_has_no_match():
     tie = Figures(power=1e-11, delays={"rise": 50e-12})
     assert tie.mismatch_pct == 0.0
     assert sizing.cost(tie, Bounds(delay=60e-12, match_pct=0.0, power=1e-11)) == pytest.approx(0.0)
+
+
+# TABLE POINTS IN THE COST
+def tabled(medians, power=1e-6):
+    """Figures matched at the bench, with one table point per corner and part at the given mismatch."""
+    found = figures(power, 60e-12, 60e-12)
+    found.matches = {(corner, part, 0): pct for (corner, part), pct in medians.items()}
+    return found
+
+
+@pytest.mark.parametrize("part", ["out", "stage n1"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_table_median_just_past_its_aim_is_weak(corner, part):
+    other = {("tt", "out"): 1.0, ("ss", "out"): 1.0, ("tt", "stage n1"): 1.0, ("ss", "stage n1"): 1.0}
+    past = tabled({**other, (corner, part): sizing.TABLE_MATCH_PCT * 1.001})
+    within = tabled({**other, (corner, part): sizing.TABLE_MATCH_PCT * 0.999})
+    assert sizing.unmatched(past, BOUNDS) == {(corner, part): pytest.approx(1.001)}
+    assert sizing.WEAK <= tier(past) < sizing.STRONG
+    assert tier(within) == 0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_mismatch_and_power_weigh_alike_in_log(order):
+    """4 against 6 % over an aim of 3 % is log 1.5 apart, so the closer match may cost up to 1.5 times the power."""
+    far = tabled({("ss", "out"): 6.0}, power=5e-6)
+    for power, wins in ((7.4e-6, True), (7.6e-6, False)):
+        close = tabled({("ss", "out"): 4.0}, power=power)
+        pair = (close, far) if order == 0 else (far, close)
+        assert (sizing.best(pair, BOUNDS) is close) == wins
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cheaper_of_two_equal_mismatches_wins(order):
+    cheap, dear = tabled({("ss", "out"): 4.0}, power=5e-6), tabled({("ss", "out"): 4.0}, power=6e-6)
+    pair = (cheap, dear) if order == 0 else (dear, cheap)
+    assert sizing.best(pair, BOUNDS) is cheap
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_median_over_the_points(order):
+    values = [1.0, 9.0, 2.0, 30.0, 4.0]
+    found = figures(1e-6, 60e-12, 60e-12)
+    found.matches = {("tt", "out", number): pct for number, pct in enumerate(values if order == 0 else values[::-1])}
+    assert found.medians == {("tt", "out"): 4.0}
+
+
+def test_table_points_hold_the_index_corners():
+    slews = {slew for slew, _ in sizing.TABLE_POINTS}
+    loads = {load for _, load in sizing.TABLE_POINTS}
+    assert {characterise.SLEWS_NS[0], characterise.SLEWS_NS[-1]} <= slews
+    assert {characterise.LOADS_PF[0], characterise.LOADS_PF[-1]} <= loads
+    assert len(sizing.TABLE_POINTS) == len(slews) * len(loads)
+
+
+# STAGES
+def test_stages_of_the_buffer():
+    schematic = cdl.read("cells/ev_buf_2.cdl", "ev_buf_2")
+    assert sizing.stages(schematic, "A", "X") == [("A", "n1"), ("n1", "X")]
+    assert sizing.stage_nodes(sizing.TARGETS["ev_buf_2"], schematic) == ["n1"]
+    assert sizing.stage_nodes(sizing.TARGETS["ev_inv_1"], cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")) == []
+
+
+def test_stage_driven_from_two_nets_is_an_error():
+    schematic = cdl.read(CASES / "two_drivers.cdl", "ev_buf_2")
+    with pytest.raises(SizingError, match="X is not driven by one stage"):
+        sizing.stages(schematic, "A", "X")
+
+
+# Crossing times in, n1, out after the rising and the falling input: the output's delays are 100 and 90 ps,
+# the first stage's 30 and 40 ps and the second's 70 and 50 ps.
+def test_stage_mismatch_is_over_the_output_delay():
+    rising = {(str(number),): [0.0, 30e-12, 100e-12] for number in range(len(sizing.TABLE_POINTS))}
+    falling = {(str(number),): [0.0, 40e-12, 90e-12] for number in range(len(sizing.TABLE_POINTS))}
+    found = sizing.table_matches("tt", ["n1"], rising, falling)
+    assert found[("tt", "out", 0)] == pytest.approx(100 * 10 / 95)
+    assert found[("tt", "stage n1", 0)] == pytest.approx(100 * 10 / 95)
+    assert found[("tt", "stage out", 0)] == pytest.approx(100 * 20 / 95)
+    assert len(found) == 3 * len(sizing.TABLE_POINTS)
+
+
+def test_output_delays_without_positive_mean_are_an_error():
+    rising = {(str(number),): [0.0, 10e-12] for number in range(len(sizing.TABLE_POINTS))}
+    falling = {(str(number),): [0.0, -20e-12] for number in range(len(sizing.TABLE_POINTS))}
+    with pytest.raises(SizingError, match="no positive mean"):
+        sizing.table_matches("ss", [], rising, falling)
+
+
+def test_missing_table_point_is_an_error(tmp_path):
+    text = "".join(f"point {number} 1e-10 2e-10\n" for number in range(len(sizing.TABLE_POINTS) - 1))
+    with pytest.raises(SizingError, match=f"no crossing times for table point {len(sizing.TABLE_POINTS) - 1}"):
+        sizing.crossings(text, 0, tmp_path / "log", 2)
+
+
+def test_failed_crossing_is_an_error(tmp_path):
+    text = "point 0 1e-10 2e-10\n meas tran t_1 when v(out)=0.54 cross=1 failed!\n"
+    with pytest.raises(SizingError, match="failed"):
+        sizing.crossings(text, 0, tmp_path / "log", 2)
+
+
+def test_table_needs_no_run_past_the_delay_bound(tmp_path, monkeypatch):
+    """A sizing that misses the delay bound runs its bench alone."""
+    schematic = cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")
+    monkeypatch.setattr(sizing, "table_jobs", lambda *args: pytest.fail("the table ran"))
+    slow = sizing.evaluate(sizing.TARGETS["ev_inv_1"], schematic, {"MN1": 0.15, "MP1": 0.15}, tmp_path,
+                           Bounds(delay=70e-12, match_pct=5.0, power=5e-6))
+    assert sizing.violations(slow, BOUNDS) and slow.matches == {}
+
+
+# SECOND SIMULATION OF A TABLE POINT
+# The sizer's table deck and the characteriser's deck on the same schematic netlist at tt: both delays of the
+# first point (18.6 ps, 1 fF) and of the slowest (2.5074 ns, 300 fF) must agree within 0.5 %. The two edges
+# differ by 2.6 and 1.7 % there, so a swapped edge fails.
+def test_table_point_against_the_characteriser(tmp_path):
+    schematic = cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")
+    netlist = tmp_path / "ev_inv_1.spice"
+    netlist.write_text(sizing.spice_subckt(schematic))
+    corner = characterise.corners(characterise.read_corners(), ["tt"])[0]
+    cell = characterise.Cell("ev_inv_1", schematic.ports, ["A"], ["Y"], {}, 1.0, 1, netlist)
+    arc = characterise.Arc("A", "Y", {}, False)
+    numbers = [0, len(sizing.TABLE_POINTS) - 1]
+    ours = {}
+    for rises in (True, False):
+        deck = sizing.table_deck("ev_inv_1", schematic.ports, "A", "Y", [], corner, rises, 1,
+                                 f".include {netlist}")
+        text, returncode, log = ngspice.run(deck, tmp_path / f"ours_{rises}", SizingError)
+        for number, (t_in, t_out) in sizing.crossings(text, returncode, log, 2).items():
+            ours[("fall" if rises else "rise", int(number[0]))] = (t_out - t_in) * 1e9
+    for edge in ("rise", "fall"):
+        points = [(str(number), *sizing.TABLE_POINTS[number]) for number in numbers]
+        deck = characterise.table_deck(cell, corner, arc, edge, points)
+        text, returncode, log = ngspice.run(deck, tmp_path / f"theirs_{edge}", SizingError)
+        assert returncode == 0, log
+        theirs = characterise.read_points(cell, corner, edge, [key for key, _, _ in points])(text, log)
+        for number in numbers:
+            assert ours[(edge, number)] == pytest.approx(theirs[str(number)][0], rel=0.005)
 
 
 # NETLISTS AND MEASURES
@@ -138,11 +279,11 @@ def test_widths_snap_to_the_grid_and_fingers():
 def test_same_seed_gives_same_sizes(tmp_path):
     schematic = cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")
     target = sizing.TARGETS["ev_inv_1"]
-    first = sizing.size(target, schematic, tmp_path / "first", seed=7, budget=8)
-    second = sizing.size(target, schematic, tmp_path / "second", seed=7, budget=8)
+    first = sizing.size(target, schematic, tmp_path / "first", seed=7, budget=5)
+    second = sizing.size(target, schematic, tmp_path / "second", seed=7, budget=5)
     assert first.totals == second.totals
-    assert first.runs == second.runs <= 9
-    assert first.calls == 8
+    assert first.runs == second.runs <= 6
+    assert first.calls == 5
 
 
 # A stand-in evaluator whose power grows with one device's width and falls with the other's, so the
@@ -155,7 +296,7 @@ def test_size_returns_the_least_cost_it_simulated(tmp_path, monkeypatch, order):
     growing, falling = order
     simulated = []
 
-    def stand_in(target, schematic, totals, folder):
+    def stand_in(target, schematic, totals, folder, bounds=None):
         found = figures((1.0 + totals[growing] - 0.5 * totals[falling]) * 1e-6, 60e-12, 60e-12)
         found.sizes = tuple(sorted(totals.items()))
         simulated.append(found)
