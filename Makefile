@@ -69,6 +69,7 @@ $(LIBS) $(TRIMMED_LIBS) &: $(NETLISTS) $(CELLS:%=cells/%.v) $(CELLS:%=lef/%.lef)
 # every view checked again, whether or not it was remade
 lib: $(LIBS) $(TRIMMED_LIBS)
 	$(PY) -m evwell.characterise --check $(LIBS) $(TRIMMED_LIBS)
+	$(PY) -m evwell.matching --pending signoff/pending $(LIBS) $(TRIMMED_LIBS)
 
 # ROUTED BLOCK, ORFS on a copy of the kit's platform with our cells laid over it
 build/platform/config.mk: $(GDS) $(LIBS) $(wildcard block/platform/*) evwell/platform.py | $(VENV)/done

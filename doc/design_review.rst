@@ -56,7 +56,7 @@ Each finding of the plan's design review is listed with the case that fails, its
      - signoff reads only ``evwell:`` rows, so a stale ``todo:`` or ``match:`` row, or a failing case with no ``miss:`` row, passes unseen.
      - medium
      - ``evwell/rows.py`` checks our own rows against the configuration, the built files, the last report and the cases marked miss.
-     - ``tests/test_rows.py``, with a planted stale row of every kind in ``tests/cases/rows/stale_row``, each of which must fail, and ``tests/mutants/rows_*_never_built.patch``, one for each kind, each caught by its row. A ``match:`` row is read against the worst value that signoff's report keeps as ``spec.<row>``, tested on a copy of a real report's figures in ``tests/fixtures/rows/report.json``.
+     - ``tests/test_rows.py``, with a planted stale row of every kind in ``tests/cases/rows/stale_row``, each of which must fail, and ``tests/mutants/rows_*_never_built.patch``, one for each kind, each caught by its row. A ``match:`` row is read against the worst value that signoff's report keeps as ``spec.<row>``, tested on a copy of a real report's figures in ``tests/fixtures/rows/report.json``. A ``match:<cell>:edge_match`` row is read against the committed Liberty views by ``evwell/matching.py``, in both directions, and ``tests/test_matching.py`` plants a missing row, a row with another figure or view, a row of a matched cell and a row of a cell with no timing, each of which must fail.
    * - R10
      - The critical-charge hand check C·ΔV misses a correct simulation by 3 to 6 times at τ_fall = 50 ps, because the restoring current acts during the pulse.
      - medium

@@ -4,6 +4,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from evwell import matching
+
 KINDS = ("cell", "block", "liberty", "bench", "study", "doc", "rules", "fault")
 MISS_MARK = re.compile(r"""pytest\.mark\.miss\(\s*["']([\w.-]+)["']""")
 
@@ -126,6 +128,8 @@ def stale(root=".", pending="signoff/pending", tests="tests", report=None):
             if len(parts) != 3:
                 problems.append(f"{where}: cannot read the row {key}")
                 continue
+            if parts[2] == matching.FIGURE:
+                continue
             problems += match_problems(parts[1], parts[2], where, stretch, report or root / "build/signoff/evwell/report.json")
         else:
             problems.append(f"{where}: {key} is no row kind of this project")
@@ -133,7 +137,19 @@ def stale(root=".", pending="signoff/pending", tests="tests", report=None):
     for name, path in marks.items():
         if name not in listed_misses:
             problems.append(f"{path}: the failing case {name} has no miss:{name} row")
-    return problems
+    return problems + edge_match_problems(root, config, rows)
+
+
+def edge_match_problems(root, config, pending_rows):
+    """The edge_match rows against the committed views, in both directions."""
+    views = sorted((Path(root) / "lib").glob("evwell_*.lib"))
+    if not views and config.get("library", {}).get("cells"):
+        return [f"{Path(root) / 'lib'}: no Liberty view to hold the {matching.FIGURE} rows against"]
+    try:
+        _, worst = matching.figures(views)
+    except matching.MatchError as error:
+        return [f"the {matching.FIGURE} rows: {error}"]
+    return matching.row_problems(worst, pending_rows)
 
 
 def match_problems(cell, figure, where, stretch, report):

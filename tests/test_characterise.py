@@ -473,7 +473,8 @@ def make_lib(folder, *options):
     planned = subprocess.run([*command, "--dry-run"], cwd=ROOT, capture_output=True, text=True, env=env)
     assert planned.returncode == 0, planned.stderr
     steps = planned.stdout.splitlines()
-    assert len(steps) == 1 and " --check " in steps[0], f"make would do more than the check:\n{planned.stdout}"
+    checks = len(steps) == 2 and " --check " in steps[0] and " -m evwell.matching " in steps[1]
+    assert checks, f"make would do more than the two checks:\n{planned.stdout}"
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
 
 

@@ -9,9 +9,16 @@ from evwell import rows
 CASES = Path("tests/cases/rows")
 
 
-def copy_pending(tmp_path, extra, whole=True):
+def copy_pending(tmp_path, extra, whole=True, edge_match=True):
+    """The project's pending list, or its edge_match rows alone, which the committed views need, and extra."""
+    text = Path("signoff/pending").read_text()
+    if not edge_match:
+        text = ""
+    elif not whole:
+        text = "".join(line + "\n" for line in text.splitlines()
+                       if line.startswith("match:") and ":edge_match " in line)
     path = tmp_path / "pending"
-    path.write_text((Path("signoff/pending").read_text() if whole else "") + extra)
+    path.write_text(text + extra)
     return path
 
 
@@ -23,7 +30,7 @@ def test_project_rows_agree():
 def built_root(tmp_path):
     """The project's configuration, deck and notes, with a routed block and one datasheet added."""
     root = tmp_path / "project"
-    for folder in ("signoff", "rules", "doc"):
+    for folder in ("signoff", "rules", "doc", "lib"):
         shutil.copytree(folder, root / folder)
     if "routed" not in rows.read_config(root):
         with (root / "signoff" / "evwell.toml").open("a") as config:
@@ -41,7 +48,8 @@ def test_planted_stale_row_fails(tmp_path, built_root, row):
     key = row.split()[0]
     pending = copy_pending(tmp_path, row + "\n", whole=False)
     problems = rows.stale(built_root, pending=pending, tests=CASES / "unmarked")
-    assert problems == [f"{pending}:1: {key} names a {key.split(':')[2]} that is built"]
+    last = len(pending.read_text().splitlines())
+    assert problems == [f"{pending}:{last}: {key} names a {key.split(':')[2]} that is built"]
 
 
 def test_every_kind_has_a_planted_stale_row():
@@ -53,7 +61,7 @@ def test_row_stands_in_an_empty_project(tmp_path, row):
     root = tmp_path / "empty"
     (root / "signoff").mkdir(parents=True)
     (root / "signoff" / "evwell.toml").write_text("[library]\ncells = []\n")
-    pending = copy_pending(tmp_path, row + "\n", whole=False)
+    pending = copy_pending(tmp_path, row + "\n", edge_match=False)
     assert rows.stale(root, pending=pending, tests=CASES / "unmarked") == []
 
 
