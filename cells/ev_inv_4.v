@@ -9,7 +9,7 @@ module ev_inv_4 (A, Y);
 
   // tt at 96.6 ps and the second load; SDF from Liberty replaces them
   specify
-    (A => Y) = (0.116, 0.116);
+    (A => Y) = (0.115, 0.114);
   endspecify
 endmodule
 `endcelldefine

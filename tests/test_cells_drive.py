@@ -43,10 +43,16 @@ def test_refused(tmp_path, case, cell, words):
 
 # GATE CONTACTS
 def test_fingered_gates_have_no_magic_pad():
-    script = magic_devices.render(cdl.read("cells/ev_buf_2.cdl", "ev_buf_2"), "ev_buf_2_devices.gds")
-    lines = {line.split()[4]: line for line in script.splitlines() if line.startswith("set instance [magic::gencell")}
-    assert "topc 1 botc 0" in lines["mn1"] and "topc 0 botc 1" in lines["mp1"]
-    assert "topc 0 botc 0" in lines["mn2"] and "topc 0 botc 0" in lines["mp2"]
+    fingers = set()
+    for cell in ("ev_inv_1", "ev_buf_2"):
+        schematic = cdl.read(f"cells/{cell}.cdl", cell)
+        script = magic_devices.render(schematic, f"{cell}_devices.gds")
+        lines = {line.split()[4]: line for line in script.splitlines() if line.startswith("set instance [magic::gencell")}
+        for device in schematic.devices:
+            pad = "topc 0 botc 0" if device.ng > 1 else "topc 1 botc 0" if device.kind == "nmos" else "topc 0 botc 1"
+            assert pad in lines[device.name.lower()], device.name
+            fingers.add(device.ng > 1)
+    assert fingers == {True, False}
 
 
 def test_equal_stages_share_one_magic_cell(tmp_path):

@@ -1,12 +1,12 @@
 # Sizing
 
-Every cell is sized on its schematic before it is drawn, as the thesis prescribes (sections 3.4 to 3.8). `evwell/sizing.py` simulates the cell at the tt corner with ngspice and searches the device widths with scipy. The result is printed as CDL device lines for `cells/<cell>.cdl`, and the sizer never writes a CDL itself. The layout generator reads the sizes from the CDL, so a new sizing redraws the cell.
+Every cell is sized on its schematic before it is drawn, as the thesis prescribes (sections 3.4 to 3.8). `evwell/sizing.py` simulates the cell with ngspice and searches the device widths with scipy. The result is printed as CDL device lines for `cells/<cell>.cdl`, and the sizer never writes a CDL itself. The layout generator reads the sizes from the CDL, so a new sizing redraws the cell.
 
 ```
 make size CELL=ev_inv_1     # or python -m evwell.sizing ev_inv_1 --seed 1 --budget 200
 ```
 
-Sizing runs on demand and never in CI. Each evaluation is one ngspice process with one thread in its own folder under `build/sizing/<cell>/`.
+Sizing runs on demand and never in CI. Each evaluation runs the bench and then, for a gate cell, four table decks side by side, each one ngspice process with one thread in its own folder under `build/sizing/<cell>/run_<n>/`.
 
 ## Bench
 
@@ -22,15 +22,31 @@ VNW is tied to VDD. The kit cell of the same function and drive runs on the same
 
 The tie cells get their leakage from a second copy because the first copy's diode-connected gate node is pushed by the output step through the gate-drain capacitance and then settles for nanoseconds.
 
+## Table points
+
+A gate cell is also timed at 16 points of its delay table, at tt and at ss, with the characteriser's ramp, loads, time step and thresholds (`doc/characterisation.md`):
+
+| index | values |
+|---|---|
+| slews, positions 1, 5, 9 and 12 of the delay index | 18.6, 96.6, 951.9 and 2507.4 ps |
+| loads at drive 1, the same positions | 1, 12.2, 64.8 and 300 fF; times the drive except the first |
+| corners | tt (mos_tt, 1.2 V, 25 °C) and ss (mos_ss, 1.08 V, 125 °C), VNW = VDD |
+
+The points hold the fastest and slowest input slew with the least and the largest load. The cell drives a plain capacitor, as in the characteriser, and one deck per corner and input edge runs the 16 points in a `.control` loop. Every stage node of a multi-stage cell is timed too. The chain of stages is traced back from the output through the gates of the devices on each net, so ev_buf_2 gives A to n1 and n1 to X.
+
+At each point and corner the sizer takes the mismatch of the output, |d_rise − d_fall| over their mean, and for a multi-stage cell the skew of each stage, |d_rise − d_fall| of that stage over the same mean of the output's delays. A stage's own delay has no sign at a slow input edge, because the stage switches as the input passes its own threshold, so it is not used as the divisor. The figure that the cost uses is the median over the 16 points, for the output and for each stage at each corner.
+
+The positions are taken from our own index, because the library's figure is the median over our 12 × 12 table, which is dense at small slews and loads. We compared the two in a one-off probe, the characteriser's decks on the schematic netlists, not kept as a study. For ev_inv_1 the median over the 16 points was within 0.1 points of the whole table's at both corners. For ev_buf_2 it read 1 to 2 points high at tt and within 0.7 points at ss at the sizings that match well, and 4 points high at its old sizing.
+
 ## Cost
 
 The cost follows the statistical sizing paper's split of strong bounds, weak bounds and objectives (section 3):
 
-- Strong: every output edge is no slower than the kit cell's slower edge on the same bench. A sizing that misses costs 100 plus the sum of log(delay / bound) over the edges that miss.
-- Weak: the rise and fall delays of the output differ by at most 5 % of their mean. A sizing that misses costs 10 plus log(mismatch / 5 %). Tie cells have one edge and no weak bound.
-- Objective: log(P / P_kit), where P_kit is the kit cell's power on the same bench.
+- Strong: every output edge on the bench is no slower than the kit cell's slower edge on the same bench. A sizing that misses costs 100 plus the sum of log(delay / bound) over the edges that miss. Its table decks are not run, because they cannot change its cost.
+- Weak: the rise and fall delays on the bench differ by at most 5 % of their mean, and every table median (output and stages, tt and ss) is at most 3 %. A sizing that misses costs 10 plus the sum of log(figure / bound) over the figures that miss, plus its power term. Tie cells have one edge and no weak bound.
+- Objective: log(P / P_kit), where P_kit is the kit cell's power on the bench.
 
-A sizing that misses a strong bound therefore always loses to one that meets it, whatever the power.
+A sizing that misses a strong bound therefore always loses to one that meets it, whatever the power. Between two sizings that both miss a match, a factor in mismatch weighs as much as the same factor in power. Without the power term the widths could drift up unchecked, because matching hardly depends on a cell's scale. The table aim of 3 % sits below the library's 5 % to leave room for extraction. Inverters cannot reach it at tt and ss at once, so they stay in the weak tier.
 
 ## Search
 
@@ -40,15 +56,31 @@ The search starts at the schematic's sizes. scipy's `dual_annealing` with a fixe
 
 ## Results
 
-All runs used seed 1 and the default budget (200 calls, 400 for ev_buf_2) on 2026-12-20. The five sizings ran at the same time on the 8-core machine while two layout runs shared it, so the times are wall-clock times under load.
+The gate cells were sized again on 2026-12-21 with the table points, seed 1 and the default budget (200 calls, 800 for ev_buf_2). The three sizings ran side by side on the 8-core machine, and ev_buf_2 ran alone for most of its time. The tie cells have no table and keep their sizing of 2026-12-20.
 
 | cell | kit cell | bound (ps) | kit: power, rise, fall | sized: power, rise, fall | runs | calls | time (s) |
 |---|---|---|---|---|---|---|---|
-| ev_inv_1 | sg13g2_inv_1 | 70.35 | 5.804 µW, 70.35 ps, 63.01 ps | 5.592 µW, 70.26 ps, 70.29 ps | 136 | 149 | 112 |
-| ev_inv_4 | sg13g2_inv_4 | 67.30 | 21.52 µW, 67.30 ps, 60.47 ps | 20.92 µW, 67.19 ps, 67.22 ps | 142 | 169 | 113 |
-| ev_buf_2 | sg13g2_buf_2 | 102.79 | 12.93 µW, 100.56 ps, 102.79 ps | 12.41 µW, 102.70 ps, 102.68 ps | 317 | 343 | 348 |
+| ev_inv_1 | sg13g2_inv_1 | 70.35 | 5.804 µW, 70.35 ps, 63.01 ps | 5.592 µW, 70.26 ps, 70.29 ps | 134 | 141 | 126 |
+| ev_inv_4 | sg13g2_inv_4 | 67.30 | 21.52 µW, 67.30 ps, 60.47 ps | 20.99 µW, 66.96 ps, 66.66 ps | 135 | 145 | 142 |
+| ev_buf_2 | sg13g2_buf_2 | 102.79 | 12.93 µW, 100.56 ps, 102.79 ps | 13.38 µW, 89.75 ps, 95.43 ps | 508 | 529 | 1242 |
 | ev_tiehi | sg13g2_tiehi | 69.82 | 58.0 pW, 69.82 ps | 28.6 pW, 69.78 ps | 133 | 149 | 80 |
 | ev_tielo | sg13g2_tielo | 44.54 | 57.8 pW, 44.54 ps | 34.4 pW, 44.49 ps | 135 | 145 | 81 |
+
+The medians over the 16 table points, on the schematic, as the sizer printed them. The stage figures are ev_buf_2's first stage (to n1) and second stage (to X).
+
+| cell | kit cell, tt / ss | start, tt / ss | sized, tt / ss | sized stages, tt / ss |
+|---|---|---|---|---|
+| ev_inv_1 | 10.57 / 8.42 % | 3.01 / 4.29 % | 3.01 / 4.29 % | |
+| ev_inv_4 | 10.72 / 9.33 % | 3.39 / 4.21 % | 3.63 / 3.62 % | |
+| ev_buf_2 | 11.67 / 8.52 % | 13.14 / 8.96 % | 3.25 / 2.99 % | n1 1.60 / 1.10 %, X 3.16 / 3.06 % |
+
+The library's own figure, read from the Liberty of every view, is in `doc/characterisation.md`.
+
+- ev_inv_1 kept its sizes. No sizing that the search tried had a lower cost than the one it started from.
+- ev_inv_4 moved by 40 nm in each device, trading 0.6 points at ss for 0.2 at tt.
+- ev_buf_2 changed most. Its old sizing matched its edges at the bench point only. Over the table its stages were skewed by 3.5 and 5.0 % of the cell's delay at the median at tt, and the output by 13.1 %. The sizer now gives the first stage two fingers in each device and matches each stage on its own. The cell's bench edges differ by 6.1 %, past the 5 % weak bound, which the sizer traded for the table. The first stage is larger and the output NMOS smaller than before, so the input capacitance rises and the cell draws 3.5 % more power than sg13g2_buf_2 on the bench, while both edges stay faster than the kit's.
+
+The first stage of ev_buf_2 was allowed two fingers after a first run with one, in which both first-stage devices ended at their one-finger limit and the table median stayed at 8.3 % at tt. That run still took its points from the kit's grid. The budget was raised from 400 to 800 calls after a run of 400 calls stopped at a cost of 10.92, which another sizing evaluated in a one-off probe undercut at 10.65, both in the cost of that time, before the power term was added. The run of 800 calls then gave the sizes above both with and without the power term in the weak tier.
 
 The sized devices, as written into the CDLs:
 
@@ -56,16 +88,16 @@ The sized devices, as written into the CDLs:
 |---|---|---|---|---|
 | ev_inv_1 | MN1 | pull-down | 0.60 | 1 |
 | ev_inv_1 | MP1 | pull-up | 1.085 | 1 |
-| ev_inv_4 | MN1 | pull-down | 2.42 | 4 |
-| ev_inv_4 | MP1 | pull-up | 4.38 | 4 |
-| ev_buf_2 | MN1, MP1 | first stage | 0.64, 0.99 | 1, 1 |
-| ev_buf_2 | MN2, MP2 | output stage | 1.30, 1.91 | 2, 2 |
+| ev_inv_4 | MN1 | pull-down | 2.46 | 4 |
+| ev_inv_4 | MP1 | pull-up | 4.42 | 4 |
+| ev_buf_2 | MN1, MP1 | first stage | 1.30, 1.84 | 2, 2 |
+| ev_buf_2 | MN2, MP2 | output stage | 1.09, 1.92 | 2, 2 |
 | ev_tiehi | MN1 | diode that holds n1 low | 0.525 | 1 |
 | ev_tiehi | MP1 | output | 2.00 | 2 |
 | ev_tielo | MP1 | diode that holds n1 high | 0.905 | 1 |
 | ev_tielo | MN1 | output | 1.35 | 2 |
 
-On this bench the kit cells' two edges differ by 2 to 11 %. The sizer narrows the faster side until both edges sit at the bound, which also saves 3 to 4 % of power.
+ev_inv_4 was redrawn in its 7 sites. ev_buf_2 was redrawn in 8 sites, one more than before, because its first stage now has two fingers in each half.
 
 The tie cells need a two-finger output device to recover as fast as the kit's. The kit's tie cells drive their output from a chain of four devices whose gates are all actively driven. Ours use one diode-connected device and one output device, so that every internal node already sits at the level towards which a particle strike pushes it. The diode node is weakly held, so the output device is wider than the kit's.
 
@@ -77,20 +109,22 @@ ev_inv_1 was first drawn with sg13g2_inv_1's sizes (0.74 µm and 1.12 µm). Its 
 |---|---|---|---|---|
 | first, beside four other sizings and two layout runs | 0.74 µm, 1.12 µm | 136 | 149 | 112 s |
 | second, on the sized CDL with the machine otherwise idle | 0.60 µm, 1.085 µm | 134 | 141 | 99 s |
+| third, with the table points, 2026-12-21 | 0.60 µm, 1.085 µm | 134 | 141 | 126 s |
 
-The second run kept the sizes, so the sizing is a fixed point of the search. Both runs stopped before their 200 calls, because the compass search ran out of step size. One ngspice run of the inverter bench takes about 0.55 s on its own, and the kit cell's reference run comes first.
+The second and third runs kept the sizes, so the sizing is a fixed point of the search. Every run stopped before its 200 calls, because the compass search ran out of step size. One ngspice run of the inverter bench takes about 0.55 s on its own, and the four table decks about 2.5 s side by side. The kit cell's reference runs come first.
 
 ## Checks of the sizer's figures
 
-`tests/test_sizing.py` compares two figures with a second source at one point each:
+`tests/test_sizing.py` compares the sizer's figures with a second source at one point each:
 
 | figure | second source | ratio |
 |---|---|---|
 | ev_inv_1 average power at its sized schematic | C·V²·f of the 10 fF load and the copy's input, plus the internal energy (crowbar and the cell's own capacitance) and leakage from the kit's typical Liberty for sg13g2_inv_1 at 60 ps and the same load, scaled by total device width | 1.056 (5.592 µW against 5.296 µW) |
 | sg13g2_inv_1 rise and fall delay on the sizing bench | the kit's cell_rise and cell_fall tables at 60 ps and 12.87 fF, interpolated | 0.985 and 0.964 |
+| ev_inv_1 delay at the first and last table points (18.6 ps and 1 fF, 2507.4 ps and 300 fF) at tt, both edges | the characteriser's table deck on the same schematic netlist | 1.000 (18.998 and 19.493 ps at the first point, 1952.2 and 1985.6 ps at the last) |
 | sg13g2_tiehi leakage on the tie bench | cell_leakage_power of the kit's typical Liberty | 1.00 (58.03 pW against 58.07 pW) |
 | sg13g2_tiehi recovery to 90 % on the tie bench | C·dV/I integrated from 0 to 90 % of VDD over a DC sweep of its output current | 1.12 (69.8 ps against 62.1 ps) |
 
-The power and recovery tests fail outside 0.75 to 1.25, the leakage test outside 0.9 to 1.1, and the delay test outside 0.95 to 1.05, which catches a factor of 2 in power and swapped edges, whose tables differ by 8 to 12 % at this point. The kit's tables come from another characteriser on its extracted layout, and ours from a schematic. Our characteriser reads the extracted sg13g2_inv_1 3 to 5 % faster than the kit's Liberty at the median (`doc/characterisation.md`), which is about the difference left here. The ratios above are from the pytest run of 2026-12-20.
+The power and recovery tests fail outside 0.75 to 1.25, the leakage test outside 0.9 to 1.1, the kit delay test outside 0.95 to 1.05 and the table point test outside 0.995 to 1.005. This catches a factor of 2 in power and swapped edges, whose tables differ by 8 to 12 % at the bench point and by 2.6 and 1.7 % at the two table points. The kit's tables come from another characteriser on its extracted layout, and ours from a schematic. Our characteriser reads the extracted sg13g2_inv_1 3 to 5 % faster than the kit's Liberty at the median (`doc/characterisation.md`), which is about the difference left here. The ratios above are from the pytest runs of 2026-12-20 and, for the table points, 2026-12-21.
 
 The same integral gives 40.7 ps for the sized ev_tiehi, whose bench recovery is 69.8 ps, 1.7 times longer. The output step kicks the diode-held node n1 through the output device's gate-drain capacitance, and the diode brings it back slowly, so the quasi-static integral does not hold for our tie cells. The kit cell drives every inner node, so its recovery is the one compared.
