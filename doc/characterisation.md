@@ -69,22 +69,48 @@ A user may trim VNW anywhere in its window, and a trim of +0.3 V raises the PMOS
 
 A block whose VNW moves at run time must be analysed in all three views of its corner as separate analysis corners, with setup taken at the slowest view and hold at the fastest (design review V3). A trim of −0.3 V shortens every rising edge, and a hold failure cannot be mended with a slower clock. The header of every view and every datasheet state this rule.
 
-The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of 5819461 (2026-12-21), at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
+The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of 7b4e3bb (2026-12-21), at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
 
 | corner | cell | delay | VNW = VDD − 0.3 V | VNW = VDD | VNW = VDD + 0.3 V | change at − 0.3 V | change at + 0.3 V |
 |---|---|---|---|---|---|---|---|
 | tt | ev_inv_1 | cell_rise | 109.3 ps | 119.9 ps | 129.9 ps | -8.8% | +8.3% |
 | tt | ev_inv_1 | cell_fall | 120.3 ps | 120.2 ps | 120.3 ps | +0.0% | +0.0% |
-| tt | ev_buf_2 | cell_rise | 152.4 ps | 161.9 ps | 171.4 ps | -5.9% | +5.9% |
-| tt | ev_buf_2 | cell_fall | 146.8 ps | 154.2 ps | 160.6 ps | -4.8% | +4.2% |
+| tt | ev_buf_2 | cell_rise | 133.3 ps | 142.4 ps | 151.6 ps | -6.4% | +6.4% |
+| tt | ev_buf_2 | cell_fall | 139.7 ps | 146.5 ps | 152.2 ps | -4.6% | +3.9% |
 | ss | ev_inv_1 | cell_rise | 148.6 ps | 166.5 ps | 184.1 ps | -10.8% | +10.5% |
 | ss | ev_inv_1 | cell_fall | 173.6 ps | 173.5 ps | 173.4 ps | +0.1% | -0.0% |
-| ss | ev_buf_2 | cell_rise | 217.2 ps | 235.0 ps | 252.9 ps | -7.6% | +7.6% |
-| ss | ev_buf_2 | cell_fall | 216.7 ps | 227.1 ps | 237.0 ps | -4.6% | +4.4% |
+| ss | ev_buf_2 | cell_rise | 190.9 ps | 208.0 ps | 225.4 ps | -8.2% | +8.4% |
+| ss | ev_buf_2 | cell_fall | 212.3 ps | 220.5 ps | 227.7 ps | -3.7% | +3.3% |
 
-The PMOS drives ev_inv_1's rising output, so its rise delay moves by 8 to 11 % and its fall delay not at all. ev_buf_2's second stage rises when its first stage falls, so both of its edges move, by 4 to 8 %. At ss the rise of ev_inv_1 moves by +10.5 %, as the review deck gave (+10 %).
+The PMOS drives ev_inv_1's rising output, so its rise delay moves by 8 to 11 % and its fall delay not at all. ev_buf_2's second stage rises when its first stage falls, so both of its edges move, by 3 to 8 %. At ss the rise of ev_inv_1 moves by +10.5 %, as the review deck gave (+10 %).
 
 `tests/test_vnw_views.py` holds ev_inv_1's rising delay at ss with VNW = VDD + 0.3 V, from the built Liberty, against a plain ngspice transient of the same netlist at the same slew and load. At 96.6 ps and 23.4 fF the view gives 184.07 ps and the transient 184.08 ps, and at VNW = VDD 166.53 ps both. The test allows 5 % and asks that the trimmed view be the slower one in the Liberty and in the transient alike. A characteriser that swapped the trim's sign would write 148.6 ps, 19 % off, and `tests/mutants/vnw_trim_swapped.patch` shows that the test catches it.
+
+## Edge matching
+
+Our users choose the library for matched rise and fall edges, so each cell has a matching figure read from its Liberty. For every output and related pin with both edges it is the median over the whole delay table of |cell_rise − cell_fall| over their mean. The limit is 5 % in every view. `evwell/matching.py` computes it, and `make lib` runs it on the six built views and holds the result against `signoff/pending`. A cell past the limit stays in the library and must have a `match:<cell>:edge_match` row that gives its worst figure and view, and the row of a cell within the limit must go. The project's row test does the same on the committed views. On the 8-core machine it took 2.2 s for the six views on 2026-12-21.
+
+The figures at VNW = VDD, before and after the sizing of 2026-12-21 (`doc/sizing.md`), beside the kit cell of the same function on our characteriser:
+
+| cell | before, tt | before, ss | after, tt | after, ss | kit cell | kit cell, tt | kit cell, ss |
+|---|---|---|---|---|---|---|---|
+| ev_inv_1 | 2.63 % | 4.49 % | 2.63 % | 4.49 % | sg13g2_inv_1 | 9.33 % | 7.71 % |
+| ev_inv_4 | 3.39 % | 3.80 % | 3.90 % | 3.26 % | sg13g2_inv_4 | 9.18 % | 7.82 % |
+| ev_buf_2 | 8.50 % | 6.60 % | 3.22 % | 2.94 % | sg13g2_buf_2 | 7.62 % | 5.94 % |
+
+"Before" is `python -m evwell.matching` on the committed `lib/` of cdcdc3a, "after" on that of 7b4e3bb, and the kit cells are the `make kit-lib` run of 2026-12-21. ev_inv_1 kept its sizes, so its views did not change. ev_buf_2 was the one cell past the limit at VNW = VDD, and it now matches better than ev_inv_1.
+
+The trimmed views of 7b4e3bb:
+
+| cell | tt, VDD − 0.3 V | tt, VDD + 0.3 V | ss, VDD − 0.3 V | ss, VDD + 0.3 V |
+|---|---|---|---|---|
+| ev_inv_1 | 11.84 % | 6.64 % | 17.20 % | 6.08 % |
+| ev_inv_4 | 11.62 % | 7.91 % | 15.49 % | 7.40 % |
+| ev_buf_2 | 8.59 % | 11.77 % | 13.34 % | 9.22 % |
+
+Every gate cell misses the limit in every trimmed view, worst at ss with VNW = VDD − 0.3 V, so all three have a `match:` row. A trim of 0.3 V moves the PMOS drive by 8 to 11 % (previous section), which is what it is for, and the sizer matches the edges at VNW = VDD. The VNW that matches best at each corner is left to the trim study of the plan, which is not built yet.
+
+`tests/test_matching.py` holds one figure against a hand computation from two table values, runs tables just past and just under 5 %, names the worst view with the views in both orders, and fails a table with a missing edge, a ragged table, a garbled or missing Liberty and a view given twice. The row agreement is tested in both directions, on cases and on a copy of the committed views. `tests/mutants/matching_best_view.patch` and `matching_limit_eased.patch` are caught.
 
 ## Runs and time
 
@@ -112,7 +138,7 @@ The kit cells are characterised on our own index, which holds the kit's grid, so
 
 ### Our cells against the kit cells
 
-The table is the output of `make kit-table` on 2026-12-21, on the committed `lib/` of 5819461 and the `make kit-lib` run above. It is the same as on the kit's 7 × 7 grid, because the kit's points are the same simulations. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
+The table is the output of `make kit-table` on 2026-12-21, on the committed `lib/` of 7b4e3bb and the `make kit-lib` run above. It is the same as on the kit's 7 × 7 grid, because the kit's points are the same simulations. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
 
 | corner | figure | ours | kit cell, our characteriser | kit's Liberty | ratio |
 |---|---|---|---|---|---|
@@ -126,23 +152,23 @@ The table is the output of `make kit-table` on 2026-12-21, on the committed `lib
 | tt | leakage, mean of the states | 52 pW | 58 pW | 63 pW | 0.90 |
 | tt | area | 10.48 µm² | 5.443 µm² | 5.443 µm² | 1.93 |
 | tt | **ev_inv_4** against sg13g2_inv_4 | | | | |
-| tt | cell_rise | 115.8 ps | 114.7 ps | 126.8 ps | 1.01 |
-| tt | cell_fall | 115.6 ps | 102.4 ps | 117.7 ps | 1.13 |
-| tt | rise_transition | 102.4 ps | 100.6 ps | 109.6 ps | 1.02 |
-| tt | fall_transition | 92.01 ps | 75.82 ps | 88.91 ps | 1.21 |
-| tt | input capacitance | 11.64 fF | 12.22 fF | 11.22 fF | 0.95 |
-| tt | rise plus fall internal energy | 12.3 fJ | 12.3 fJ | 12.18 fJ | 1.00 |
-| tt | leakage, mean of the states | 210.6 pW | 232 pW | 251.9 pW | 0.91 |
+| tt | cell_rise | 115.2 ps | 114.7 ps | 126.8 ps | 1.00 |
+| tt | cell_fall | 114.4 ps | 102.4 ps | 117.7 ps | 1.12 |
+| tt | rise_transition | 101.6 ps | 100.6 ps | 109.6 ps | 1.01 |
+| tt | fall_transition | 90.55 ps | 75.82 ps | 88.91 ps | 1.19 |
+| tt | input capacitance | 11.76 fF | 12.22 fF | 11.22 fF | 0.96 |
+| tt | rise plus fall internal energy | 12.42 fJ | 12.3 fJ | 12.18 fJ | 1.01 |
+| tt | leakage, mean of the states | 213.2 pW | 232 pW | 251.9 pW | 0.92 |
 | tt | area | 18.35 µm² | 10.89 µm² | 10.89 µm² | 1.69 |
 | tt | **ev_buf_2** against sg13g2_buf_2 | | | | |
-| tt | cell_rise | 161.9 ps | 153.5 ps | 164.7 ps | 1.05 |
-| tt | cell_fall | 154.2 ps | 149 ps | 160.1 ps | 1.03 |
-| tt | rise_transition | 117.8 ps | 103 ps | 104.5 ps | 1.14 |
-| tt | fall_transition | 90.26 ps | 81.15 ps | 82.59 ps | 1.11 |
-| tt | input capacitance | 3.603 fF | 3.035 fF | 2.619 fF | 1.19 |
-| tt | rise plus fall internal energy | 17.9 fJ | 19.93 fJ | 20.23 fJ | 0.90 |
-| tt | leakage, mean of the states | 150.7 pW | 166.8 pW | 181.5 pW | 0.90 |
-| tt | area | 18.35 µm² | 9.072 µm² | 9.072 µm² | 2.02 |
+| tt | cell_rise | 142.4 ps | 153.5 ps | 164.7 ps | 0.93 |
+| tt | cell_fall | 146.5 ps | 149 ps | 160.1 ps | 0.98 |
+| tt | rise_transition | 116.1 ps | 103 ps | 104.5 ps | 1.13 |
+| tt | fall_transition | 103.7 ps | 81.15 ps | 82.59 ps | 1.28 |
+| tt | input capacitance | 5.955 fF | 3.035 fF | 2.619 fF | 1.96 |
+| tt | rise plus fall internal energy | 18.83 fJ | 19.93 fJ | 20.23 fJ | 0.94 |
+| tt | leakage, mean of the states | 190.7 pW | 166.8 pW | 181.5 pW | 1.14 |
+| tt | area | 20.97 µm² | 9.072 µm² | 9.072 µm² | 2.31 |
 | ss | **ev_inv_1** against sg13g2_inv_1 | | | | |
 | ss | cell_rise | 166.5 ps | 159.5 ps | 172.2 ps | 1.04 |
 | ss | cell_fall | 173.5 ps | 143.9 ps | 162.2 ps | 1.21 |
@@ -153,30 +179,30 @@ The table is the output of `make kit-table` on 2026-12-21, on the committed `lib
 | ss | leakage, mean of the states | 280.9 pW | 303.5 pW | 306.5 pW | 0.93 |
 | ss | area | 10.48 µm² | 5.443 µm² | 5.443 µm² | 1.93 |
 | ss | **ev_inv_4** against sg13g2_inv_4 | | | | |
-| ss | cell_rise | 159.8 ps | 158.1 ps | 171.1 ps | 1.01 |
-| ss | cell_fall | 165.3 ps | 142.7 ps | 161.6 ps | 1.16 |
-| ss | rise_transition | 157 ps | 154 ps | 157.9 ps | 1.02 |
-| ss | fall_transition | 152.3 ps | 122.7 ps | 131.1 ps | 1.24 |
-| ss | input capacitance | 11.21 fF | 11.74 fF | 10.55 fF | 0.95 |
-| ss | rise plus fall internal energy | 10.31 fJ | 10.35 fJ | 10.32 fJ | 1.00 |
-| ss | leakage, mean of the states | 1136 pW | 1214 pW | 1226 pW | 0.94 |
+| ss | cell_rise | 158.9 ps | 158.1 ps | 171.1 ps | 1.01 |
+| ss | cell_fall | 163.3 ps | 142.7 ps | 161.6 ps | 1.14 |
+| ss | rise_transition | 155.7 ps | 154 ps | 157.9 ps | 1.01 |
+| ss | fall_transition | 149.6 ps | 122.7 ps | 131.1 ps | 1.22 |
+| ss | input capacitance | 11.33 fF | 11.74 fF | 10.55 fF | 0.96 |
+| ss | rise plus fall internal energy | 10.41 fJ | 10.35 fJ | 10.32 fJ | 1.01 |
+| ss | leakage, mean of the states | 1149 pW | 1214 pW | 1226 pW | 0.95 |
 | ss | area | 18.35 µm² | 10.89 µm² | 10.89 µm² | 1.69 |
 | ss | **ev_buf_2** against sg13g2_buf_2 | | | | |
-| ss | cell_rise | 235 ps | 221.8 ps | 238 ps | 1.06 |
-| ss | cell_fall | 227.1 ps | 217.6 ps | 231.7 ps | 1.04 |
-| ss | rise_transition | 182.4 ps | 159.7 ps | 160.8 ps | 1.14 |
-| ss | fall_transition | 149.2 ps | 133.4 ps | 134 ps | 1.12 |
-| ss | input capacitance | 3.5 fF | 2.931 fF | 2.453 fF | 1.19 |
-| ss | rise plus fall internal energy | 14.5 fJ | 16.15 fJ | 16.21 fJ | 0.90 |
-| ss | leakage, mean of the states | 782.7 pW | 873.3 pW | 882.3 pW | 0.90 |
-| ss | area | 18.35 µm² | 9.072 µm² | 9.072 µm² | 2.02 |
+| ss | cell_rise | 208 ps | 221.8 ps | 238 ps | 0.94 |
+| ss | cell_fall | 220.5 ps | 217.6 ps | 231.7 ps | 1.01 |
+| ss | rise_transition | 179.6 ps | 159.7 ps | 160.8 ps | 1.12 |
+| ss | fall_transition | 172.9 ps | 133.4 ps | 134 ps | 1.30 |
+| ss | input capacitance | 5.753 fF | 2.931 fF | 2.453 fF | 1.96 |
+| ss | rise plus fall internal energy | 15.08 fJ | 16.15 fJ | 16.21 fJ | 0.93 |
+| ss | leakage, mean of the states | 997.1 pW | 873.3 pW | 882.3 pW | 1.14 |
+| ss | area | 20.97 µm² | 9.072 µm² | 9.072 µm² | 2.31 |
 
-On the same characteriser our cells are slower than the kit's, which the earlier comparison with the kit's Liberty hid:
+On the same characteriser our inverters are slower than the kit's, which the earlier comparison with the kit's Liberty hid:
 
-- The inverters rise 1 to 4 % slower than the kit's and fall 13 to 21 % slower. The kit's inverters fall 11 % faster than they rise at tt, and our sizing met the slower edge with both, so our edges lie within 1 % of each other at tt and 4 % at ss.
-- ev_buf_2 is 3 to 6 % slower than sg13g2_buf_2, with 11 to 14 % slower output edges and 10 % less internal energy.
-- ev_inv_1 and ev_buf_2 load their input with 18 to 19 % more capacitance than the kit's. Our leakage is 6 to 10 % lower.
-- The area is 1.69 to 2.02 times the kit's, mostly from the rings and the VNW track (`doc/template.md`).
+- The inverters rise 0 to 4 % slower than the kit's and fall 12 to 21 % slower. The kit's inverters fall 11 % faster than they rise at tt, and our sizing met the slower edge with both, so our edges lie within 1 % of each other at tt and 4 % at ss.
+- ev_buf_2, sized again over its whole table, is between 7 % faster and 1 % slower than sg13g2_buf_2 at this point, with 12 to 30 % slower output edges, 6 to 7 % less internal energy and 14 % more leakage. Its first stage has two fingers in each half, so its input capacitance is 1.96 times the kit cell's and its area 2.31 times.
+- ev_inv_1 loads its input with 18 to 19 % more capacitance than the kit's, and ev_inv_4 with 4 % less. The inverters leak 5 to 10 % less.
+- The area is 1.69 to 2.31 times the kit's, mostly from the rings and the VNW track (`doc/template.md`).
 
 ### Our characteriser against the kit's Liberty
 
@@ -217,3 +243,5 @@ Our characteriser reads the kit cells 1 to 5 % faster at the median, up to 20 % 
 - The reference check of `signoff/evwell_vnw.toml` has no kit table to compare with, because no kit cell has a separate NWell, and signoff notes it as not applicable.
 - The characteriser takes one side state per arc. A pin that reaches an output in more than one side state, as in the mux, stops it with an error until the 0.2 cells need it.
 - Tie cells have no timing arc, as in the kit.
+- Every gate cell misses the edge matching limit in its trimmed views and is listed with its worst view. No view matches at a trim chosen per corner yet.
+- The sizer bounds delay and power on its bench but not input capacitance, and ev_buf_2's input capacitance came out at 1.96 times sg13g2_buf_2's.

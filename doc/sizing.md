@@ -34,9 +34,9 @@ A gate cell is also timed at 16 points of its delay table, at tt and at ss, with
 
 The points hold the fastest and slowest input slew with the least and the largest load. The cell drives a plain capacitor, as in the characteriser, and one deck per corner and input edge runs the 16 points in a `.control` loop. Every stage node of a multi-stage cell is timed too. The chain of stages is traced back from the output through the gates of the devices on each net, so ev_buf_2 gives A to n1 and n1 to X.
 
-At each point and corner the sizer takes the mismatch of the output, |d_rise − d_fall| over their mean, and for a multi-stage cell the skew of each stage, |d_rise − d_fall| of that stage over the same mean of the output's delays. A stage's own delay has no sign at a slow input edge, because the stage switches as the input passes its own threshold, so it is not used as the divisor. The figure that the cost uses is the median over the 16 points, for the output and for each stage at each corner.
+At each point and corner the sizer takes the mismatch of the output, |d_rise − d_fall| over their mean, and for a multi-stage cell the skew of each stage, |d_rise − d_fall| of that stage over the same mean of the output's delays. A stage's own delay can be negative at a slow input edge, because the stage switches as its input passes the stage's threshold, before the 50 % point, so it is not used as the divisor. The figure that the cost uses is the median over the 16 points, for the output and for each stage at each corner.
 
-The positions are taken from our own index, because the library's figure is the median over our 12 × 12 table, which is dense at small slews and loads. We compared the two in a one-off probe, the characteriser's decks on the schematic netlists, not kept as a study. For ev_inv_1 the median over the 16 points was within 0.1 points of the whole table's at both corners. For ev_buf_2 it read 1 to 2 points high at tt and within 0.7 points at ss at the sizings that match well, and 4 points high at its old sizing.
+The positions are taken from our own index, because the library's figure is the median over our 12 × 12 table, which is dense at small slews and loads. We compared the two in a one-off probe, the characteriser's decks on the schematic netlists, not kept as a study. For ev_inv_1 the median over the 16 points was within 0.1 points of the whole table's at both corners at its sizes, and within 1 point at the other sizes probed. For ev_buf_2 it read 1 to 2 points high at tt and within 0.7 points at ss at the sizings that match well, and 4 and 2 points high at its old sizing.
 
 ## Cost
 
