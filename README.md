@@ -82,7 +82,7 @@ After a change to the layout, `make lef` copies the rebuilt LEF into `lef/`. Aft
 |---|---|---|---|
 | ev_inv_1 | Y = !A | A Y VDD VNW VSS | 4 sites, 1.92 × 5.46 µm |
 | ev_inv_4 | Y = !A, four times the drive | A Y VDD VNW VSS | 7 sites, 3.36 × 5.46 µm |
-| ev_buf_2 | X = A | A X VDD VNW VSS | 7 sites, 3.36 × 5.46 µm |
+| ev_buf_2 | X = A | A X VDD VNW VSS | 8 sites, 3.84 × 5.46 µm |
 | ev_tiehi | L_HI = 1 | L_HI VDD VNW VSS | 5 sites, 2.40 × 5.46 µm |
 | ev_tielo | L_LO = 0 | L_LO VDD VNW VSS | 5 sites, 2.40 × 5.46 µm |
 | ev_tap_bias | well tap, Metal2 via landing for the VNW grid | VDD VNW VSS | 2 sites, 0.96 × 5.46 µm |

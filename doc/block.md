@@ -62,15 +62,15 @@ pdngen cannot draw VNW. We tried it on the block's `2_3_floorplan_tapcell.odb` w
 |---|---|
 | instances after synthesis | 116: 57 ev_inv_1, 49 ev_buf_2, 8 ev_inv_4, 1 ev_tiehi, 1 ev_tielo |
 | taps | 26 ev_tap_bias |
-| fillers | 697 ev_fill_1 |
-| instances in the routed block | 839 |
-| core area | 60.48 × 60.06 µm, 3632 µm² (11 rows of 126 sites) |
-| die area | 70.51 × 70.51 µm |
-| utilisation before fill | 50 % (1806 µm²) |
+| fillers | 703 ev_fill_1 |
+| instances in the routed block | 845 |
+| core area | 62.88 × 60.06 µm, 3777 µm² (11 rows of 131 sites) |
+| die area | 72.81 × 72.81 µm |
+| utilisation before fill | 51 % (1934 µm²) |
 | detailed route | 0 violations |
 | flow time on 2 cores | 1 min 14 s for `make block` after the platform copy, of which the ORFS step logs add up to 33 s (global route 13 s, detailed route 15 s) |
 
-The figures come from the clean-clone CI run of afe8034 on 2026-12-20, held to 2 cores with `taskset -c 0,1`. The flow time is a second `make block` in that clone, under the same `taskset`, once `build/block` was removed. A local run on 8 cores gave the same instance counts, areas and route violations.
+The figures come from `make` on the 8-core machine at 7b4e3bb on 2026-12-21, after ev_buf_2 grew from 7 to 8 sites (`doc/sizing.md`). The flow time is from the clean-clone CI run of afe8034 on 2026-12-20, held to 2 cores with `taskset -c 0,1`, a second `make block` in that clone once `build/block` was removed.
 
 ## Checks
 

@@ -134,13 +134,13 @@ VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up includ
 
 ## Results
 
-The areas come from signoff's figures `<cell>.area_um2` in the run `signoff run signoff/evwell.toml` of 2026-12-20 on the sized schematics, and the kit's from its LEF. Every kit cell is 3.78 µm tall, so the height alone gives a ratio of 1.44.
+The areas come from signoff's figures `<cell>.area_um2` in the run `signoff run signoff/evwell.toml` of 2026-12-20 on the sized schematics, ev_buf_2's from the run of 2026-12-21 after it was sized again over its delay table (`doc/sizing.md`), and the kit's from its LEF. Every kit cell is 3.78 µm tall, so the height alone gives a ratio of 1.44.
 
 | cell | sites | size (µm) | area (µm²) | kit cell | kit area (µm²) | ratio |
 |---|---|---|---|---|---|---|
 | ev_inv_1 | 4 | 1.92 × 5.46 | 10.483 | sg13g2_inv_1 | 5.443 | 1.93 |
 | ev_inv_4 | 7 | 3.36 × 5.46 | 18.346 | sg13g2_inv_4 | 10.886 | 1.69 |
-| ev_buf_2 | 7 | 3.36 × 5.46 | 18.346 | sg13g2_buf_2 | 9.072 | 2.02 |
+| ev_buf_2 | 8 | 3.84 × 5.46 | 20.966 | sg13g2_buf_2 | 9.072 | 2.31 |
 | ev_tiehi | 5 | 2.40 × 5.46 | 13.104 | sg13g2_tiehi | 7.258 | 1.81 |
 | ev_tielo | 5 | 2.40 × 5.46 | 13.104 | sg13g2_tielo | 7.258 | 1.81 |
 | ev_tap_bias | 2 | 0.96 × 5.46 | 5.242 | sg13g2_fill_2, the kit has no tap cell | 3.629 | 1.44 |
