@@ -11,11 +11,12 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from evwell import cdl, characterise, kit, kit_table, logic, rows, template
+from evwell import cdl, characterise, kit, kit_table, logic, matching, rows, template
 from evwell.cdl import CdlError
 from evwell.characterise import CharacteriseError
 from evwell.kit_table import KitTableError
 from evwell.logic import LogicError
+from evwell.matching import MatchError
 from evwell.rows import RowError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -479,6 +480,32 @@ def liberty_lines(cell, found):
     return lines + table(header, timing)
 
 
+def matching_lines(cell, found):
+    """The library's edge matching figure in every view, beside the kit cell's at VNW = VDD."""
+    kit_cell = kit_table.PAIRS.get(cell)
+    lines = []
+    for name, listed in found.views.items():
+        kit = {}
+        if kit_cell:
+            kit = matching.read_view(found.kits[name][0])[1].get(kit_cell)
+            if not kit:
+                raise DatasheetError(f"{found.kits[name][0]}: {kit_cell} has no timing with both edges")
+        for view, path in listed:
+            for arc, pct in matching.read_view(path)[1].get(cell, {}).items():
+                line = [name, vnw_text(view), arc, f"{pct:.2f}"]
+                if kit_cell:
+                    line.append(f"{kit[arc]:.2f}" if not view.vnw_trim and arc in kit else "")
+                lines.append(line)
+    if not lines:
+        return []
+    header = ["corner", "VNW", "arc", f"{cell} (%)"] + ([f"{kit_cell}, our characteriser (%)"] if kit_cell else [])
+    return ["", "### Edge matching", "",
+            "The figure is the median over the whole delay table of the difference of cell_rise and cell_fall "
+            f"over their mean. The library's limit is {matching.LIMIT_PCT:g} % in every view, and a cell past it "
+            "stays in the library with a `match:` row in `signoff/pending`. A kit cell has no separate NWell, so it "
+            "has no trimmed view.", ""] + table(header, lines)
+
+
 def bench_lines(cell, config, report, pending):
     found = bench_rows(cell, config, report, pending)
     if not found:
@@ -523,7 +550,7 @@ def sheet(cell, found, config, bench):
               f"Function: {function or 'none, the cell has no logic'} (`cells/{cell}.v`).", ""]
     lines += size_lines(root, cell)
     lines += ["", "## VNW window", ""] + window_lines(trial, found)
-    lines += ["", "## Liberty figures", ""] + liberty_lines(cell, found)
+    lines += ["", "## Liberty figures", ""] + liberty_lines(cell, found) + matching_lines(cell, found)
     lines += ["", "## Testbench figures", ""] + list(bench)
     return "\n".join(lines) + "\n"
 
@@ -560,7 +587,8 @@ def main(argv=None):
             raise DatasheetError(f"{', '.join(unknown)} not in [library] cells of {args.config}")
         report = write(args.cells or library, ROOT, config, config.get("name", Path(args.config).stem), args.report,
                        ROOT / args.out, ROOT / args.kit)
-    except (DatasheetError, KitTableError, CharacteriseError, CdlError, LogicError, RowError, OSError) as error:
+    except (DatasheetError, KitTableError, CharacteriseError, CdlError, LogicError, RowError, MatchError,
+            OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"datasheet: {len(args.cells or library)} datasheets in {args.out} from {report.shown}")

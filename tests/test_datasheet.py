@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 from liberty.parser import parse_liberty
 
-from evwell import characterise, datasheet, rows, template
+from evwell import characterise, datasheet, matching, rows, template
 from evwell.characterise import CharacteriseError
 from evwell.datasheet import DatasheetError
 from evwell.kit_table import KitTableError
@@ -173,6 +173,25 @@ def test_tie_cell_has_leakage_and_no_arcs(found, config):
     assert "| tt | cell | 25.3 |" in text
     assert "ev_tiehi has no timing arcs." in text
     assert "sg13g2_tiehi was not run on our characteriser" in text
+
+
+# EDGE MATCHING
+def test_edge_matching_in_every_view(found, config):
+    lines = section(generated("ev_buf_2", found, config), "### Edge matching")
+    cells = [[part.strip() for part in line.strip("|").split("|")] for line in lines if line.startswith("| t")
+             or line.startswith("| s")]
+    views, _ = matching.figures(sorted((ROOT / "lib").glob("evwell_*.lib")))
+    kits, _ = matching.figures([KIT / "kit_tt.lib", KIT / "kit_ss.lib"])
+    assert len(cells) == 6
+    for corner, vnw, arc, ours, kit in cells:
+        trim = "" if vnw.startswith("VDD =") else "_vnw_low" if "−" in vnw else "_vnw_high"
+        assert arc == "X from A"
+        assert float(ours) == pytest.approx(views[f"evwell_{corner}{trim}"]["ev_buf_2"][arc], abs=0.006)
+        assert kit == ("" if trim else f"{kits[f'kit_{corner}']['sg13g2_buf_2'][arc]:.2f}")
+
+
+def test_tie_cell_has_no_edge_matching(found, config):
+    assert "### Edge matching" not in generated("ev_tiehi", found, config)
 
 
 LEAKAGE = """library (case) {

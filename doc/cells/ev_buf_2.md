@@ -26,10 +26,10 @@ The sizes are taken from `lef/ev_buf_2.lef` and from the kit's `sg13g2_stdcell.l
 
 | figure | ev_buf_2 | sg13g2_buf_2 (kit) |
 |---|---|---|
-| width | 3.36 µm, 7 sites | 2.4 µm |
+| width | 3.84 µm, 8 sites | 2.4 µm |
 | height | 5.46 µm | 3.78 µm |
-| area | 18.35 µm² | 9.072 µm² |
-| area over the kit cell's | 2.02 |  |
+| area | 20.97 µm² | 9.072 µm² |
+| area over the kit cell's | 2.31 |  |
 
 ## VNW window
 
@@ -52,8 +52,8 @@ The views of each corner are written by `make lib`:
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 5819461 of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 5819461 of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 7b4e3bb of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 7b4e3bb of 2026-12-21
 
 sg13g2_buf_2 is the kit's cell characterised by our own characteriser and extraction, so the two columns compare like with like:
 
@@ -66,8 +66,8 @@ Corners: tt is mos_tt at 1.20 V and 25 °C, ss is mos_ss at 1.08 V and 125 °C, 
 
 | corner | pin | ev_buf_2 (fF) | sg13g2_buf_2, our characteriser (fF) |
 |---|---|---|---|
-| tt | A | 3.603 | 3.035 |
-| ss | A | 3.5 | 2.931 |
+| tt | A | 5.955 | 3.035 |
+| ss | A | 5.753 | 2.931 |
 
 ### Leakage
 
@@ -75,12 +75,12 @@ The cell's figure is its `cell_leakage_power`, the largest of its states.
 
 | corner | state | ev_buf_2 (pW) | sg13g2_buf_2, our characteriser (pW) |
 |---|---|---|---|
-| tt | `!A` | 168.8 | 189.1 |
-| tt | `A` | 132.6 | 144.6 |
-| tt | cell | 168.8 | 189.1 |
-| ss | `!A` | 924.2 | 1058 |
-| ss | `A` | 641.1 | 688.1 |
-| ss | cell | 924.2 | 1058 |
+| tt | `!A` | 190.6 | 189.1 |
+| tt | `A` | 190.7 | 144.6 |
+| tt | cell | 190.7 | 189.1 |
+| ss | `!A` | 1035 | 1058 |
+| ss | `A` | 959.5 | 688.1 |
+| ss | cell | 1035 | 1058 |
 
 ### Timing
 
@@ -88,14 +88,27 @@ Delay is taken from input 50 % to output 50 % and slew from 20 % to 80 %, at inp
 
 | corner | arc | figure | ev_buf_2 (ps) | sg13g2_buf_2, our characteriser (ps) | ours over kit |
 |---|---|---|---|---|---|
-| tt | A to X | delay, X rising | 161.9 | 153.5 | 1.05 |
-| tt | A to X | delay, X falling | 154.2 | 149 | 1.03 |
-| tt | A to X | slew, X rising | 117.8 | 103 | 1.14 |
-| tt | A to X | slew, X falling | 90.26 | 81.15 | 1.11 |
-| ss | A to X | delay, X rising | 235 | 221.8 | 1.06 |
-| ss | A to X | delay, X falling | 227.1 | 217.6 | 1.04 |
-| ss | A to X | slew, X rising | 182.4 | 159.7 | 1.14 |
-| ss | A to X | slew, X falling | 149.2 | 133.4 | 1.12 |
+| tt | A to X | delay, X rising | 142.4 | 153.5 | 0.93 |
+| tt | A to X | delay, X falling | 146.5 | 149 | 0.98 |
+| tt | A to X | slew, X rising | 116.1 | 103 | 1.13 |
+| tt | A to X | slew, X falling | 103.7 | 81.15 | 1.28 |
+| ss | A to X | delay, X rising | 208 | 221.8 | 0.94 |
+| ss | A to X | delay, X falling | 220.5 | 217.6 | 1.01 |
+| ss | A to X | slew, X rising | 179.6 | 159.7 | 1.12 |
+| ss | A to X | slew, X falling | 172.9 | 133.4 | 1.30 |
+
+### Edge matching
+
+The figure is the median over the whole delay table of the difference of cell_rise and cell_fall over their mean. The library's limit is 5 % in every view, and a cell past it stays in the library with a `match:` row in `signoff/pending`. A kit cell has no separate NWell, so it has no trimmed view.
+
+| corner | VNW | arc | ev_buf_2 (%) | sg13g2_buf_2, our characteriser (%) |
+|---|---|---|---|---|
+| tt | VDD − 0.3 V = 0.9 V | X from A | 8.59 |  |
+| tt | VDD = 1.2 V | X from A | 3.22 | 7.62 |
+| tt | VDD + 0.3 V = 1.5 V | X from A | 11.77 |  |
+| ss | VDD − 0.3 V = 0.78 V | X from A | 13.34 |  |
+| ss | VDD = 1.08 V | X from A | 2.94 | 5.94 |
+| ss | VDD + 0.3 V = 1.38 V | X from A | 9.22 |  |
 
 ## Testbench figures
 

@@ -54,8 +54,8 @@ The body-bias trial at VNW = 0 and VDD = 0.5 V (the body_bias rows below) is a s
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 5819461 of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 5819461 of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 7b4e3bb of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 7b4e3bb of 2026-12-21
 
 sg13g2_inv_1 is the kit's cell characterised by our own characteriser and extraction, so the two columns compare like with like:
 
@@ -99,9 +99,22 @@ Delay is taken from input 50 % to output 50 % and slew from 20 % to 80 %, at inp
 | ss | A to Y | slew, Y rising | 163.5 | 156.4 | 1.05 |
 | ss | A to Y | slew, Y falling | 160.1 | 124.6 | 1.29 |
 
+### Edge matching
+
+The figure is the median over the whole delay table of the difference of cell_rise and cell_fall over their mean. The library's limit is 5 % in every view, and a cell past it stays in the library with a `match:` row in `signoff/pending`. A kit cell has no separate NWell, so it has no trimmed view.
+
+| corner | VNW | arc | ev_inv_1 (%) | sg13g2_inv_1, our characteriser (%) |
+|---|---|---|---|---|
+| tt | VDD − 0.3 V = 0.9 V | Y from A | 11.84 |  |
+| tt | VDD = 1.2 V | Y from A | 2.63 | 9.33 |
+| tt | VDD + 0.3 V = 1.5 V | Y from A | 6.64 |  |
+| ss | VDD − 0.3 V = 0.78 V | Y from A | 17.20 |  |
+| ss | VDD = 1.08 V | Y from A | 4.49 | 7.71 |
+| ss | VDD + 0.3 V = 1.38 V | Y from A | 6.08 |  |
+
 ## Testbench figures
 
-These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 03:39 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
+These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 06:52 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
 
 | row | measures | limit | where | value | status |
 |---|---|---|---|---|---|

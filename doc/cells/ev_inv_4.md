@@ -52,8 +52,8 @@ The views of each corner are written by `make lib`:
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 5819461 of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 5819461 of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 7b4e3bb of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 7b4e3bb of 2026-12-21
 
 sg13g2_inv_4 is the kit's cell characterised by our own characteriser and extraction, so the two columns compare like with like:
 
@@ -66,8 +66,8 @@ Corners: tt is mos_tt at 1.20 V and 25 °C, ss is mos_ss at 1.08 V and 125 °C, 
 
 | corner | pin | ev_inv_4 (fF) | sg13g2_inv_4, our characteriser (fF) |
 |---|---|---|---|
-| tt | A | 11.64 | 12.22 |
-| ss | A | 11.21 | 11.74 |
+| tt | A | 11.76 | 12.22 |
+| ss | A | 11.33 | 11.74 |
 
 ### Leakage
 
@@ -75,12 +75,12 @@ The cell's figure is its `cell_leakage_power`, the largest of its states.
 
 | corner | state | ev_inv_4 (pW) | sg13g2_inv_4, our characteriser (pW) |
 |---|---|---|---|
-| tt | `!A` | 131.6 | 149.9 |
-| tt | `A` | 289.6 | 314.1 |
-| tt | cell | 289.6 | 314.1 |
-| ss | `!A` | 409.1 | 527.1 |
-| ss | `A` | 1863 | 1900 |
-| ss | cell | 1863 | 1900 |
+| tt | `!A` | 133.6 | 149.9 |
+| tt | `A` | 292.8 | 314.1 |
+| tt | cell | 292.8 | 314.1 |
+| ss | `!A` | 418.1 | 527.1 |
+| ss | `A` | 1880 | 1900 |
+| ss | cell | 1880 | 1900 |
 
 ### Timing
 
@@ -88,14 +88,27 @@ Delay is taken from input 50 % to output 50 % and slew from 20 % to 80 %, at inp
 
 | corner | arc | figure | ev_inv_4 (ps) | sg13g2_inv_4, our characteriser (ps) | ours over kit |
 |---|---|---|---|---|---|
-| tt | A to Y | delay, Y rising | 115.8 | 114.7 | 1.01 |
-| tt | A to Y | delay, Y falling | 115.6 | 102.4 | 1.13 |
-| tt | A to Y | slew, Y rising | 102.4 | 100.6 | 1.02 |
-| tt | A to Y | slew, Y falling | 92.01 | 75.82 | 1.21 |
-| ss | A to Y | delay, Y rising | 159.8 | 158.1 | 1.01 |
-| ss | A to Y | delay, Y falling | 165.3 | 142.7 | 1.16 |
-| ss | A to Y | slew, Y rising | 157 | 154 | 1.02 |
-| ss | A to Y | slew, Y falling | 152.3 | 122.7 | 1.24 |
+| tt | A to Y | delay, Y rising | 115.2 | 114.7 | 1.00 |
+| tt | A to Y | delay, Y falling | 114.4 | 102.4 | 1.12 |
+| tt | A to Y | slew, Y rising | 101.6 | 100.6 | 1.01 |
+| tt | A to Y | slew, Y falling | 90.55 | 75.82 | 1.19 |
+| ss | A to Y | delay, Y rising | 158.9 | 158.1 | 1.01 |
+| ss | A to Y | delay, Y falling | 163.3 | 142.7 | 1.14 |
+| ss | A to Y | slew, Y rising | 155.7 | 154 | 1.01 |
+| ss | A to Y | slew, Y falling | 149.6 | 122.7 | 1.22 |
+
+### Edge matching
+
+The figure is the median over the whole delay table of the difference of cell_rise and cell_fall over their mean. The library's limit is 5 % in every view, and a cell past it stays in the library with a `match:` row in `signoff/pending`. A kit cell has no separate NWell, so it has no trimmed view.
+
+| corner | VNW | arc | ev_inv_4 (%) | sg13g2_inv_4, our characteriser (%) |
+|---|---|---|---|---|
+| tt | VDD − 0.3 V = 0.9 V | Y from A | 11.62 |  |
+| tt | VDD = 1.2 V | Y from A | 3.90 | 9.18 |
+| tt | VDD + 0.3 V = 1.5 V | Y from A | 7.91 |  |
+| ss | VDD − 0.3 V = 0.78 V | Y from A | 15.49 |  |
+| ss | VDD = 1.08 V | Y from A | 3.26 | 7.82 |
+| ss | VDD + 0.3 V = 1.38 V | Y from A | 7.40 |  |
 
 ## Testbench figures
 
