@@ -78,14 +78,18 @@ def parsed(path, mtime_ns, size):
             if text(pin["direction"]) != "output":
                 continue
             for timing in pin.get_groups("timing"):
-                where = f"{path}: {name} {text(pin.args[0])} from {text(timing['related_pin'])}"
                 edges = [edge for edge in ("cell_rise", "cell_fall") if timing.get_groups(edge)]
                 if not edges:
                     continue
+                if timing["related_pin"] is None:
+                    raise MatchError(f"{path}: {name} {text(pin.args[0])}: a timing group with no related_pin")
+                arc = f"{text(pin.args[0])} from {text(timing['related_pin'])}"
+                where = f"{path}: {name} {arc}"
+                if arc in found:
+                    raise MatchError(f"{where}: a second timing group of the same arc")
                 if len(edges) == 1:
                     other = "cell_fall" if edges[0] == "cell_rise" else "cell_rise"
                     raise MatchError(f"{where}: {edges[0]} has no {other}")
-                arc = f"{text(pin.args[0])} from {text(timing['related_pin'])}"
                 found[arc] = median_pct(table(timing, "cell_rise", where), table(timing, "cell_fall", where), where)
     return view, cells
 

@@ -25,15 +25,14 @@ PERIOD_NS = POWER_WINDOW_NS[1] - POWER_WINDOW_NS[0]
 STOP_NS = 5.0
 TIE_STOP_NS = 2.0
 
-# TABLE POINTS, slew (ns) by drive-1 load (pF): four of the delay index's positions, its first and last included
-TABLE_INDEX = (0, 4, 8, -1)
-TABLE_POINTS = tuple((characterise.SLEWS_NS[row], characterise.LOADS_PF[column])
-                     for row in TABLE_INDEX for column in TABLE_INDEX)
+# TABLE POINTS, positions of slew and load in the delay index, its first and last included
+TABLE_INDEX = (0, 4, 8, len(characterise.SLEWS_NS) - 1)
+TABLE_POINTS = tuple((row, column) for row in TABLE_INDEX for column in TABLE_INDEX)
 TABLE_CORNERS = ("tt", "ss")
 TABLE_MATCH_PCT = 3.0      # below the library's 5 %, to leave room for extraction
 
 # COST LEVELS
-# A strong bound that fails outweighs an unmatched edge pair, which outweighs any power.
+# A strong bound that fails outweighs an unmatched edge, and both outweigh power short of a factor of e**10.
 STRONG = 100.0
 WEAK = 10.0
 
@@ -263,17 +262,12 @@ def stages(schematic, input_pin, output_pin):
     return chain
 
 
-def table_load(load, drive):
-    """pF, the characteriser's load at a drive-1 index load; the least load is not scaled."""
-    return load if load == characterise.LOADS_PF[0] else round(load * drive, 6)
-
-
 def table_deck(cell, ports, input_pin, output_pin, nodes, corner, input_rises, drive, include):
     """The table points of one input edge at one corner in one process, with the characteriser's ramp, load,
     step and thresholds. Every stage node is timed too, so that each stage's own edges can be compared."""
     vdd = corner.vdd
     begin, end = (0, vdd) if input_rises else (vdd, 0)
-    start, largest = characterise.START_NS, characterise.LOADS_PF[-1] * drive
+    start = characterise.START_NS
     nets = {input_pin: "in", output_pin: "out", "VDD": "vdd", "VNW": "vnw", "VSS": "0"}
     deck = (f"* evwell sizing table points, {cell}, input {'rise' if input_rises else 'fall'}, {corner.name}\n"
             f".lib cornerMOSlv.lib {corner.section}\n{include}\n.temp {corner.temp:g}\n\n"
@@ -283,12 +277,13 @@ def table_deck(cell, ports, input_pin, output_pin, nodes, corner, input_rises, d
     level = vdd * characterise.DELAY_LEVEL
     probes = ["in", *(f"xdut.{node}" for node in nodes), "out"]
     names = [f"t_{number}" for number in range(len(probes))]
-    for number, (slew, index_load) in enumerate(TABLE_POINTS):
-        load = table_load(index_load, drive)
-        ramp = slew / characterise.RAMP_SHARE
-        tail = characterise.TAIL_NS * load / largest
-        stop = start + ramp + characterise.SETTLE_NS + tail
-        step = min(characterise.STEP_PS[1], max(characterise.STEP_PS[0], ramp + tail))
+
+    # loads, stop time and step as the characteriser sets them for a cell of this drive
+    timing = characterise.Cell(cell, ports, [input_pin], [output_pin], {}, 0.0, drive, None)
+    for number, (row, column) in enumerate(TABLE_POINTS):
+        load = timing.loads[column]
+        ramp = characterise.SLEWS_NS[row] / characterise.RAMP_SHARE
+        stop, step = characterise.stop_ns(timing, ramp, load), characterise.step_ps(timing, ramp, load)
         deck += (f"alterparam ramp={ramp * 1e-9:.6e}\nalterparam load={load * 1e-12:.6e}\nreset\n"
                  f"tran {step:g}p {stop:.6f}n 0 {step:g}p\n"
                  + "".join(f"meas tran {name} when v({probe})={level:g} cross=1\n"
@@ -300,7 +295,7 @@ def table_deck(cell, ports, input_pin, output_pin, nodes, corner, input_rises, d
 def table_matches(corner, nodes, rising, falling):
     """Mismatch at every table point after the rising and the falling input: of the output, over the mean of
     its two delays, and of each stage when there are several, over the same mean, because a stage's own delay
-    has no sign at a slow input edge."""
+    can be negative at a slow input edge."""
     probes = [*nodes, "out"]
     found = {}
     for number in range(len(TABLE_POINTS)):

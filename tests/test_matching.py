@@ -97,7 +97,9 @@ def test_row_of_an_untimed_cell_fails(tmp_path, capsys):
 # BROKEN INPUT
 @pytest.mark.parametrize("case, message", [("missing_fall.lib", "cell_rise has no cell_fall"),
                                            ("ragged.lib", "cannot read cell_fall"),
-                                           ("garbled.lib", "liberty-parser cannot read it")])
+                                           ("garbled.lib", "liberty-parser cannot read it"),
+                                           ("no_related_pin.lib", "a timing group with no related_pin"),
+                                           ("two_timings.lib", "a second timing group of the same arc")])
 def test_broken_view_fails(tmp_path, capsys, case, message):
     path = view(tmp_path, "tt", [0.1, 0.1, 0.1], [0.1, 0.1, 0.1], case)
     assert run(path) == 1

@@ -124,11 +124,11 @@ def test_median_over_the_points(order):
 
 
 def test_table_points_hold_the_index_corners():
-    slews = {slew for slew, _ in sizing.TABLE_POINTS}
-    loads = {load for _, load in sizing.TABLE_POINTS}
-    assert {characterise.SLEWS_NS[0], characterise.SLEWS_NS[-1]} <= slews
-    assert {characterise.LOADS_PF[0], characterise.LOADS_PF[-1]} <= loads
-    assert len(sizing.TABLE_POINTS) == len(slews) * len(loads)
+    rows = {row for row, _ in sizing.TABLE_POINTS}
+    columns = {column for _, column in sizing.TABLE_POINTS}
+    last = len(characterise.SLEWS_NS) - 1
+    assert {0, last} <= rows and {0, last} <= columns
+    assert len(sizing.TABLE_POINTS) == len(rows) * len(columns)
 
 
 # STAGES
@@ -205,7 +205,8 @@ def test_table_point_against_the_characteriser(tmp_path):
         for number, (t_in, t_out) in sizing.crossings(text, returncode, log, 2).items():
             ours[("fall" if rises else "rise", int(number[0]))] = (t_out - t_in) * 1e9
     for edge in ("rise", "fall"):
-        points = [(str(number), *sizing.TABLE_POINTS[number]) for number in numbers]
+        points = [(str(number), characterise.SLEWS_NS[sizing.TABLE_POINTS[number][0]],
+                   characterise.LOADS_PF[sizing.TABLE_POINTS[number][1]]) for number in numbers]
         deck = characterise.table_deck(cell, corner, arc, edge, points)
         text, returncode, log = ngspice.run(deck, tmp_path / f"theirs_{edge}", SizingError)
         assert returncode == 0, log

@@ -110,7 +110,7 @@ The trimmed views of 7b4e3bb:
 
 Every gate cell misses the limit in every trimmed view, worst at ss with VNW = VDD − 0.3 V, so all three have a `match:` row. A trim of 0.3 V moves the PMOS drive by 8 to 11 % (previous section), which is what it is for, and the sizer matches the edges at VNW = VDD. The VNW that matches best at each corner is left to the trim study of the plan, which is not built yet.
 
-`tests/test_matching.py` holds one figure against a hand computation from two table values, runs tables just past and just under 5 %, names the worst view with the views in both orders, and fails a table with a missing edge, a ragged table, a garbled or missing Liberty and a view given twice. The row agreement is tested in both directions, on cases and on a copy of the committed views. `tests/mutants/matching_best_view.patch` and `matching_limit_eased.patch` are caught.
+`tests/test_matching.py` holds one figure against a hand computation from two table values, runs tables just past and just under 5 %, names the worst view with the views in both orders, and fails a table with a missing edge, a ragged table, a timing group without its related pin or given twice, a garbled or missing Liberty and a view given twice. The row agreement is tested in both directions, on cases and on a copy of the committed views. `tests/mutants/matching_best_view.patch` and `matching_limit_eased.patch` are caught.
 
 ## Runs and time
 
