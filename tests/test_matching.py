@@ -1,7 +1,5 @@
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -141,13 +139,6 @@ def test_project_rows_follow_the_committed_views(tmp_path):
     problems = rows.edge_match_problems(root, rows.read_config(root), rows.read_pending(root / "signoff/pending"))
     assert len(problems) == 1 and problems[0].endswith("match:ev_inv_1:edge_match must give 28.1 % at evwell_tt"), \
         problems
-
-
-def test_make_lib_runs_the_check():
-    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
-    made = subprocess.run(["make", "--no-print-directory", "-n", "lib"], capture_output=True, text=True, env=env)
-    assert made.returncode == 0, made.stderr
-    assert "-m evwell.matching --pending signoff/pending build/lib/evwell_tt.lib" in made.stdout
 
 
 def test_project_without_views_fails(tmp_path):

@@ -118,17 +118,18 @@ Each cell with an arc takes four processes a view: one table for each output edg
 
 | run | machine | ngspice time | wall time |
 |---|---|---|---|
-| `make lib`, 2026-12-21 | this project's 8-core machine, 8 workers | 1,184.9 s | 159.1 s |
-| `make lib` in `.ci/run` on a clean clone of 803ab2b, 2026-12-21 | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers | 1,136.1 s | 568.1 s |
+| `make lib` at 7b4e3bb, 2026-12-21 | this project's 8-core machine, 8 workers | 1,166.7 s | 158.2 s |
+| `make lib` in `.ci/run` on a clean clone of 566f4c7, 2026-12-21 | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers | 1,105.4 s | 552.7 s |
+| `make lib` in `.ci/run` on a clean clone of 803ab2b, 2026-12-21, before ev_inv_4 and ev_buf_2 were sized again | the same, 2 workers | 1,136.1 s | 568.1 s |
 
-| cell | ngspice time a view, 2 workers | 8 workers |
+| cell | ngspice time a view, 2 workers (566f4c7) | 8 workers (7b4e3bb) |
 |---|---|---|
-| ev_inv_1 | 29 to 34 s | 28 to 36 s |
-| ev_inv_4 | 79 to 96 s | 86 to 105 s |
-| ev_buf_2 | 60 to 77 s | 64 to 79 s |
+| ev_inv_1 | 25 to 28 s | 27 to 31 s |
+| ev_inv_4 | 73 to 82 s | 76 to 85 s |
+| ev_buf_2 | 74 to 85 s | 77 to 88 s |
 | ev_tiehi, ev_tielo, ev_tap_bias, ev_fill_1 | 0.1 to 0.3 s each | 0.1 to 0.3 s each |
 
-On 2 cores the four trimmed views took 750 s of the 1,136 s of ngspice, about 6 min 15 s of wall time, inside the budget of 8 min that they may add. The two main views took about 3 min 10 s, against 78 s on the kit's 7 × 7 grid. Two earlier 2-core runs on an 11 × 12 index took 493 and 557 s for all six views.
+ev_buf_2 now costs about as much as ev_inv_4, about 10 s a view more than before its second sizing. In the run of 803ab2b the four trimmed views took 750 s of the 1,136 s of ngspice on 2 cores, about 6 min 15 s of wall time, inside the budget of 8 min that they may add. The two main views took about 3 min 10 s, against 78 s on the kit's 7 × 7 grid. Two earlier 2-core runs on an 11 × 12 index took 493 and 557 s for all six views.
 
 ## Against the kit
 

@@ -66,7 +66,7 @@ The gate cells were sized again on 2026-12-21 with the table points, seed 1 and 
 | ev_tiehi | sg13g2_tiehi | 69.82 | 58.0 pW, 69.82 ps | 28.6 pW, 69.78 ps | 133 | 149 | 80 |
 | ev_tielo | sg13g2_tielo | 44.54 | 57.8 pW, 44.54 ps | 34.4 pW, 44.49 ps | 135 | 145 | 81 |
 
-The medians over the 16 table points, on the schematic, as the sizer printed them. The stage figures are ev_buf_2's first stage (to n1) and second stage (to X).
+The sizer printed these medians over the 16 table points, on the schematic. The stage figures are ev_buf_2's first stage (to n1) and second stage (to X).
 
 | cell | kit cell, tt / ss | start, tt / ss | sized, tt / ss | sized stages, tt / ss |
 |---|---|---|---|---|
