@@ -493,8 +493,10 @@ def matching_lines(cell, found):
         for view, path in listed:
             for arc, pct in matching.read_view(path)[1].get(cell, {}).items():
                 line = [name, vnw_text(view), arc, f"{pct:.2f}"]
+                if kit_cell and not view.vnw_trim and arc not in kit:
+                    raise DatasheetError(f"{kit_cell} has no arc {arc} at {name}")
                 if kit_cell:
-                    line.append(f"{kit[arc]:.2f}" if not view.vnw_trim and arc in kit else "")
+                    line.append("" if view.vnw_trim else f"{kit[arc]:.2f}")
                 lines.append(line)
     if not lines:
         return []
