@@ -47,7 +47,8 @@ def test_fingered_gates_have_no_magic_pad():
     for cell in ("ev_inv_1", "ev_buf_2"):
         schematic = cdl.read(f"cells/{cell}.cdl", cell)
         script = magic_devices.render(schematic, f"{cell}_devices.gds")
-        lines = {line.split()[4]: line for line in script.splitlines() if line.startswith("set instance [magic::gencell")}
+        lines = {line.split()[4]: line for line in script.splitlines()
+                 if line.startswith("set instance [magic::gencell")}
         for device in schematic.devices:
             pad = "topc 0 botc 0" if device.ng > 1 else "topc 1 botc 0" if device.kind == "nmos" else "topc 0 botc 1"
             assert pad in lines[device.name.lower()], device.name

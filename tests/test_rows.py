@@ -9,14 +9,16 @@ from evwell import rows
 CASES = Path("tests/cases/rows")
 
 
-def copy_pending(tmp_path, extra, whole=True, edge_match=True):
-    """The project's pending list, or its edge_match rows alone, which the committed views need, and extra."""
+def copy_pending(tmp_path, extra, keep="all"):
+    """extra after the project's pending rows: all of them, only the edge_match rows that the committed views
+    need, or none."""
+    assert keep in ("all", "edge_match", "none")
     text = Path("signoff/pending").read_text()
-    if not edge_match:
-        text = ""
-    elif not whole:
+    if keep == "edge_match":
         text = "".join(line + "\n" for line in text.splitlines()
                        if line.startswith("match:") and ":edge_match " in line)
+    elif keep == "none":
+        text = ""
     path = tmp_path / "pending"
     path.write_text(text + extra)
     return path
@@ -46,7 +48,7 @@ STALE = [line for line in (CASES / "stale_row").read_text().splitlines() if line
 @pytest.mark.parametrize("row", STALE, ids=[row.split()[0] for row in STALE])
 def test_planted_stale_row_fails(tmp_path, built_root, row):
     key = row.split()[0]
-    pending = copy_pending(tmp_path, row + "\n", whole=False)
+    pending = copy_pending(tmp_path, row + "\n", keep="edge_match")
     problems = rows.stale(built_root, pending=pending, tests=CASES / "unmarked")
     last = len(pending.read_text().splitlines())
     assert problems == [f"{pending}:{last}: {key} names a {key.split(':')[2]} that is built"]
@@ -61,12 +63,12 @@ def test_row_stands_in_an_empty_project(tmp_path, row):
     root = tmp_path / "empty"
     (root / "signoff").mkdir(parents=True)
     (root / "signoff" / "evwell.toml").write_text("[library]\ncells = []\n")
-    pending = copy_pending(tmp_path, row + "\n", edge_match=False)
+    pending = copy_pending(tmp_path, row + "\n", keep="none")
     assert rows.stale(root, pending=pending, tests=CASES / "unmarked") == []
 
 
 def test_failing_case_without_row_fails(tmp_path):
-    pending = copy_pending(tmp_path, "", whole=False)
+    pending = copy_pending(tmp_path, "", keep="edge_match")
     problems = rows.stale(".", pending=pending, tests=CASES / "marked")
     assert problems == ["tests/cases/rows/marked/case_marked.py: the failing case listed_case has no miss:listed_case row"]
 
@@ -78,7 +80,7 @@ def test_miss_row_without_case_fails(tmp_path):
 
 
 def test_miss_row_with_case_passes(tmp_path):
-    pending = copy_pending(tmp_path, "miss:listed_case                a case kept in the suite\n", whole=False)
+    pending = copy_pending(tmp_path, "miss:listed_case                a case kept in the suite\n", keep="edge_match")
     assert rows.stale(".", pending=pending, tests=CASES / "marked") == []
 
 
