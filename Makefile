@@ -11,7 +11,7 @@ VNW_CONFIG := signoff/evwell_vnw.toml
 DRAWING := evwell/build.py evwell/cdl.py evwell/kit.py evwell/layout.py evwell/lef.py evwell/magic_devices.py \
 	evwell/rings.py evwell/template.py evwell/templates/devices.tcl.j2 $(wildcard evwell/cells/*.py)
 CHARACTERISER := evwell/characterise.py evwell/cdl.py evwell/kit.py evwell/logic.py evwell/ngspice.py \
-	evwell/rows.py evwell/templates/liberty.lib.j2 evwell/delay_index.toml
+	evwell/rows.py evwell/templates/liberty.lib.j2 evwell/delay_index.toml evwell/step_rule.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
@@ -23,7 +23,8 @@ KIT_LIBS := $(CORNERS:%=build/kit/kit_%.lib)
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/evwell_block/base
 BLOCK := $(BLOCK_RESULTS)/6_final.odb
 
-.PHONY: all cells cell lef size extract lib platform block kit-lib kit-table index-study vnw-table corner-map datasheets rules test \
+.PHONY: all cells cell lef size extract lib platform block kit-lib kit-table index-study step-study vnw-table corner-map \
+	datasheets rules test \
 	signoff venv clean
 
 # THE LIBRARY
@@ -104,6 +105,9 @@ kit-table: $(KIT_LIBS) | $(VENV)/done
 index-study: $(NETLISTS) | $(VENV)/done
 	$(PY) -m evwell.studies.index
 
+step-study: $(NETLISTS) | $(VENV)/done
+	$(PY) -m evwell.studies.step
+
 vnw-table: | $(VENV)/done
 	$(PY) -m evwell.studies.vnw_views
 
@@ -120,9 +124,10 @@ datasheets: $(GDS) $(KIT_LIBS) $(CORNERS:%=lib/evwell_%.lib) $(TRIMMED:%=lib/evw
 rules: $(GDS) | $(VENV)/done
 	$(PY) -m evwell.rules $(CELLS)
 
-# the kit test reads the kit cells' Liberty, the block test the routed DEF
-test: $(KIT_LIBS) $(BLOCK) | $(VENV)/done
-	$(PY) -m pytest -q tests
+# everything the tests read is built first, so that no worker builds it; the kit test reads the kit cells'
+# Liberty and the block test the routed DEF
+test: $(GDS) $(NETLISTS) $(LIBS) $(TRIMMED_LIBS) $(KIT_LIBS) $(BLOCK) | $(VENV)/done
+	$(PY) -m pytest -q -n $(shell nproc) tests
 
 signoff: all
 	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(VNW_CONFIG) || status=$$?; exit $$status

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``). V1 to V4 come from the review of the trimmed views, and D5 from the review of release 0.2. The other D findings belong to the flip-flop and get their rows with it.
+Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``). V1 to V4 come from the review of the trimmed views, D5 from the review of release 0.2, and E4, F1, F3 and F5 from the review of the characterisation budget on the 12 × 12 index. The other D findings belong to the flip-flop and get their rows with it.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,23 @@ Each finding of the plan's design review is listed with the case that fails, its
      - medium
      - Every source's power is its own voltage times its current, in leakage and in internal energy.
      - signoff's leakage and energy items of the arcs check in ``signoff/evwell_vnw.toml`` in CI; ``tests/test_characterise.py::test_leakage_at_a_trimmed_bias_against_a_hand_sum`` (ev_inv_1 at ss with VNW = VDD − 0.3 V, within 1 % of VDD·I_VDD + VNW·I_VNW, where both currents at VDD's voltage miss by far more).
+   * - E4
+     - The budget counted 128 transients an arc and view, but the 12 × 12 index needs 288. At the step of the time, which was never studied, the six views of release 0.2's twelve cells need about 55 min on 2 cores and CI about 93 min. On ev_buf_2 at tt twice that step misses 0.5 % or 0.2 ps at one point of 144.
+     - high
+     - ``make step-study`` chooses the step rule of every table deck from ev_inv_1 and ev_buf_2 at tt and ss, with candidates that follow each point's expected output edge as well as its input ramp, and ngspice's tolerances. The chosen rule takes ``reltol`` 1e-5, ``trtol`` 1 and ``chgtol`` 1e-17, splits the input ramp into ten pieces and allows up to 200 ps. pytest runs on every core with pytest-xdist.
+     - The study's table in ``doc/characterisation.md`` and ``doc/results/step_study.md`` (run of 2026-12-21). ``make lib``'s ngspice time for the six views before and after on 2 cores in the same session, and the CI time of a clean clone on 2 cores, in ``doc/characterisation.md`` and the README. signoff's liberty and arcs checks in both configurations in CI. ``tests/test_step_study.py`` on the criterion, the choice and the rule file.
+   * - F1
+     - The step study cannot reach a uniform factor of 3 under its own rule: four times the step misses at 41 of 144 points of ev_buf_2, and the kit flip-flop already misses at the step of the time at the slowest CLK slew and 1 fF.
+     - high
+     - The study chooses step and tolerances, not a uniform factor. Each rule is held against its own quarter-step run and against the earlier rule's. The flip-flop's slow-clock and light-load points are part of its own study.
+     - ``doc/results/step_study.md``: twice the earlier step misses 2 slews and 38 energies, four times with tighter tolerances 37 slews and 6 energies, and the chosen rule none, at 0.28 of the earlier rule's Newton iterations. ``tests/test_step_study.py::test_slowest_point_against_a_plain_transient`` holds ev_buf_2's slowest point against a fixed 1.25 ps transient, ``test_slowest_point_takes_the_rules_step`` catches ``tests/mutants/step_four_times.patch``, and ``test_pin_capacitance_against_a_plain_transient`` catches ``tests/mutants/capacitance_table_step.patch``. Issue: the flip-flop's Liberty, for its part of the study.
+   * - F3
+     - Characterising the kit cells at tt only in CI breaks CI, because the datasheet generator stops when ``build/kit/kit_ss.lib`` is missing.
+     - medium
+     - The kit cells stay at both corners in CI.
+     - ``make test`` builds ``build/kit/kit_tt.lib`` and ``build/kit/kit_ss.lib`` before pytest starts, and ``tests/test_datasheet.py`` reads both in CI.
+   * - F5
+     - The flip-flop was priced at 0.5 s a transient, where the extracted sg13g2_dfrbp_1 runs its CLK-to-Q table at 1.0 s, and the other budget rows were not re-based on measured times.
+     - medium
+     - The flip-flop is priced from the extracted kit flip-flop, and every row from measured times.
+     - This issue's measured times of ``make lib`` and of CI on 2 cores in ``doc/characterisation.md`` and the README. The flip-flop's view timed at ss before the others comes with its Liberty. Issue: the flip-flop's Liberty.

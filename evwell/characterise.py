@@ -6,7 +6,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, fields, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 KIT_LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 INDEX_FILE = ROOT / "evwell" / "delay_index.toml"
+STEP_FILE = ROOT / "evwell" / "step_rule.toml"
 
 # THRESHOLDS, shares of VDD
 DELAY_LEVEL = 0.5
@@ -31,7 +32,6 @@ RAMP_SHARE = SLEW_LEVELS[1] - SLEW_LEVELS[0]   # an index slew is this share of 
 START_NS = 0.1             # the input edge begins
 SETTLE_NS = 1.0            # after the ramp, at the least load
 TAIL_NS = 12.0             # more at the cell's largest load
-STEP_PS = (1.0, 5.0)       # least and most of the largest time step
 CAPACITANCE_POINT = (0.0966, 0.0234)     # ns and drive-1 pF of the pin capacitance run
 
 # CHECKS AND WINDOW
@@ -290,10 +290,120 @@ def stop_ns(cell, ramp_ns, load_pf):
     return START_NS + ramp_ns + SETTLE_NS + TAIL_NS * load_pf / cell.loads[-1]
 
 
-def step_ps(cell, ramp_ns, load_pf):
-    """About 1 ps for each ns over which the point's edges happen."""
-    scale_ns = ramp_ns + TAIL_NS * load_pf / cell.loads[-1]
-    return min(STEP_PS[1], max(STEP_PS[0], scale_ns))
+# TIME STEP, chosen by the step study
+@dataclass(frozen=True)
+class StepRule:
+    """A point's largest time step is the least of its terms, held between least_ps and most_ps."""
+    name: str
+    least_ps: float
+    most_ps: float
+    span_ps: float | None = None      # for each ns of input ramp and load tail
+    edge_share: float | None = None   # of the expected output slew
+    ramp_share: float | None = None   # of the input ramp
+    ramp_pieces: int | None = None    # breakpoints that split the input ramp, one piece when None
+    reltol: float | None = None       # ngspice's own when None
+    trtol: float | None = None
+    chgtol: float | None = None
+
+    def scaled(self, factor):
+        """The same rule at factor times the step, tolerances kept."""
+        changed = {name: getattr(self, name) * factor
+                   for name in ("least_ps", "most_ps", "span_ps", "edge_share", "ramp_share")
+                   if getattr(self, name) is not None}
+        if self.ramp_pieces is not None:
+            changed["ramp_pieces"] = math.ceil(self.ramp_pieces / factor)
+        return replace(self, **changed)
+
+
+def read_step_rule(path=STEP_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no step rule; run make step-study")
+    known = {field.name for field in fields(StepRule)}
+    try:
+        with path.open("rb") as handle:
+            found = tomllib.load(handle)
+        unknown = sorted(set(found) - known)
+        if unknown:
+            raise ValueError(f"unknown key {unknown[0]}")
+        numbers = {key: float(value) for key, value in found.items() if key != "name"}
+        if "ramp_pieces" in numbers:
+            if not numbers["ramp_pieces"].is_integer():
+                raise ValueError("ramp_pieces must be a whole number")
+            numbers["ramp_pieces"] = int(numbers["ramp_pieces"])
+        rule = StepRule(str(found["name"]), **numbers)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{path}: cannot read the step rule: {error}") from error
+    numbers = {name: getattr(rule, name) for name in known - {"name"} if getattr(rule, name) is not None}
+    bad = [name for name, value in numbers.items() if not 0 < value < math.inf]
+    if bad:
+        raise CharacteriseError(f"{path}: {bad[0]} must be a positive number")
+    if rule.least_ps > rule.most_ps:
+        raise CharacteriseError(f"{path}: least_ps is above most_ps")
+    return rule
+
+
+@lru_cache(maxsize=None)
+def step_rule():
+    return read_step_rule()
+
+
+def ramp_corners(rule, start, ramp, begin, end):
+    """PWL pairs along a straight ramp after start, both spice times. Breakpoints inside the ramp leave its
+    shape as it is and make ngspice take a time point at each."""
+    pieces = rule.ramp_pieces or 1
+    return " ".join(f"{{{start}+{ramp}*{number / pieces:.6g}}} {begin + (end - begin) * number / pieces:.6g}"
+                    for number in range(1, pieces + 1))
+
+
+def step_options(rule):
+    chosen = [f"{name}={getattr(rule, name):g}" for name in ("reltol", "trtol", "chgtol")
+              if getattr(rule, name) is not None]
+    return f".options {' '.join(chosen)}\n" if chosen else ""
+
+
+def earlier_edges(points, number):
+    """Earlier points of the same process whose slew and load are no larger, the nearest of each kind only."""
+    _, slew, load = points[number]
+    below = {}
+    for other in range(number):
+        _, other_slew, other_load = points[other]
+        if other_slew <= slew and other_load <= load:
+            below[(other_slew, other_load)] = other
+    return [other for (other_slew, other_load), other in below.items()
+            if not any(more != (other_slew, other_load) and more[0] >= other_slew and more[1] >= other_load
+                       for more in below)]
+
+
+def step_lines(rule, cell, points, number):
+    """Control lines that set $step for one point of (key, slew ns, load pF) points, run in their order.
+    A slower input or a larger load gives no faster output edge, so the slew measured at an earlier, no
+    larger point bounds this one's; a point without one takes the least step."""
+    _, slew, load = points[number]
+    ramp = slew / RAMP_SHARE
+    limits = [rule.most_ps]
+    if rule.span_ps is not None:
+        limits.append(rule.span_ps * (ramp + TAIL_NS * load / cell.loads[-1]))
+    if rule.ramp_share is not None:
+        limits.append(rule.ramp_share * ramp * 1e3)
+    most = max(rule.least_ps, min(limits))
+    if rule.edge_share is None:
+        return f"set step = {most:g}p\n"
+    earlier = earlier_edges(points, number)
+    if not earlier:
+        return f"set step = {rule.least_ps:g}p\n"
+    lines = "let edge_bound = 0\n"
+    for other in earlier:
+        lines += f"let edge_seen = $edge_{other}\nif edge_seen > edge_bound\nlet edge_bound = edge_seen\nend\n"
+    return lines + (f"let step = {rule.edge_share:g} * edge_bound\n"
+                    f"if step > {most:g}e-12\nlet step = {most:g}e-12\nend\n"
+                    f"if step < {rule.least_ps:g}e-12\nlet step = {rule.least_ps:g}e-12\nend\n"
+                    'set step = "$&step"\n')
+
+
+def edge_lines(number, first, second):
+    """The output slew of a point, kept for the points after it."""
+    return f'let edge_out = abs({second} - {first})\nset edge_{number} = "$&edge_out"\n'
 
 
 def grid(cell):
@@ -302,9 +412,11 @@ def grid(cell):
             for row, slew in enumerate(SLEWS_NS) for column, load in enumerate(cell.loads)]
 
 
-def table_deck(cell, corner, arc, edge, points=None):
+def table_deck(cell, corner, arc, edge, points=None, rule=None):
     """The arc's points in one process, the whole index unless points are given: delay, slew and the energy
     from every supply for one output edge."""
+    rule = rule or step_rule()
+    points = points or grid(cell)
     rising = edge == "rise"
     input_rises = rising == arc.positive
     vdd = corner.vdd
@@ -315,22 +427,26 @@ def table_deck(cell, corner, arc, edge, points=None):
         nets.setdefault(output, f"open_{output}")
     deck = header(cell, corner, f"{arc.pin} to {arc.output}, {arc.output} {edge}")
     deck += ".param ramp=1e-10 load=1e-15\n"
-    deck += f"vin in 0 pwl(0 {begin:g} {START_NS:g}n {begin:g} {{{START_NS:g}n+ramp}} {end:g})\n"
-    deck += side_sources(arc.side, vdd) + instance(cell, nets) + "cload out 0 {load}\n\n.control\n"
+    corners_text = ramp_corners(rule, f"{START_NS:g}n", "ramp", begin, end)
+    deck += f"vin in 0 pwl(0 {begin:g} {START_NS:g}n {begin:g} {corners_text})\n"
+    deck += side_sources(arc.side, vdd) + instance(cell, nets) + "cload out 0 {load}\n"
+    deck += step_options(rule) + "\n.control\n"
     sources = [SUPPLIES[port] for port in cell.sources]
     charges = " ".join(f"$&q_{node}" for node in sources)
-    for key, slew, load in points or grid(cell):
+    for number, (key, slew, load) in enumerate(points):
         ramp = slew / RAMP_SHARE
         stop = stop_ns(cell, ramp, load)
-        step = step_ps(cell, ramp, load)
         deck += (f"alterparam ramp={ramp * 1e-9:.6e}\nalterparam load={load * 1e-12:.6e}\nreset\n"
-                 f"tran {step:g}p {stop:.6f}n 0 {step:g}p\n"
+                 + step_lines(rule, cell, points, number)
+                 + f"tran $step {stop:.6f}n 0 $step\nrusage traniter\n"
                  f"meas tran t_in when v(in)={vdd * DELAY_LEVEL:g} {'rise' if input_rises else 'fall'}=1\n"
                  f"meas tran t_out when v(out)={vdd * DELAY_LEVEL:g} {edge}=1\n"
                  f"meas tran t_first when v(out)={first:g} {edge}=1\n"
                  f"meas tran t_second when v(out)={second:g} {edge}=1\n"
                  + "".join(f"meas tran q_{node} integ i(v{node}) from=0 to={stop:.6f}n\n" for node in sources)
-                 + f'echo "point {key} $&t_in $&t_out $&t_first $&t_second {charges}"\n')
+                 + edge_lines(number, "t_first", "t_second")
+                 + f'echo "point {key} $&t_in $&t_out $&t_first $&t_second {charges}"\n'
+                 + f'echo "step {key} $step"\n')
     return deck + ".endc\n.end\n"
 
 
@@ -350,20 +466,23 @@ def leakage_deck(cell, corner):
     return deck + ".endc\n.end\n"
 
 
-def capacitance_deck(cell, corner, arc):
+def capacitance_deck(cell, corner, arc, rule=None):
     """Charge from the input source over a rising and then a falling ramp."""
+    rule = rule or step_rule()
     vdd = corner.vdd
     slew, load = CAPACITANCE_POINT[0], round(CAPACITANCE_POINT[1] * cell.drive, 6)
     ramp = slew / RAMP_SHARE
     half = stop_ns(cell, ramp, load)
-    step = step_ps(cell, ramp, load)
     nets = {arc.pin: "in", **{pin: f"side_{pin}" for pin in arc.side}} | {pin: f"out_{pin}" for pin in cell.outputs}
     deck = header(cell, corner, f"{arc.pin} capacitance")
-    deck += (f"vin in 0 pwl(0 0 {START_NS:g}n 0 {START_NS + ramp:.6f}n {vdd:g} {half + START_NS:.6f}n {vdd:g} "
-             f"{half + START_NS + ramp:.6f}n 0)\n")
+    rising = ramp_corners(rule, f"{START_NS:g}n", f"{ramp:.6f}n", 0, vdd)
+    falling = ramp_corners(rule, f"{half + START_NS:.6f}n", f"{ramp:.6f}n", vdd, 0)
+    deck += f"vin in 0 pwl(0 0 {START_NS:g}n 0 {rising} {half + START_NS:.6f}n {vdd:g} {falling})\n"
     deck += side_sources(arc.side, vdd) + instance(cell, nets)
-    deck += "".join(f"cload_{pin} out_{pin} 0 {load:g}p\n" for pin in cell.outputs)
-    return deck + (f"\n.control\ntran {step:g}p {2 * half:.6f}n 0 {step:g}p\n"
+    deck += "".join(f"cload_{pin} out_{pin} 0 {load:g}p\n" for pin in cell.outputs) + step_options(rule)
+    # The step study judged the tables alone, and at their largest step this run's charge moved by 5 %, so it
+    # keeps the least step.
+    return deck + (f"\n.control\ntran {rule.least_ps:g}p {2 * half:.6f}n 0 {rule.least_ps:g}p\n"
                    f"meas tran q_rise integ i(vin) from=0 to={half:.6f}n\n"
                    f"meas tran q_fall integ i(vin) from={half:.6f}n to={2 * half:.6f}n\n"
                    f'echo "pin {arc.pin} $&q_rise $&q_fall"\n.endc\n.end\n')

@@ -268,26 +268,34 @@ def table_deck(cell, ports, input_pin, output_pin, nodes, corner, input_rises, d
     vdd = corner.vdd
     begin, end = (0, vdd) if input_rises else (vdd, 0)
     start = characterise.START_NS
+    rule = characterise.step_rule()
     nets = {input_pin: "in", output_pin: "out", "VDD": "vdd", "VNW": "vnw", "VSS": "0"}
     deck = (f"* evwell sizing table points, {cell}, input {'rise' if input_rises else 'fall'}, {corner.name}\n"
             f".lib cornerMOSlv.lib {corner.section}\n{include}\n.temp {corner.temp:g}\n\n"
             f"vvdd vdd 0 {vdd:g}\nvvnw vnw 0 {corner.vnw:g}\n.param ramp=1e-10 load=1e-15\n"
-            f"vin in 0 pwl(0 {begin:g} {start:g}n {begin:g} {{{start:g}n+ramp}} {end:g})\n"
-            f"xdut {connect(ports, nets)} {cell}\ncload out 0 {{load}}\n\n.control\n")
+            f"vin in 0 pwl(0 {begin:g} {start:g}n {begin:g} "
+            f"{characterise.ramp_corners(rule, f'{start:g}n', 'ramp', begin, end)})\n"
+            f"xdut {connect(ports, nets)} {cell}\ncload out 0 {{load}}\n")
     level = vdd * characterise.DELAY_LEVEL
     probes = ["in", *(f"xdut.{node}" for node in nodes), "out"]
     names = [f"t_{number}" for number in range(len(probes))]
+    deck += characterise.step_options(rule) + "\n.control\n"
 
     # loads, stop time and step as the characteriser sets them for a cell of this drive
     timing = characterise.Cell(cell, ports, [input_pin], [output_pin], {}, 0.0, drive, None)
-    for number, (row, column) in enumerate(TABLE_POINTS):
-        load = timing.loads[column]
-        ramp = characterise.SLEWS_NS[row] / characterise.RAMP_SHARE
-        stop, step = characterise.stop_ns(timing, ramp, load), characterise.step_ps(timing, ramp, load)
+    points = [(str(number), characterise.SLEWS_NS[row], timing.loads[column])
+              for number, (row, column) in enumerate(TABLE_POINTS)]
+    for number, (_, slew, load) in enumerate(points):
+        ramp = slew / characterise.RAMP_SHARE
+        stop = characterise.stop_ns(timing, ramp, load)
         deck += (f"alterparam ramp={ramp * 1e-9:.6e}\nalterparam load={load * 1e-12:.6e}\nreset\n"
-                 f"tran {step:g}p {stop:.6f}n 0 {step:g}p\n"
+                 + characterise.step_lines(rule, timing, points, number)
+                 + f"tran $step {stop:.6f}n 0 $step\n"
                  + "".join(f"meas tran {name} when v({probe})={level:g} cross=1\n"
                            for name, probe in zip(names, probes))
+                 + "".join(f"meas tran t_edge_{side} when v(out)={vdd * share:g} cross=1\n"
+                           for side, share in zip(("low", "high"), characterise.SLEW_LEVELS))
+                 + characterise.edge_lines(number, "t_edge_low", "t_edge_high")
                  + f'echo "point {number} {" ".join(f"$&{name}" for name in names)}"\n')
     return deck + ".endc\n.end\n"
 

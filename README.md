@@ -11,7 +11,7 @@ make          # builds the library: GDS and LEF, extracted netlists, six Liberty
 make test     # runs the tests
 ```
 
-`make` creates a Python 3.11 virtual environment in `.venv` with the packages of `requirements.txt` (klayout, numpy, scipy, liberty-parser, jinja2, pytest), all served as named. Each step of the build depends on the files that it reads, so a second `make` redoes only what changed, and runs the rule deck again. The steps can also be run alone:
+`make` creates a Python 3.11 virtual environment in `.venv` with the packages of `requirements.txt` (klayout, numpy, scipy, liberty-parser, jinja2, pytest, pytest-xdist), all served as named. Each step of the build depends on the files that it reads, so a second `make` redoes only what changed, and runs the rule deck again. The steps can also be run alone:
 
 | target | does | reads |
 |---|---|---|
@@ -24,11 +24,12 @@ make test     # runs the tests
 | `make kit-table` | prints the comparison with the kit of `doc/characterisation.md` | committed and kit-cell Liberty, the kit's Liberty |
 | `make size CELL=ev_inv_1` | sizes one cell and prints its CDL device lines; not part of CI | schematic benches at tt and ss |
 | `make index-study` | chooses the delay index from ev_inv_1 and ev_inv_4 at ss, into `evwell/delay_index.toml` and `doc/results/delay_index.md`; not part of CI | extracted netlists |
+| `make step-study` | chooses the time step rule of the characteriser's decks from ev_inv_1 and ev_buf_2 at tt and ss, into `evwell/step_rule.toml` and `doc/results/step_study.md`; not part of CI | extracted netlists |
 | `make vnw-table` | prints the delays at the three VNW values of `doc/characterisation.md` | committed Liberty |
 | `make corner-map` | the thesis inverter bench at the five model sections, into `doc/results/corner_map.md`; not part of CI | extracted ev_inv_1 and sg13g2_inv_1 |
 | `make datasheets` | `doc/cells/<cell>.md` and a layout picture of every cell; not part of CI | committed LEF and Liberty, kit cells on our characteriser, GDS, the last signoff report |
 
-`make test` runs `make kit-lib` and `make block` first, because one test holds a kit-cell delay against a plain transient and another reads the routed block's DEF. The kit cells never go into `build/lib/`, where signoff's `[[rebuilt]]` check would find a Liberty file with no committed copy.
+`make test` builds everything that the tests read first, the kit cells on our characteriser and the routed block included, and then runs pytest with one worker on each core that `nproc` reports (pytest-xdist). Every test keeps its run folders under its own temporary path. The kit cells never go into `build/lib/`, where signoff's `[[rebuilt]]` check would find a Liberty file with no committed copy.
 
 ## Tools
 

@@ -45,6 +45,51 @@ The Liberty text is rendered from `evwell/templates/liberty.lib.j2`. liberty-par
 
 The Verilog models carry a specify path delay for each arc, taken from the tt table at 96.6 ps and the second load. An SDF written from Liberty replaces them, and `tests/test_characterise.py` keeps them equal to the committed tt table.
 
+## Time step
+
+Each point of a table is one transient, and the largest time step that ngspice may take sets most of its cost. `evwell/step_rule.toml` holds the rule that every table deck of the characteriser and every table deck of the sizer use. It is written by `make step-study` and is the rule of the run of 2026-12-21:
+
+- The transient runs with `reltol` 1e-5, `trtol` 1 and `chgtol` 1e-17, and its largest step is 200 ps. The truncation-error control then sets the step wherever a node moves, and the largest step only bounds it where nothing does.
+- The input ramp is drawn with nine breakpoints inside it, so that ngspice takes a time point at each and at least ten along the ramp. The ramp keeps its straight shape.
+- The pin capacitance run keeps the least step of the rule, 1 ps, with the same tolerances and ramp. The study judged the tables only, and at the tables' 200 ps this run read the pin capacitance of ev_inv_1 at ss 5.1 % high (3.717 against 3.535 fF).
+
+The earlier rule allowed 1 ps for each ns of input ramp and load tail, between 1 and 5 ps, with ngspice's own tolerances. It was never studied (design review E4).
+
+### Study
+
+`make step-study` (`evwell/studies/step.py`) characterises every point of the rising and falling tables of ev_inv_1 and ev_buf_2 at tt and ss with each candidate rule, and again at a quarter of that rule's step. A rule passes when every delay and slew lies within 0.5 % or 0.2 ps, and every internal energy within 1 % or 0.01 fJ, both of its own quarter-step run and of the earlier rule's quarter-step run. The second reference keeps a rule whose quarter step changes nothing from passing against itself alone. Of the passing rules the study takes the one of fewest Newton iterations, a count that does not depend on what else the machine runs. The table below is from `doc/results/step_study.md`, the run of 2026-12-21 on the 8-core machine with 8 workers (442 s), which gives the worst point of each figure as well.
+
+| rule | Newton iterations | ngspice time | points past, delay / slew / energy |
+|---|---|---|---|
+| earlier rule | 4,104,895 | 170.9 s | 0 / 0 / 2 |
+| earlier rule, twice the step | 2,126,653 | 116.5 s | 0 / 2 / 38 |
+| four times the step, `reltol` 1e-5, `trtol` 1 | 1,225,755 | 66.7 s | 0 / 37 / 6 |
+| ten times the step, `reltol` 1e-5, `trtol` 1 | 631,138 | 38.7 s | 0 / 119 / 33 |
+| a tenth of the expected output slew | 737,799 | 44.9 s | 101 / 0 / 301 |
+| the same, `reltol` 1e-5, `trtol` 1 | 889,913 | 46.9 s | 0 / 0 / 140 |
+| the same, ramp in ten pieces, at most 20 ps | 1,263,615 | 59.6 s | 0 / 0 / 7 |
+| a tenth of the expected output slew, `reltol` 1e-5, `trtol` 1, `chgtol` 1e-17 | 1,411,446 | 66.7 s | 0 / 0 / 2 |
+| the same, ramp in ten pieces | 1,561,129 | 75.0 s | 0 / 0 / 2 |
+| a fifth of the expected output slew, the same | 1,330,988 | 56.9 s | 0 / 0 / 0 |
+| half of the expected output slew, the same | 1,213,567 | 59.9 s | 0 / 0 / 0 |
+| the expected output slew, the same | 1,181,697 | 54.5 s | 0 / 0 / 0 |
+| 200 ps, the same tolerances and ramp (chosen) | 1,145,969 | 58.4 s | 0 / 0 / 0 |
+| a tenth of the expected output slew, `reltol` 1e-4, `trtol` 1, `chgtol` 1e-17, ramp in ten pieces | 1,103,943 | 61.5 s | 0 / 0 / 18 |
+
+The expected output slew of a point is the slew measured at the earlier points of the same process whose input slew and load are no larger, because a slower input or a larger load gives no faster output edge. A point with no such point before it takes the least step. The earlier rule misses the energy of ev_buf_2's rising output at two points, the worst by 56 aJ on 5.375 fJ at 57.6 ps and 600 fF. Twice its step misses slews where the output edge is far faster than the input ramp (0.42 ps on a 78.2 ps slew at the slowest input), and a uniform factor with tighter `reltol` and `trtol` still misses there. A step that follows the output edge fixes the slews, but the energies need `chgtol`. At ngspice's own `chgtol` of 10 fC the truncation-error control lets pass charge errors far larger than the 0.01 fJ that a falling output's internal energy of a few hundredths of a fJ allows. With `reltol` 1e-5, `trtol` 1 and `chgtol` 1e-17 every candidate from a fifth of the expected slew up to a fixed 200 ps passed, within 5 % of one another in iterations, because the tolerances and not the largest step then set the step at every point. A tenth of the expected slew with the same tolerances missed two energies of ev_buf_2's rising output at the fastest slew and 600 fF, the worst by 61 aJ on 4.68 fJ at ss, where the coarser rules held them. Each rule is held against its own quarter step, so a finer rule is not always nearer its reference.
+
+Four times the chosen step moves no delay, slew or energy of the study's eight tables by more than half of the criterion (a run of 2026-12-21 outside the study), for the same reason.
+
+### Second simulation and test bugs
+
+`tests/test_step_study.py` holds ev_buf_2's slowest point (2.5074 ns, 1 fF) at tt, characterised by the characteriser with the committed rule, against a plain ngspice transient of the same netlist at a fixed 1.25 ps step, a quarter of the earlier rule's step there, with ngspice's own tolerances. The characteriser gives 241.62 ps and 60.64 ps for the rising delay and slew, against 241.66 and 60.56 ps, and 234.90 and 60.04 ps falling, against 234.96 and 60.03 ps. The test allows 0.5 % or 0.2 ps. At that point four times the step gives the same delay and slew, so a second test holds the step that the deck echoes for that point to the committed rule, and `tests/mutants/step_four_times.patch`, which takes four times the rule's step everywhere, is caught by it. The pin capacitance of ev_inv_1 at ss, characterised afresh, is held against a plain transient at a fixed 0.25 ps within 1 % (3.535 fF both), and `tests/mutants/capacitance_table_step.patch`, which gives that run the tables' 200 ps, is caught.
+
+The study's own tests run the criterion just under and just past each limit, pick the worst point and the worst table with the values in both orders, fail a point past either reference, and fail a missing table, point or figure, a garbled figure, a garbled ngspice line and a missing or garbled iteration count. The rule file is refused when it is missing, garbled, or has an unknown key, a value that is not a positive number or a least step above its largest.
+
+### Effect on the views
+
+The six views of the committed `lib/` at the chosen rule against those at the earlier rule (8a90db9), point by point: every delay and slew moved by at most 0.4 % (3.8 ps on ev_inv_4's 2.12 ns rising slew at ss with VNW = VDD + 0.3 V), every internal energy by at most 0.15 fJ (ev_inv_4's rising output at tt with VNW = VDD − 0.3 V, 15.60 against 15.75 fJ) and every pin capacitance by at most 0.015 %.
+
 ## Delay index
 
 Every view uses one index, the kit's seven slews and seven loads plus points between them. signoff's arcs check in `signoff/evwell_vnw.toml` simulates a point between the grid points of every delay and slew table and allows 5 % or 2 ps, and such a miss cannot be pending (design review V2). On the kit's 7 × 7 grid, the rising delay of ev_inv_4 at 1.885 ns and 12.2 fF (drive-1 loads) interpolates 15.9 % low, because the delay grows with the square root of the load where the input ramp is slow.
