@@ -18,14 +18,14 @@ FOLDER = ROOT / "build" / "studies" / "step"
 NOTE = ROOT / "doc" / "results" / "step_study.md"
 REFERENCE = 0.25           # the reference run takes this share of the rule's step
 
-# CRITERION, against the reference run
+# CRITERION, against each reference run
 TIME_SHARE = 0.005         # delay and slew
 TIME_NS = 0.2e-3
 ENERGY_SHARE = 0.01
 ENERGY_PJ = 0.01e-3
 FIGURES = ("delay", "slew", "energy")
 
-# CANDIDATES, today's rule and the sweep of design review E4 first; the cheapest that passes wins
+# CANDIDATES, today's rule and the sweep of design review E4 first; the passing rule of fewest iterations wins
 TIGHT = {"reltol": 1e-5, "trtol": 1.0}
 CHARGE = {"chgtol": 1e-17}
 CANDIDATES = (

@@ -52,8 +52,8 @@ The views of each corner are written by `make lib`:
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 7b4e3bb of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 7b4e3bb of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 91fb907 of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 91fb907 of 2026-12-21
 
 sg13g2_buf_2 is the kit's cell characterised by our own characteriser and extraction, so the two columns compare like with like:
 
@@ -88,14 +88,14 @@ Delay is taken from input 50 % to output 50 % and slew from 20 % to 80 %, at inp
 
 | corner | arc | figure | ev_buf_2 (ps) | sg13g2_buf_2, our characteriser (ps) | ours over kit |
 |---|---|---|---|---|---|
-| tt | A to X | delay, X rising | 142.4 | 153.5 | 0.93 |
+| tt | A to X | delay, X rising | 142.5 | 153.5 | 0.93 |
 | tt | A to X | delay, X falling | 146.5 | 149 | 0.98 |
-| tt | A to X | slew, X rising | 116.1 | 103 | 1.13 |
-| tt | A to X | slew, X falling | 103.7 | 81.15 | 1.28 |
+| tt | A to X | slew, X rising | 116.2 | 103.1 | 1.13 |
+| tt | A to X | slew, X falling | 103.8 | 81.18 | 1.28 |
 | ss | A to X | delay, X rising | 208 | 221.8 | 0.94 |
-| ss | A to X | delay, X falling | 220.5 | 217.6 | 1.01 |
-| ss | A to X | slew, X rising | 179.6 | 159.7 | 1.12 |
-| ss | A to X | slew, X falling | 172.9 | 133.4 | 1.30 |
+| ss | A to X | delay, X falling | 220.6 | 217.6 | 1.01 |
+| ss | A to X | slew, X rising | 179.7 | 159.8 | 1.12 |
+| ss | A to X | slew, X falling | 173 | 133.5 | 1.30 |
 
 ### Edge matching
 
@@ -104,10 +104,10 @@ The figure is the median over the whole delay table of the difference of cell_ri
 | corner | VNW | arc | ev_buf_2 (%) | sg13g2_buf_2, our characteriser (%) |
 |---|---|---|---|---|
 | tt | VDD − 0.3 V = 0.9 V | X from A | 8.59 |  |
-| tt | VDD = 1.2 V | X from A | 3.22 | 7.62 |
-| tt | VDD + 0.3 V = 1.5 V | X from A | 11.77 |  |
-| ss | VDD − 0.3 V = 0.78 V | X from A | 13.34 |  |
-| ss | VDD = 1.08 V | X from A | 2.94 | 5.94 |
+| tt | VDD = 1.2 V | X from A | 3.21 | 7.61 |
+| tt | VDD + 0.3 V = 1.5 V | X from A | 11.76 |  |
+| ss | VDD − 0.3 V = 0.78 V | X from A | 13.31 |  |
+| ss | VDD = 1.08 V | X from A | 2.95 | 5.94 |
 | ss | VDD + 0.3 V = 1.38 V | X from A | 9.22 |  |
 
 ## Testbench figures

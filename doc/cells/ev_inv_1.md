@@ -54,8 +54,8 @@ The body-bias trial at VNW = 0 and VDD = 0.5 V (the body_bias rows below) is a s
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 7b4e3bb of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 7b4e3bb of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 91fb907 of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 91fb907 of 2026-12-21
 
 sg13g2_inv_1 is the kit's cell characterised by our own characteriser and extraction, so the two columns compare like with like:
 
@@ -68,8 +68,8 @@ Corners: tt is mos_tt at 1.20 V and 25 °C, ss is mos_ss at 1.08 V and 125 °C, 
 
 | corner | pin | ev_inv_1 (fF) | sg13g2_inv_1, our characteriser (fF) |
 |---|---|---|---|
-| tt | A | 3.641 | 3.095 |
-| ss | A | 3.535 | 2.976 |
+| tt | A | 3.642 | 3.095 |
+| ss | A | 3.536 | 2.977 |
 
 ### Leakage
 
@@ -90,14 +90,14 @@ Delay is taken from input 50 % to output 50 % and slew from 20 % to 80 %, at inp
 
 | corner | arc | figure | ev_inv_1 (ps) | sg13g2_inv_1, our characteriser (ps) | ours over kit |
 |---|---|---|---|---|---|
-| tt | A to Y | delay, Y rising | 119.9 | 115.4 | 1.04 |
-| tt | A to Y | delay, Y falling | 120.2 | 103 | 1.17 |
-| tt | A to Y | slew, Y rising | 106.2 | 101.9 | 1.04 |
-| tt | A to Y | slew, Y falling | 96.24 | 76.77 | 1.25 |
+| tt | A to Y | delay, Y rising | 119.9 | 115.5 | 1.04 |
+| tt | A to Y | delay, Y falling | 120.3 | 103 | 1.17 |
+| tt | A to Y | slew, Y rising | 106.3 | 102 | 1.04 |
+| tt | A to Y | slew, Y falling | 96.34 | 76.82 | 1.25 |
 | ss | A to Y | delay, Y rising | 166.5 | 159.5 | 1.04 |
 | ss | A to Y | delay, Y falling | 173.5 | 143.9 | 1.21 |
-| ss | A to Y | slew, Y rising | 163.5 | 156.4 | 1.05 |
-| ss | A to Y | slew, Y falling | 160.1 | 124.6 | 1.29 |
+| ss | A to Y | slew, Y rising | 163.6 | 156.5 | 1.04 |
+| ss | A to Y | slew, Y falling | 160.2 | 124.7 | 1.28 |
 
 ### Edge matching
 
@@ -105,16 +105,16 @@ The figure is the median over the whole delay table of the difference of cell_ri
 
 | corner | VNW | arc | ev_inv_1 (%) | sg13g2_inv_1, our characteriser (%) |
 |---|---|---|---|---|
-| tt | VDD − 0.3 V = 0.9 V | Y from A | 11.84 |  |
-| tt | VDD = 1.2 V | Y from A | 2.63 | 9.33 |
-| tt | VDD + 0.3 V = 1.5 V | Y from A | 6.64 |  |
-| ss | VDD − 0.3 V = 0.78 V | Y from A | 17.20 |  |
-| ss | VDD = 1.08 V | Y from A | 4.49 | 7.71 |
+| tt | VDD − 0.3 V = 0.9 V | Y from A | 11.83 |  |
+| tt | VDD = 1.2 V | Y from A | 2.62 | 9.34 |
+| tt | VDD + 0.3 V = 1.5 V | Y from A | 6.65 |  |
+| ss | VDD − 0.3 V = 0.78 V | Y from A | 17.18 |  |
+| ss | VDD = 1.08 V | Y from A | 4.50 | 7.70 |
 | ss | VDD + 0.3 V = 1.38 V | Y from A | 6.08 |  |
 
 ## Testbench figures
 
-These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 06:52 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
+These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 12:08 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
 
 | row | measures | limit | where | value | status |
 |---|---|---|---|---|---|

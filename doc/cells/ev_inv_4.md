@@ -52,8 +52,8 @@ The views of each corner are written by `make lib`:
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 7b4e3bb of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 7b4e3bb of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 91fb907 of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 91fb907 of 2026-12-21
 
 sg13g2_inv_4 is the kit's cell characterised by our own characteriser and extraction, so the two columns compare like with like:
 
@@ -88,14 +88,14 @@ Delay is taken from input 50 % to output 50 % and slew from 20 % to 80 %, at inp
 
 | corner | arc | figure | ev_inv_4 (ps) | sg13g2_inv_4, our characteriser (ps) | ours over kit |
 |---|---|---|---|---|---|
-| tt | A to Y | delay, Y rising | 115.2 | 114.7 | 1.00 |
-| tt | A to Y | delay, Y falling | 114.4 | 102.4 | 1.12 |
-| tt | A to Y | slew, Y rising | 101.6 | 100.6 | 1.01 |
-| tt | A to Y | slew, Y falling | 90.55 | 75.82 | 1.19 |
-| ss | A to Y | delay, Y rising | 158.9 | 158.1 | 1.01 |
-| ss | A to Y | delay, Y falling | 163.3 | 142.7 | 1.14 |
-| ss | A to Y | slew, Y rising | 155.7 | 154 | 1.01 |
-| ss | A to Y | slew, Y falling | 149.6 | 122.7 | 1.22 |
+| tt | A to Y | delay, Y rising | 115.3 | 114.7 | 1.00 |
+| tt | A to Y | delay, Y falling | 114.5 | 102.4 | 1.12 |
+| tt | A to Y | slew, Y rising | 101.8 | 100.7 | 1.01 |
+| tt | A to Y | slew, Y falling | 90.65 | 75.88 | 1.19 |
+| ss | A to Y | delay, Y rising | 159 | 158.2 | 1.01 |
+| ss | A to Y | delay, Y falling | 163.4 | 142.7 | 1.14 |
+| ss | A to Y | slew, Y rising | 155.9 | 154.1 | 1.01 |
+| ss | A to Y | slew, Y falling | 149.7 | 122.8 | 1.22 |
 
 ### Edge matching
 
@@ -104,10 +104,10 @@ The figure is the median over the whole delay table of the difference of cell_ri
 | corner | VNW | arc | ev_inv_4 (%) | sg13g2_inv_4, our characteriser (%) |
 |---|---|---|---|---|
 | tt | VDD − 0.3 V = 0.9 V | Y from A | 11.62 |  |
-| tt | VDD = 1.2 V | Y from A | 3.90 | 9.18 |
-| tt | VDD + 0.3 V = 1.5 V | Y from A | 7.91 |  |
-| ss | VDD − 0.3 V = 0.78 V | Y from A | 15.49 |  |
-| ss | VDD = 1.08 V | Y from A | 3.26 | 7.82 |
+| tt | VDD = 1.2 V | Y from A | 3.88 | 9.20 |
+| tt | VDD + 0.3 V = 1.5 V | Y from A | 7.92 |  |
+| ss | VDD − 0.3 V = 0.78 V | Y from A | 15.47 |  |
+| ss | VDD = 1.08 V | Y from A | 3.25 | 7.83 |
 | ss | VDD + 0.3 V = 1.38 V | Y from A | 7.40 |  |
 
 ## Testbench figures
