@@ -57,7 +57,7 @@ signoff runs our own benches at tt and ss on the extracted netlists and holds th
 
 ## CI
 
-`.ci/run` installs what it needs, runs `make` and `make test`, then `signoff run signoff/evwell.toml` and `signoff run signoff/evwell_vnw.toml` whole, and prints `signoff/pending`. It fails when either configuration fails. The clean-clone run of 566f4c7 on 2026-12-21, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 20 min 31 s. `make lib` took 9 min 13 s for the six views, `make kit-lib` 2 min 47 s and pytest 4 min 42 s. It ended SIGNOFF OPEN for `signoff/evwell.toml`, with spec alone open for the flip-flop's rows, and SIGNOFF PASS for `signoff/evwell_vnw.toml`.
+`.ci/run` installs what it needs, runs `make` and `make test`, then `signoff run signoff/evwell.toml` and `signoff run signoff/evwell_vnw.toml` whole, and prints `signoff/pending`. It fails when either configuration fails. The clean-clone run of aa7e89f on 2026-12-21, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 12 min 32 s, while other work ran on the machine's remaining cores. `make lib` took 3 min 11 s for the six views at the step rule of `doc/characterisation.md`, `make kit-lib` 51 s and pytest 4 min 55 s on two workers. It ended SIGNOFF OPEN for `signoff/evwell.toml`, with spec alone open for the flip-flop's rows, and SIGNOFF PASS for `signoff/evwell_vnw.toml`.
 
 ## Layout of the repository
 

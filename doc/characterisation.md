@@ -166,13 +166,18 @@ Each cell with an arc takes four processes a view: one table for each output edg
 | `make lib` at 7b4e3bb, 2026-12-21 | this project's 8-core machine, 8 workers | 1,166.7 s | 158.2 s |
 | `make lib` in `.ci/run` on a clean clone of 566f4c7, 2026-12-21 | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers | 1,105.4 s | 552.7 s |
 | `make lib` in `.ci/run` on a clean clone of 803ab2b, 2026-12-21, before ev_inv_4 and ev_buf_2 were sized again | the same, 2 workers | 1,136.1 s | 568.1 s |
+| `make lib` at 8a90db9, the earlier step rule, 2026-12-21 | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers, beside the next run | 818.2 s | 409.2 s |
+| `make lib` at 91fb907, the chosen step rule, 2026-12-21 | the same machine held to 2 cores with `taskset -c 2,3`, 2 workers, beside the run above | 307.9 s | 154.0 s |
+| `make lib` in `.ci/run` on a clean clone of aa7e89f, 2026-12-21, the chosen step rule | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers, other work on the remaining cores | 381.3 s | 190.7 s |
 
-| cell | ngspice time a view, 2 workers (566f4c7) | 8 workers (7b4e3bb) |
-|---|---|---|
-| ev_inv_1 | 25 to 28 s | 27 to 31 s |
-| ev_inv_4 | 73 to 82 s | 76 to 85 s |
-| ev_buf_2 | 74 to 85 s | 77 to 88 s |
-| ev_tiehi, ev_tielo, ev_tap_bias, ev_fill_1 | 0.1 to 0.3 s each | 0.1 to 0.3 s each |
+| cell | ngspice time a view, 2 workers (566f4c7) | 8 workers (7b4e3bb) | 2 workers, chosen step rule (91fb907) |
+|---|---|---|---|
+| ev_inv_1 | 25 to 28 s | 27 to 31 s | 5.2 to 8.8 s |
+| ev_inv_4 | 73 to 82 s | 76 to 85 s | 15.4 to 27.5 s |
+| ev_buf_2 | 74 to 85 s | 77 to 88 s | 18.7 to 29.2 s |
+| ev_tiehi, ev_tielo, ev_tap_bias, ev_fill_1 | 0.1 to 0.3 s each | 0.1 to 0.3 s each | 0.1 to 0.3 s each |
+
+The two runs of 8a90db9 and 91fb907 ran side by side in one session, each on two cores of its own, so that both saw the same load on the machine. At the chosen step rule the six views take 0.38 of the ngspice time of the earlier rule, where the plan's budget assumed 0.4 (2.5 times today's speed). The whole views gain less than the study's two cells (0.34 of the time and 0.28 of the iterations), because the pin capacitance runs keep the least step. An earlier run of 8a90db9 in the same session, with other work on the remaining cores, took 938.0 s. On the 8-core machine `make lib` at 91fb907 took 352.5 s of ngspice and 45.9 s with 8 workers, and `make kit-lib` 83.0 s and 11.6 s, against 360.8 s and 61.0 s before.
 
 ev_buf_2 now costs about as much as ev_inv_4, about 10 s a view more than before its second sizing. In the run of 803ab2b the four trimmed views took 750 s of the 1,136 s of ngspice on 2 cores, about 6 min 15 s of wall time, inside the budget of 8 min that they may add. The two main views took about 3 min 10 s, against 78 s on the kit's 7 × 7 grid. Two earlier 2-core runs on an 11 × 12 index took 493 and 557 s for all six views.
 
@@ -285,6 +290,7 @@ Our characteriser reads the kit cells 1 to 5 % faster at the median, up to 20 % 
 
 ## Not covered yet
 
+- The step study judged the delay, slew and energy tables of ev_inv_1 and ev_buf_2. ev_inv_4, the kit cells and the trimmed views take its rule unstudied, and the pin capacitance run keeps the least step. The flip-flop's part of the study, with its slow-clock and light-load points, comes with its Liberty.
 - The index was chosen on two inverters at ss. ev_buf_2 and the other views share it. signoff's between-point check runs only in `signoff/evwell_vnw.toml` (kind models), so it holds the trimmed views to the index, and the two main views, which `signoff/evwell.toml` judges as kind cells, are checked at grid points only.
 - The reference check of `signoff/evwell_vnw.toml` has no kit table to compare with, because no kit cell has a separate NWell, and signoff notes it as not applicable.
 - The characteriser takes one side state per arc. A pin that reaches an output in more than one side state, as in the mux, stops it with an error until the 0.2 cells need it.
