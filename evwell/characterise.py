@@ -401,8 +401,10 @@ def step_lines(rule, cell, points, number):
                     'set step = "$&step"\n')
 
 
-def edge_lines(number, first, second):
-    """The output slew of a point, kept for the points after it."""
+def edge_lines(rule, number, first, second):
+    """The output slew of a point, kept for the points after it when the rule has an edge term."""
+    if rule.edge_share is None:
+        return ""
     return f'let edge_out = abs({second} - {first})\nset edge_{number} = "$&edge_out"\n'
 
 
@@ -444,7 +446,7 @@ def table_deck(cell, corner, arc, edge, points=None, rule=None):
                  f"meas tran t_first when v(out)={first:g} {edge}=1\n"
                  f"meas tran t_second when v(out)={second:g} {edge}=1\n"
                  + "".join(f"meas tran q_{node} integ i(v{node}) from=0 to={stop:.6f}n\n" for node in sources)
-                 + edge_lines(number, "t_first", "t_second")
+                 + edge_lines(rule, number, "t_first", "t_second")
                  + f'echo "point {key} $&t_in $&t_out $&t_first $&t_second {charges}"\n'
                  + f'echo "step {key} $step"\n')
     return deck + ".endc\n.end\n"
@@ -624,9 +626,18 @@ def energy_table(cell, corner, supplied, rising, leakage_w, input_pf, where):
     return found
 
 
+def leakage_job(cell, corner):
+    return Job(cell.name, corner.name, "leakage", leakage_deck(cell, corner), len(logic.states(cell.inputs)),
+               read_leakage(cell, corner))
+
+
+def mean_leakage_w(states):
+    """The mean of the states, which is taken off the internal energy."""
+    return sum(power for _, power in states) / len(states) * 1e-12
+
+
 def jobs(cell, corner):
-    found = [Job(cell.name, corner.name, "leakage", leakage_deck(cell, corner), len(logic.states(cell.inputs)),
-                 read_leakage(cell, corner))]
+    found = [leakage_job(cell, corner)]
     if not cell.inputs:
         return found
     arcs_found = arcs(cell)
@@ -660,7 +671,7 @@ def assemble(cell, corner, done):
         rise, fall = results[f"{pin}_capacitance"]
         figures["inputs"].append({"name": pin, "capacitance": (rise + fall) / 2, "rise": rise, "fall": fall})
     capacitance = {pin["name"]: pin["capacitance"] for pin in figures["inputs"]}
-    mean_leakage_w = sum(power for _, power in leakage) / len(leakage) * 1e-12
+    leakage_w = mean_leakage_w(leakage)
     for output in cell.outputs:
         timings = []
         for arc in (arc for arc in arcs(cell) if arc.output == output):
@@ -669,7 +680,7 @@ def assemble(cell, corner, done):
                 table = results[f"{arc.pin}_{arc.output}_{edge}"]
                 timing[f"cell_{edge}"] = table["delay"]
                 timing[f"{edge}_transition"] = table["slew"]
-                timing[f"{edge}_power"] = energy_table(cell, corner, table["energy"], edge == "rise", mean_leakage_w,
+                timing[f"{edge}_power"] = energy_table(cell, corner, table["energy"], edge == "rise", leakage_w,
                                                        capacitance[arc.pin], f"{cell.name} {arc.pin} to {output} {edge}")
             timings.append(timing)
         figures["outputs"].append({"name": output, "function": logic.liberty(cell.functions[output]),

@@ -285,6 +285,10 @@ def table_deck(cell, ports, input_pin, output_pin, nodes, corner, input_rises, d
     timing = characterise.Cell(cell, ports, [input_pin], [output_pin], {}, 0.0, drive, None)
     points = [(str(number), characterise.SLEWS_NS[row], timing.loads[column])
               for number, (row, column) in enumerate(TABLE_POINTS)]
+    # the output's own slew, only for a rule that takes the step from it
+    edges = "" if rule.edge_share is None else "".join(
+        f"meas tran t_edge_{side} when v(out)={vdd * share:g} cross=1\n"
+        for side, share in zip(("low", "high"), characterise.SLEW_LEVELS))
     for number, (_, slew, load) in enumerate(points):
         ramp = slew / characterise.RAMP_SHARE
         stop = characterise.stop_ns(timing, ramp, load)
@@ -293,9 +297,8 @@ def table_deck(cell, ports, input_pin, output_pin, nodes, corner, input_rises, d
                  + f"tran $step {stop:.6f}n 0 $step\n"
                  + "".join(f"meas tran {name} when v({probe})={level:g} cross=1\n"
                            for name, probe in zip(names, probes))
-                 + "".join(f"meas tran t_edge_{side} when v(out)={vdd * share:g} cross=1\n"
-                           for side, share in zip(("low", "high"), characterise.SLEW_LEVELS))
-                 + characterise.edge_lines(number, "t_edge_low", "t_edge_high")
+                 + edges
+                 + characterise.edge_lines(rule, number, "t_edge_low", "t_edge_high")
                  + f'echo "point {number} {" ".join(f"$&{name}" for name in names)}"\n')
     return deck + ".endc\n.end\n"
 

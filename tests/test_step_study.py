@@ -329,3 +329,19 @@ def test_pin_capacitance_against_a_plain_transient(tmp_path):
     cell = next(group for group in parse_liberty(path.read_text()).get_groups("cell") if group.args[0] == "ev_inv_1")
     pin = next(group for group in cell.get_groups("pin") if group.args[0] == "A")
     assert float(pin["capacitance"]) == pytest.approx(plain_capacitance(tmp_path), rel=0.01)
+
+
+# The chosen rule has no edge term, so the deck's edge bound is run here on its own.
+def test_edge_rule_takes_its_step_from_the_slew_before(tmp_path):
+    assert INVERTER.is_file(), f"{INVERTER}: run make extract first"
+    cell = characterise.read_cell("ev_inv_1")
+    arc, = characterise.arcs(cell)
+    rule = StepRule("case", 1.0, 200.0, edge_share=0.5)
+    points = [("0 0", 0.0186, 0.001), ("0 1", 0.0186, 0.0234)]
+    deck = characterise.table_deck(cell, TT, arc, "rise", points, rule=rule)
+    text, returncode, log = ngspice.run(deck, tmp_path / "edge")
+    assert returncode == 0, log
+    found = characterise.read_points(cell, TT, "rise", ["0 0", "0 1"])(text, log)
+    steps = dict(re.findall(r"^step (\d \d) (\S+)$", text, re.M))
+    assert float(steps["0 0"]) == pytest.approx(1e-12)
+    assert float(steps["0 1"]) == pytest.approx(0.5 * found["0 0"][1] * 1e-9, rel=1e-3)

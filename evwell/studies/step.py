@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from evwell import characterise, logic, rows
+from evwell import characterise, rows
 from evwell.characterise import CharacteriseError, Job, StepRule
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -142,12 +142,9 @@ def figures_of(cell, corner, edge, leakage_w, keys):
 
 def leakage(cells, corners, folder, workers):
     """Mean leakage (W) of each cell and corner, as the characteriser takes it off the energy."""
-    planned = [(cell, corner, Job(cell.name, corner.name, "leakage", characterise.leakage_deck(cell, corner),
-                                  len(logic.states(cell.inputs)), characterise.read_leakage(cell, corner)))
-               for cell in cells for corner in corners]
+    planned = [(cell, corner, characterise.leakage_job(cell, corner)) for cell in cells for corner in corners]
     characterise.run_jobs([(job, folder / corner.name / cell.name) for cell, corner, job in planned], workers)
-    return {(cell.name, corner.name): sum(power for _, power in job.result) / len(job.result) * 1e-12
-            for cell, corner, job in planned}
+    return {(cell.name, corner.name): characterise.mean_leakage_w(job.result) for cell, corner, job in planned}
 
 
 def tables(rule, cells, corners, leaks):
