@@ -11,7 +11,7 @@ VNW_CONFIG := signoff/evwell_vnw.toml
 DRAWING := evwell/build.py evwell/cdl.py evwell/kit.py evwell/layout.py evwell/lef.py evwell/magic_devices.py \
 	evwell/rings.py evwell/template.py evwell/templates/devices.tcl.j2 $(wildcard evwell/cells/*.py)
 CHARACTERISER := evwell/characterise.py evwell/cdl.py evwell/kit.py evwell/logic.py evwell/ngspice.py \
-	evwell/rows.py evwell/templates/liberty.lib.j2 evwell/delay_index.toml evwell/step_rule.toml
+	evwell/project.py evwell/templates/liberty.lib.j2 evwell/delay_index.toml evwell/step_rule.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
@@ -67,10 +67,11 @@ $(LIBS) $(TRIMMED_LIBS) &: $(NETLISTS) $(CELLS:%=cells/%.v) $(CELLS:%=lef/%.lef)
 		| $(VENV)/done
 	$(PY) -m evwell.characterise $(CORNERS) $(TRIMMED) --out $(LIBDIR)
 
-# every view checked again, whether or not it was remade
-lib: $(LIBS) $(TRIMMED_LIBS)
+# every view checked again, whether or not it was remade; the input bound needs the kit cells on our characteriser
+lib: $(LIBS) $(TRIMMED_LIBS) $(KIT_LIBS)
 	$(PY) -m evwell.characterise --check $(LIBS) $(TRIMMED_LIBS)
 	$(PY) -m evwell.matching --pending signoff/pending $(LIBS) $(TRIMMED_LIBS)
+	$(PY) -m evwell.capacitance --pending signoff/pending --kit build/kit $(LIBS) $(TRIMMED_LIBS)
 
 # ROUTED BLOCK, ORFS on a copy of the kit's platform with our cells laid over it
 build/platform/config.mk: $(GDS) $(LIBS) $(wildcard block/platform/*) evwell/platform.py | $(VENV)/done

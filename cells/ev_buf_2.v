@@ -9,7 +9,7 @@ module ev_buf_2 (A, X);
 
   // tt at 96.6 ps and the second load; SDF from Liberty replaces them
   specify
-    (A => X) = (0.142, 0.146);
+    (A => X) = (0.162, 0.160);
   endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``). V1 to V4 come from the review of the trimmed views, D5 from the review of release 0.2, and E4, F1, F3 and F5 from the review of the characterisation budget on the 12 × 12 index. The other D findings belong to the flip-flop and get their rows with it.
+Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``). V1 to V4 come from the review of the trimmed views, D5 from the review of release 0.2, E4, F1, F3 and F5 from the review of the characterisation budget on the 12 × 12 index, and E5 and F4 from the review of the sizer's bounds. The other D findings belong to the flip-flop and get their rows with it.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,13 @@ Each finding of the plan's design review is listed with the case that fails, its
      - medium
      - The flip-flop is priced from the extracted kit flip-flop, and every row from measured times.
      - This issue's measured times of ``make lib`` and of CI on 2 cores in ``doc/characterisation.md`` and the README. The flip-flop's view timed at ss before the others comes with its Liberty. Issue: the flip-flop's Liberty.
+   * - E5
+     - The sizer bounds delay and weighs power, but not input capacitance. Matched over its table, ev_buf_2 reached 1.96 times sg13g2_buf_2's input capacitance on our characteriser and 2.31 times its area, so a clock path built from it moves the edge mismatch into the stage that drives it.
+     - medium
+     - Every input's capacitance is a strong bound of the sizer at 1.3 times the kit twin's, in all six views' corners, beside the delay bound. ev_buf_2 was sized again under it, with a first stage about half as wide, and redrawn. It is now 1.22 times sg13g2_buf_2's at tt and 1.23 times at ss, and its edges stay within the 5 % limit at VNW = VDD (4.01 % at tt, 2.61 % at ss). Its area stays 2.31 times the kit cell's, because the first stage's PMOS still takes two fingers. The flip-flop's D and CLK bound against sg13g2_dfrbp_1's comes with its sizing.
+     - ``tests/test_sizing.py::test_input_capacitance_just_past_and_under_the_bound`` and ``test_a_loaded_input_loses_to_a_costlier_sizing_within_the_bound``, which catch ``tests/mutants/sizing_input_bound_dropped.patch``; the sizing run and the before and after figures in ``doc/sizing.md`` and ``doc/characterisation.md``; the input capacitance beside the kit cell's in every datasheet (``doc/cells/``); signoff in both configurations in CI on the resized cell.
+   * - F4
+     - The input-capacitance bound is defined on extracted cells but the sizer works on schematics. ev_inv_1 is 0.90 times sg13g2_inv_1 on schematics and 1.18 times extracted, ev_buf_2 1.72 and 1.96 times, because the ring template adds wiring to each input. A D that fed the flip-flop's input transmission gate directly could not meet the bound.
+     - medium
+     - The sizer adds the template's measured wiring to its schematic figure, measured on the characteriser's own pin capacitance deck, and divides by the kit twin's extracted figure from ``make kit-lib``. The wiring is measured by ``python -m evwell.sizing --wiring`` on the extracted ev_inv_1 and ev_buf_2 in every view (0.43 to 0.53 fF, set by ev_buf_2's two-finger first stage), less than the drawn capacitors suggest because the schematic's devices carry the kit model's pre-layout estimate. A first sizing checked at VNW = VDD alone came to 1.303 times at ss with VNW = VDD − 0.3 V once drawn, so the sizer holds the bound in every view. ``make lib`` checks every input of the six built views against 1.3 times the kit twin's in the same process corner and holds a cell past it to a ``match:<cell>:input_capacitance`` row. The flip-flop's input inverter on D comes with its layout.
+     - ``tests/test_sizing.py::test_sizer_estimate_against_the_extracted_cell`` (ev_inv_1's and ev_buf_2's schematic figure plus the wiring never below their extracted figure and within 5 % of it in every view), ``test_wiring_is_the_largest_measured_on_the_inverter_and_buffer``, ``test_missing_kit_twin_is_an_error`` and ``test_missing_pin_capacitance_is_an_error``; ``tests/test_capacitance.py`` on the Liberty check, its worst input with unequal pins in both orders, its rows and its missing or garbled inputs, which catches ``tests/mutants/capacitance_best_input.patch`` and ``capacitance_bound_eased.patch``; ``make lib`` in CI.

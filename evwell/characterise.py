@@ -13,7 +13,7 @@ from pathlib import Path
 import jinja2
 from liberty.parser import parse_liberty
 
-from evwell import cdl, kit, logic, ngspice, rows
+from evwell import cdl, kit, logic, ngspice, project
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -61,7 +61,7 @@ class CharacteriseError(Exception):
 
 
 # DELAY INDEX, chosen by the index study
-def read_index(path=INDEX_FILE):
+def read_index(path):
     """Slews (ns) and drive-1 loads (pF) of every view; each must hold the kit's grid, in rising order."""
     path = Path(path)
     if not path.is_file():
@@ -69,20 +69,31 @@ def read_index(path=INDEX_FILE):
     try:
         with path.open("rb") as handle:
             found = tomllib.load(handle)
-        slews = tuple(float(value) for value in found["slews_ns"])
-        loads = tuple(float(value) for value in found["loads_pf"])
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+    except tomllib.TOMLDecodeError as error:
         raise CharacteriseError(f"{path}: cannot read the delay index: {error}") from error
-    for name, values, kit_values in (("slews_ns", slews, KIT_SLEWS_NS), ("loads_pf", loads, KIT_LOADS_PF)):
-        if list(values) != sorted(set(values)):
-            raise CharacteriseError(f"{path}: {name} is not in strictly rising order")
+    axes = []
+    for name, kit_values in (("slews_ns", KIT_SLEWS_NS), ("loads_pf", KIT_LOADS_PF)):
+        given = found.get(name)
+        if not isinstance(given, list) or not given:
+            raise CharacteriseError(f"{path}: {name} is {given!r}, not a list of numbers")
+        bad = next((value for value in given if isinstance(value, bool) or not isinstance(value, (int, float))), None)
+        if bad is not None:
+            raise CharacteriseError(f"{path}: {name} holds {bad!r}, which is not a number")
+        values = tuple(float(value) for value in given)
+        out_of_order = next((later for earlier, later in zip(values, values[1:]) if later <= earlier), None)
+        if out_of_order is not None:
+            raise CharacteriseError(f"{path}: {name} is not in strictly rising order at {out_of_order:g}")
         missing = [value for value in kit_values if value not in values]
         if missing:
             raise CharacteriseError(f"{path}: {name} lacks the kit's {', '.join(f'{value:g}' for value in missing)}")
-    return slews, loads
+        axes.append(values)
+    return tuple(axes)
 
 
-SLEWS_NS, LOADS_PF = read_index()
+# read when a command first needs it, so that a bad index stops that command and no import
+@lru_cache(maxsize=None)
+def delay_index():
+    return read_index(INDEX_FILE)
 
 
 @dataclass
@@ -114,7 +125,8 @@ class Cell:
 
     @property
     def loads(self):
-        return (LOADS_PF[0],) + tuple(round(load * self.drive, 6) for load in LOADS_PF[1:])
+        loads = delay_index()[1]
+        return (loads[0],) + tuple(round(load * self.drive, 6) for load in loads[1:])
 
     @property
     def sources(self):
@@ -146,7 +158,7 @@ def read_corners(root=ROOT, configs=CONFIGS):
     """The corners that carry a process, from every configuration."""
     found = []
     for config in configs:
-        found += [corner for corner in rows.read_config(root, config).get("corner", []) if "process" in corner]
+        found += [corner for corner in project.read_config(root, config).get("corner", []) if "process" in corner]
     return {"corner": found}
 
 
@@ -411,7 +423,7 @@ def edge_lines(rule, number, first, second):
 def grid(cell):
     """Every point of the index: key, slew (ns) and load (pF)."""
     return [(f"{row} {column}", slew, load)
-            for row, slew in enumerate(SLEWS_NS) for column, load in enumerate(cell.loads)]
+            for row, slew in enumerate(delay_index()[0]) for column, load in enumerate(cell.loads)]
 
 
 def table_deck(cell, corner, arc, edge, points=None, rule=None):
@@ -540,7 +552,7 @@ def read_table(cell, corner, edge):
     def read(text, log):
         found = points(text, log)
         tables = {name: [[found[f"{row} {column}"][part] for column in range(len(cell.loads))]
-                         for row in range(len(SLEWS_NS))]
+                         for row in range(len(delay_index()[0]))]
                   for part, name in enumerate(("delay", "slew", "energy"))}
         return tables
     return read
@@ -613,7 +625,7 @@ def least_energy(input_pf, vdd, stop_s, highest):
 
 def energy_table(cell, corner, supplied, rising, leakage_w, input_pf, where):
     found = []
-    for row, slew in enumerate(SLEWS_NS):
+    for row, slew in enumerate(delay_index()[0]):
         found.append([])
         for column, load in enumerate(cell.loads):
             stop_s = stop_ns(cell, slew / RAMP_SHARE, load) * 1e-9
@@ -644,10 +656,19 @@ def jobs(cell, corner):
     for arc in arcs_found:
         for edge in ("rise", "fall"):
             found.append(Job(cell.name, corner.name, f"{arc.pin}_{arc.output}_{edge}",
-                             table_deck(cell, corner, arc, edge), len(SLEWS_NS) * len(cell.loads),
+                             table_deck(cell, corner, arc, edge), len(grid(cell)),
                              read_table(cell, corner, edge)))
+    return found + capacitance_jobs(cell, corner, arcs_found)
+
+
+def capacitance_jobs(cell, corner, arcs_found=None):
+    """One pin capacitance run for each input, in the side state of its first arc."""
+    arcs_found = arcs(cell) if arcs_found is None else arcs_found
+    found = []
     for pin in cell.inputs:
-        arc = next(arc for arc in arcs_found if arc.pin == pin)
+        arc = next((arc for arc in arcs_found if arc.pin == pin), None)
+        if arc is None:
+            raise CharacteriseError(f"{cell.name}: {pin} reaches no output, so its capacitance has no side state")
         found.append(Job(cell.name, corner.name, f"{pin}_capacitance", capacitance_deck(cell, corner, arc), 1,
                          read_capacitance(cell, corner, pin)))
     return found
@@ -699,10 +720,11 @@ def render(corner, cells, library="evwell"):
                                      trim_blocks=True, lstrip_blocks=True)
     environment.filters["number"] = number
     environment.filters["index"] = lambda row: ", ".join(number(value) for value in row)
-    size = f"{len(SLEWS_NS)}x{len(LOADS_PF)}"
+    slews, loads = delay_index()
+    size = f"{len(slews)}x{len(loads)}"
     return environment.get_template("liberty.lib.j2").render(
-        library=f"{library}_{corner.name}", kit=library == "kit", corner=corner, cells=cells, slews=SLEWS_NS,
-        loads=LOADS_PF, window=VNW_WINDOW_V, bias=bias_text(corner), rule=THREE_VIEWS_RULE,
+        library=f"{library}_{corner.name}", kit=library == "kit", corner=corner, cells=cells, slews=slews,
+        loads=loads, window=VNW_WINDOW_V, bias=bias_text(corner), rule=THREE_VIEWS_RULE,
         table_name=f"delay_{size}", power_name=f"energy_{size}", delay_pct=round(DELAY_LEVEL * 100),
         slew_pct=[round(level * 100) for level in SLEW_LEVELS])
 
@@ -751,7 +773,7 @@ def compare_cell(group, figures, path):
                 raise CharacteriseError(f"{where}: no timing from {timing['related']} when read back")
             for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 read = found.get_groups(table)[0].get_array("values")
-                if read.shape != (len(SLEWS_NS), len(output["loads"])):
+                if read.shape != (len(delay_index()[0]), len(output["loads"])):
                     raise CharacteriseError(f"{where}: {table} reads back as {read.shape[0]} x {read.shape[1]}")
                 last = found.get_groups(table)[0].get_array("index_2")[0][-1]
                 most = float(pins[output["name"]]["max_capacitance"])
@@ -768,7 +790,7 @@ def compare_cell(group, figures, path):
 def check_views(paths, root=ROOT, library="evwell"):
     """Each view exists, reads back, states its corner's VNW and holds every cell of the library."""
     known = read_corners(root)
-    names = rows.read_config(root).get("library", {}).get("cells", [])
+    names = project.read_config(root).get("library", {}).get("cells", [])
     for path in map(Path, paths):
         found = re.fullmatch(rf"{library}_(\w+)\.lib", path.name)
         if not found:
@@ -867,14 +889,15 @@ def main(argv=None):
     if args.kit and args.cells:
         parser.error("--cells and --kit go into different libraries; give one")
     try:
+        delay_index()
         if args.check:
             check_views(args.corners)
         elif args.kit:
             characterise(args.kit, args.corners, ROOT / (args.out or "build/kit"), library="kit")
         else:
-            names = args.cells or rows.read_config(ROOT).get("library", {}).get("cells", [])
+            names = args.cells or project.read_config(ROOT).get("library", {}).get("cells", [])
             characterise(names, args.corners, ROOT / (args.out or "build/lib"))
-    except (CharacteriseError, cdl.CdlError, logic.LogicError, rows.RowError) as error:
+    except (CharacteriseError, cdl.CdlError, logic.LogicError, project.ProjectError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -11,13 +11,13 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from evwell import cdl, characterise, kit, kit_table, logic, matching, rows, template
+from evwell import cdl, characterise, kit, kit_table, logic, matching, project, template
 from evwell.cdl import CdlError
 from evwell.characterise import CharacteriseError
 from evwell.kit_table import KitTableError
 from evwell.logic import LogicError
 from evwell.matching import MatchError
-from evwell.rows import RowError
+from evwell.project import ProjectError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/evwell.toml"
@@ -93,7 +93,9 @@ class Report:
 def summary(path, cell):
     """The text of the schematic's title line, '* <cell>, <summary>'."""
     path = Path(path)
-    lines = path.read_text().splitlines() if path.is_file() else []
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no schematic")
+    lines = path.read_text().splitlines()
     found = re.fullmatch(rf"\*\s*{re.escape(cell)},\s*(.+)", lines[0].strip()) if lines else None
     if not found:
         raise DatasheetError(f"{path}: the first line must read '* {cell}, <summary>'")
@@ -563,7 +565,7 @@ def write(cells, root, config, name, report, out, kit_folder):
     report = read_report(root / report, str(report))
     if report.name != name:
         raise DatasheetError(f"{report.folder}: a report of {report.name}, not of {name}")
-    pending = rows.read_pending(root / PENDING)
+    pending = project.read_pending(root / PENDING)
     found = sources(root, config, kit_folder)
     texts = {cell: sheet(cell, found, config, bench_lines(cell, config, report, pending)) for cell in cells}
     out.mkdir(parents=True, exist_ok=True)
@@ -582,14 +584,14 @@ def main(argv=None):
     parser.add_argument("--kit", default=KIT_FOLDER, help="folder of the kit cells on our characteriser")
     args = parser.parse_args(argv)
     try:
-        config = rows.read_config(ROOT, args.config)
+        config = project.read_config(ROOT, args.config)
         library = config.get("library", {}).get("cells", [])
         unknown = [cell for cell in args.cells if cell not in library]
         if unknown:
             raise DatasheetError(f"{', '.join(unknown)} not in [library] cells of {args.config}")
         report = write(args.cells or library, ROOT, config, config.get("name", Path(args.config).stem), args.report,
                        ROOT / args.out, ROOT / args.kit)
-    except (DatasheetError, KitTableError, CharacteriseError, CdlError, LogicError, RowError, MatchError,
+    except (DatasheetError, KitTableError, CharacteriseError, CdlError, LogicError, ProjectError, MatchError,
             OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 from liberty.parser import parse_liberty
 
-from evwell import rows
+from evwell import project
 
 LIMIT_PCT = 5.0
 FIGURE = "edge_match"
@@ -157,8 +157,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         views, worst = figures(args.views)
-        problems = row_problems(worst, rows.read_pending(args.pending)) if args.pending else []
-    except (MatchError, rows.RowError) as error:
+        problems = row_problems(worst, project.read_pending(args.pending)) if args.pending else []
+    except (MatchError, project.ProjectError) as error:
         print(f"matching: {error}", file=sys.stderr)
         return 1
     print(f"median of |cell_rise - cell_fall| over their mean, %, limit {LIMIT_PCT:g} %")

@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from evwell import matching
+from evwell import capacitance, characterise, matching, project
 
 KINDS = ("cell", "block", "liberty", "bench", "study", "doc", "rules", "fault")
 MISS_MARK = re.compile(r"""pytest\.mark\.miss\(\s*["']([\w.-]+)["']""")
@@ -12,39 +12,6 @@ MISS_MARK = re.compile(r"""pytest\.mark\.miss\(\s*["']([\w.-]+)["']""")
 
 class RowError(Exception):
     pass
-
-
-def read_pending(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RowError(f"{path}: no pending list")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        key, _, reason = text.partition(" ")
-        if len(reason.split()) < 3:
-            raise RowError(f"{path}:{number}: row {key} needs a reason of three words or more")
-        rows.append((key, reason.strip(), f"{path}:{number}"))
-    return rows
-
-
-def read_config(root, config="signoff/evwell.toml"):
-    path = Path(root) / config
-    if not path.is_file():
-        raise RowError(f"{path}: no signoff configuration")
-    with path.open("rb") as handle:
-        found = tomllib.load(handle)
-    for include in [found.get("include")] if isinstance(found.get("include"), str) else found.get("include", []):
-        with (Path(root) / include).open("rb") as handle:
-            part = tomllib.load(handle)
-        for key, value in part.items():
-            if isinstance(value, list):
-                found[key] = value + found.get(key, [])
-            else:
-                found.setdefault(key, value)
-    return found
 
 
 def built(kind, name, root, config):
@@ -97,8 +64,8 @@ def figure_values(report):
 def stale(root=".", pending="signoff/pending", tests="tests", report=None):
     """Every own row that disagrees with the project, as one message each."""
     root = Path(root)
-    config = read_config(root)
-    rows = read_pending(root / pending)
+    config = project.read_config(root)
+    rows = project.read_pending(root / pending)
     marks = miss_marks(root / tests)
     problems, listed_misses = [], set()
     stretch = {(spec.get("cell"), spec.get("figure")): spec for spec in config.get("spec", []) if spec.get("stretch")}
@@ -128,7 +95,7 @@ def stale(root=".", pending="signoff/pending", tests="tests", report=None):
             if len(parts) != 3:
                 problems.append(f"{where}: cannot read the row {key}")
                 continue
-            if parts[2] == matching.FIGURE:
+            if parts[2] in (matching.FIGURE, capacitance.FIGURE):
                 continue
             problems += match_problems(parts[1], parts[2], where, stretch, report or root / "build/signoff/evwell/report.json")
         else:
@@ -137,7 +104,7 @@ def stale(root=".", pending="signoff/pending", tests="tests", report=None):
     for name, path in marks.items():
         if name not in listed_misses:
             problems.append(f"{path}: the failing case {name} has no miss:{name} row")
-    return problems + edge_match_problems(root, config, rows)
+    return problems + edge_match_problems(root, config, rows) + input_capacitance_problems(root, config, rows)
 
 
 def edge_match_problems(root, config, pending_rows):
@@ -150,6 +117,20 @@ def edge_match_problems(root, config, pending_rows):
     except matching.MatchError as error:
         return [f"the {matching.FIGURE} rows: {error}"]
     return matching.row_problems(worst, pending_rows)
+
+
+def input_capacitance_problems(root, config, pending_rows):
+    """The input_capacitance rows against the committed views and the kit cells on our characteriser."""
+    views = sorted((Path(root) / "lib").glob("evwell_*.lib"))
+    if not views:
+        if config.get("library", {}).get("cells"):
+            return [f"{Path(root) / 'lib'}: no Liberty view to hold the {capacitance.FIGURE} rows against"]
+        return []
+    try:
+        worst = capacitance.figures(views, Path(root) / "build" / "kit", characterise.read_corners(root))
+    except (capacitance.CapacitanceError, characterise.CharacteriseError, project.ProjectError) as error:
+        return [f"the {capacitance.FIGURE} rows: {error}"]
+    return capacitance.row_problems(worst, pending_rows)
 
 
 def match_problems(cell, figure, where, stretch, report):
@@ -175,7 +156,7 @@ def main(argv=None):
     root = argv[0] if argv else "."
     try:
         problems = stale(root)
-    except (RowError, OSError, tomllib.TOMLDecodeError) as error:
+    except (RowError, project.ProjectError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"rows: {error}", file=sys.stderr)
         return 2
     for problem in problems:

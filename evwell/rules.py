@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from evwell import rows
+from evwell import project
 from evwell import template as tp
 from evwell.layout import DBU, LAYERS
 
@@ -28,8 +28,8 @@ class RulesError(Exception):
 
 def library_cells(config=CONFIG):
     try:
-        cells = rows.read_config(".", config).get("library", {}).get("cells", [])
-    except (rows.RowError, OSError, tomllib.TOMLDecodeError) as error:
+        cells = project.read_config(".", config).get("library", {}).get("cells", [])
+    except (project.ProjectError, OSError, tomllib.TOMLDecodeError) as error:
         raise RulesError(str(error)) from None
     if not cells:
         raise RulesError(f"{config}: [library] cells is empty")

@@ -5,12 +5,12 @@ import statistics
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from scipy import optimize
 
-from evwell import cdl, characterise, kit, ngspice
+from evwell import capacitance, cdl, characterise, kit, logic, ngspice
 from evwell import template as tp
 
 # BENCH CONDITIONS, the tt corner
@@ -25,11 +25,19 @@ PERIOD_NS = POWER_WINDOW_NS[1] - POWER_WINDOW_NS[0]
 STOP_NS = 5.0
 TIE_STOP_NS = 2.0
 
-# TABLE POINTS, positions of slew and load in the delay index, its first and last included
-TABLE_INDEX = (0, 4, 8, len(characterise.SLEWS_NS) - 1)
-TABLE_POINTS = tuple((row, column) for row in TABLE_INDEX for column in TABLE_INDEX)
+# TABLE POINTS, positions of slew and load in the delay index, its last added
+TABLE_INDEX = (0, 4, 8)
 TABLE_CORNERS = ("tt", "ss")
 TABLE_MATCH_PCT = 3.0      # below the library's 5 %, to leave room for extraction
+
+# INPUT CAPACITANCE BOUND, in every view that make lib builds, against the kit twin's extracted cell on our
+# characteriser
+CAPACITANCE_BOUND = capacitance.BOUND
+KIT_FOLDER = characterise.ROOT / "build" / "kit"
+# Our template's wiring on one input, fF: the extracted less the schematic figure of ev_inv_1 and ev_buf_2, the
+# larger of the two, from python -m evwell.sizing --wiring on 2026-12-21 (doc/sizing.md).
+TEMPLATE_WIRING_FF = {"tt": 0.448, "ss": 0.516, "tt_vnw_low": 0.431, "tt_vnw_high": 0.463, "ss_vnw_low": 0.496,
+                      "ss_vnw_high": 0.532}
 
 # COST LEVELS
 # A strong bound that fails outweighs an unmatched edge, and both outweigh power short of a factor of e**10.
@@ -78,6 +86,7 @@ class Figures:
     delays: dict              # edge of the output (rise, fall) -> s; a tie cell's recovery
     sizes: tuple = ()
     matches: dict = field(default_factory=dict)   # (corner, part, point) -> rise and fall mismatch, %
+    capacitance: dict = field(default_factory=dict)   # (corner, input) -> fF on the schematic
 
     @property
     def medians(self):
@@ -100,11 +109,30 @@ class Bounds:
     delay: float              # s, every edge
     match_pct: float          # 0 for no pull
     power: float              # W, the kit cell's, to scale the objective
+    capacitance: dict = field(default_factory=dict)   # (corner, input) -> the kit twin's extracted fF
+    wiring: dict = field(default_factory=dict)        # corner -> fF that the template adds to each input
 
 
 # COST
+def loading(figures, bounds):
+    """Each input's extracted estimate, the schematic figure plus the template's wiring, over the bound."""
+    found = {}
+    for (corner, pin), value in figures.capacitance.items():
+        if (corner, pin) not in bounds.capacitance or corner not in bounds.wiring:
+            raise SizingError(f"no capacitance bound for {pin} at {corner}")
+        found[(corner, pin)] = (value + bounds.wiring[corner]) / (CAPACITANCE_BOUND * bounds.capacitance[(corner, pin)])
+    missing = sorted(set(bounds.capacitance) - set(figures.capacitance))
+    if missing:
+        raise SizingError(f"no capacitance measured for {missing[0][1]} at {missing[0][0]}")
+    return found
+
+
 def violations(figures, bounds):
-    return {edge: delay / bounds.delay for edge, delay in figures.delays.items() if delay > bounds.delay}
+    """Each strong bound that a sizing misses, by how much: the delay of every edge, the capacitance of
+    every input."""
+    over = {edge: delay / bounds.delay for edge, delay in figures.delays.items() if delay > bounds.delay}
+    over |= {f"{pin} at {corner}": ratio for (corner, pin), ratio in loading(figures, bounds).items() if ratio > 1}
+    return over
 
 
 def unmatched(figures, bounds):
@@ -248,6 +276,12 @@ cstill y_still 0 {load_ff}f
 
 
 # TABLE POINT DECKS
+def table_points():
+    """(row, column) positions of the points in the delay index, the first and last of each axis included."""
+    slews, loads = characterise.delay_index()
+    return tuple((row, column) for row in (*TABLE_INDEX, len(slews) - 1) for column in (*TABLE_INDEX, len(loads) - 1))
+
+
 def stages(schematic, input_pin, output_pin):
     """The chain from the input to the output as (stage input net, stage output net), traced back through
     the gates of the devices on each net."""
@@ -283,8 +317,8 @@ def table_deck(cell, ports, input_pin, output_pin, nodes, corner, input_rises, d
 
     # loads, stop time and step as the characteriser sets them for a cell of this drive
     timing = characterise.Cell(cell, ports, [input_pin], [output_pin], {}, 0.0, drive, None)
-    points = [(str(number), characterise.SLEWS_NS[row], timing.loads[column])
-              for number, (row, column) in enumerate(TABLE_POINTS)]
+    slews = characterise.delay_index()[0]
+    points = [(str(number), slews[row], timing.loads[column]) for number, (row, column) in enumerate(table_points())]
     # the output's own slew, only for a rule that takes the step from it
     edges = "" if rule.edge_share is None else "".join(
         f"meas tran t_edge_{side} when v(out)={vdd * share:g} cross=1\n"
@@ -309,7 +343,7 @@ def table_matches(corner, nodes, rising, falling):
     can be negative at a slow input edge."""
     probes = [*nodes, "out"]
     found = {}
-    for number in range(len(TABLE_POINTS)):
+    for number in range(len(table_points())):
         times = [edge[(str(number),)] for edge in (rising, falling)]
         delays = [time[-1] - time[0] for time in times]
         mean = sum(delays) / 2
@@ -383,17 +417,20 @@ def bench(target, schematic, include, ports, cell):
     raise SizingError(f"unknown bench kind {target.kind}")
 
 
+def table_corners():
+    try:
+        return characterise.corners(characterise.read_corners(), TABLE_CORNERS)
+    except (characterise.CharacteriseError, OSError) as error:
+        raise SizingError(f"the table corners: {error}") from error
+
+
 def table_jobs(target, schematic, include, ports, cell, nodes, folder):
     """The table decks at every corner and input edge, keyed by corner name and whether the input rises."""
     if target.kind != "gate":
         return []
     inputs, outputs = pins(schematic)
-    try:
-        chosen = characterise.corners(characterise.read_corners(), TABLE_CORNERS)
-    except (characterise.CharacteriseError, OSError) as error:
-        raise SizingError(f"the table corners: {error}") from error
     jobs = []
-    for corner in chosen:
+    for corner in table_corners():
         for rises in (True, False):
             deck = table_deck(cell, ports, inputs[0], outputs[0], nodes, corner, rises,
                               characterise.drive_of(cell), include)
@@ -408,18 +445,22 @@ def crossings(text, returncode, log, count):
         found = characterise.values(text, "point", 1, count, log)
     except characterise.CharacteriseError as error:
         raise SizingError(str(error)) from error
-    missing = [number for number in range(len(TABLE_POINTS)) if (str(number),) not in found]
+    missing = [number for number in range(len(table_points())) if (str(number),) not in found]
     if missing:
         raise SizingError(f"no crossing times for table point {missing[0]}, see {log}")
     return found
 
 
-def run_decks(target, schematic, include, ports, cell, nodes, folder, bounds=None):
-    """The bench deck, then the table decks side by side, one ngspice process each. A sizing that misses a
-    delay bound skips its table, whose cost it cannot change, and whose slowest points may not switch in
-    their window."""
+def run_decks(target, schematic, include, ports, cell, nodes, folder, bounds=None, loads=()):
+    """The bench deck and the input capacitance runs side by side, then the table decks side by side, one
+    ngspice process each. A sizing that misses a strong bound skips its table, whose cost it cannot change,
+    and whose slowest points may not switch in their window."""
     deck, figures = bench(target, schematic, include, ports, cell)
-    result = figures(simulate(deck, Path(folder) / "bench"))
+    with ThreadPoolExecutor(max_workers=1 + len(loads)) as pool:
+        bench_run = pool.submit(simulate, deck, Path(folder) / "bench")
+        load_runs = [(job, pool.submit(characterise.run_job, job, place)) for job, place in loads]
+        result = figures(bench_run.result())
+        result.capacitance.update(pin_capacitances(load_runs))
     if bounds and violations(result, bounds):
         return result
     tables = table_jobs(target, schematic, include, ports, cell, nodes, folder)
@@ -441,19 +482,133 @@ def stage_nodes(target, schematic):
 
 
 def evaluate(target, schematic, totals, folder, bounds=None):
-    result = run_decks(target, schematic, spice_subckt(schematic, totals), schematic.ports, schematic.name,
-                       stage_nodes(target, schematic), folder, bounds)
+    subckt = spice_subckt(schematic, totals)
+    result = run_decks(target, schematic, subckt, schematic.ports, schematic.name, stage_nodes(target, schematic),
+                       folder, bounds, capacitance_jobs(target, schematic, subckt, folder))
     result.sizes = tuple(sorted(totals.items()))
     return result
 
 
 def reference(target, schematic, folder):
     """The kit cell of the same function and drive on the same benches: bounds and power scale. Its stages
-    are not timed, because its inner nets are not read from the kit's netlist."""
+    are not timed, because its inner nets are not read from the kit's netlist. Its input capacitance is its
+    extracted cell's on our characteriser."""
     include = f".include {kit_netlist()}"
     kit = run_decks(target, schematic, include, kit_ports(target.kit), target.kit, [], folder)
     slower = max(kit.delays.values())
-    return kit, Bounds(delay=target.delay_factor * slower, match_pct=target.match_pct, power=kit.power)
+    loads = kit_capacitance(target, pins(schematic)[0]) if target.kind == "gate" else {}
+    missing = sorted({corner for corner, _ in loads} - set(TEMPLATE_WIRING_FF))
+    if missing:
+        raise SizingError(f"no template wiring is measured at {missing[0]}")
+    wiring = {corner: TEMPLATE_WIRING_FF[corner] for corner, _ in loads}
+    return kit, Bounds(delay=target.delay_factor * slower, match_pct=target.match_pct, power=kit.power,
+                       capacitance=loads, wiring=wiring)
+
+
+# INPUT CAPACITANCE
+def capacitance_jobs(target, schematic, subckt, folder, root=characterise.ROOT):
+    """The characteriser's pin capacitance runs on the schematic in every view's corner, with their folders."""
+    if target.kind != "gate":
+        return []
+    inputs, outputs = pins(schematic)
+    try:
+        _, _, functions = logic.read_model(Path(root) / "cells" / f"{schematic.name}.v", schematic.name)
+    except logic.LogicError as error:
+        raise SizingError(str(error)) from error
+    netlist = Path(folder) / f"{schematic.name}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(subckt)
+    cell = characterise.Cell(schematic.name, schematic.ports, inputs, outputs, functions, 0.0,
+                             characterise.drive_of(schematic.name), netlist.resolve())
+    try:
+        known = characterise.read_corners()
+        chosen = characterise.corners(known, view_corners(known))
+        return [(job, Path(folder) / f"{corner.name}_{job.name}")
+                for corner in chosen for job in characterise.capacitance_jobs(cell, corner)]
+    except characterise.CharacteriseError as error:
+        raise SizingError(str(error)) from error
+
+
+def view_corners(known):
+    """Every corner that make lib builds a view of."""
+    return [corner["name"] for corner in known.get("corner", [])]
+
+
+def kit_capacitance(target, inputs, folder=KIT_FOLDER):
+    """The kit twin's input capacitance in the kit view of each view's process corner, fF, from make kit-lib."""
+    found = {}
+    try:
+        known = characterise.read_corners()
+    except characterise.CharacteriseError as error:
+        raise SizingError(str(error)) from error
+    for corner in view_corners(known):
+        try:
+            path = Path(folder) / f"kit_{capacitance.kit_corner(f'evwell_{corner}', known)}.lib"
+            if not path.is_file():
+                raise SizingError(f"{path}: no kit view; run make kit-lib")
+            cells = capacitance.read_view(path)[1]
+        except capacitance.CapacitanceError as error:
+            raise SizingError(str(error)) from error
+        if target.kit not in cells:
+            raise SizingError(f"{path}: no cell {target.kit}")
+        for pin in inputs:
+            if pin not in cells[target.kit]:
+                raise SizingError(f"{path}: {target.kit} has no input {pin}")
+            found[(corner, pin)] = cells[target.kit][pin] * 1e3
+    return found
+
+
+def measure_capacitance(target, schematic, folder, totals=None):
+    """Each input's capacitance on the schematic in every view's corner, fF, keyed by (corner, input)."""
+    jobs = capacitance_jobs(target, schematic, spice_subckt(schematic, totals), folder)
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        return pin_capacitances([(job, pool.submit(characterise.run_job, job, place)) for job, place in jobs])
+
+
+def pin_capacitances(runs):
+    """The mean of the rising and falling ramp's figure of each finished run, fF, keyed by (corner, input)."""
+    found = {}
+    for job, run in runs:
+        try:
+            rise, fall = run.result().result
+        except characterise.CharacteriseError as error:
+            raise SizingError(str(error)) from error
+        found[(job.corner, job.name.removesuffix("_capacitance"))] = (rise + fall) / 2 * 1e3
+    return found
+
+
+def wiring(names, folder, views=characterise.ROOT / "build" / "lib"):
+    """The template's wiring on each input of built cells: the extracted figure of make lib less the schematic
+    figure on the same characteriser deck, fF, keyed by (cell, corner, input) as (schematic, extracted)."""
+    extracted = {}
+    try:
+        names_of_views = view_corners(characterise.read_corners())
+    except characterise.CharacteriseError as error:
+        raise SizingError(str(error)) from error
+    for corner in names_of_views:
+        path = Path(views) / f"evwell_{corner}.lib"
+        try:
+            extracted[corner] = capacitance.read_view(path)[1]
+        except capacitance.CapacitanceError as error:
+            raise SizingError(f"{error}; run make lib") from error
+    found = {}
+    for name in names:
+        schematic = cdl.read(characterise.ROOT / "cells" / f"{name}.cdl", name)
+        for (corner, pin), ours in measure_capacitance(TARGETS[name], schematic, Path(folder) / name).items():
+            if pin not in extracted[corner].get(name, {}):
+                raise SizingError(f"evwell_{corner}: no input {pin} of {name}")
+            found[(name, corner, pin)] = (ours, extracted[corner][name][pin] * 1e3)
+    return found
+
+
+def wiring_report(found):
+    lines = ["| cell | corner | input | schematic (fF) | extracted (fF) | wiring (fF) |", "|---" * 6 + "|"]
+    for (name, corner, pin), (ours, extracted) in found.items():
+        lines.append(f"| {name} | {corner} | {pin} | {ours:.3f} | {extracted:.3f} | {extracted - ours:.3f} |")
+    for corner in dict.fromkeys(place for _, place, _ in found):
+        largest = max(extracted - ours for (_, place, _), (ours, extracted) in found.items() if place == corner)
+        lines.append(f"largest wiring at {corner}: {largest:.3f} fF")
+    return "\n".join(lines)
 
 
 # SEARCH
@@ -551,14 +706,25 @@ def report(target, schematic, result):
     lines.append(f"runs {result.runs}, objective calls {result.calls}, {result.seconds:.1f} s")
     lines.append(f"bound on every edge {result.bounds.delay * 1e12:.2f} ps "
                  f"({target.delay_factor:g} x {target.kit}'s slower edge)")
-    for label, found in (("kit", result.kit), ("start", result.start), ("sized", result.figures)):
+    for (corner, pin), value in result.bounds.capacitance.items():
+        lines.append(f"bound on {pin} at {corner}: schematic plus {result.bounds.wiring[corner]:.3f} fF of wiring "
+                     f"within {CAPACITANCE_BOUND:g} x {target.kit}'s extracted {value:.3f} fF")
+    # the kit cell's inputs are held to nothing, as they set the bound
+    unloaded = replace(result.bounds, capacitance={}, wiring={})
+    for label, found, bounds in (("kit", result.kit, unloaded), ("start", result.start, result.bounds),
+                                 ("sized", result.figures, result.bounds)):
         edges = ", ".join(f"{edge} {delay * 1e12:.2f} ps" for edge, delay in sorted(found.delays.items()))
         match = f", match {found.mismatch_pct:.1f} %" if len(found.delays) == 2 else ""
         lines.append(f"{label:6} power {found.power * 1e6:.4g} uW, {edges}{match}, "
-                     f"cost {cost(found, result.bounds):.4f}")
+                     f"cost {cost(found, bounds):.4f}")
         if found.medians:
             lines.append("       table medians " + ", ".join(f"{corner} {part} {pct:.2f} %"
                                                            for (corner, part), pct in found.medians.items()))
+        if found.capacitance:
+            lines.append("       input capacitance " + ", ".join(
+                f"{corner} {pin} {value:.3f} fF, {ratio:.3f} of the bound"
+                for ((corner, pin), value), ratio in zip(found.capacitance.items(),
+                                                          loading(found, result.bounds).values())))
     lines.append("sized devices:")
     lines += ["  " + line for line in device_lines(schematic, result.totals)]
     return "\n".join(lines)
@@ -570,11 +736,26 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--budget", type=int, help="objective calls; default from the cell's target")
     parser.add_argument("--out", default="build/sizing")
+    parser.add_argument("--wiring", action="store_true", help="measure the template's wiring on the built cells")
     args = parser.parse_args(argv)
+    try:
+        characterise.delay_index()
+        characterise.step_rule()
+    except characterise.CharacteriseError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    unknown = [name for name in args.cells if name not in TARGETS]
+    if unknown:
+        print(f"sizing: no target for {unknown[0]}", file=sys.stderr)
+        return 2
+    if args.wiring:
+        try:
+            print(wiring_report(wiring(args.cells, Path(args.out) / "wiring")))
+        except (cdl.CdlError, SizingError) as error:
+            print(f"sizing: {error}", file=sys.stderr)
+            return 1
+        return 0
     for name in args.cells:
-        if name not in TARGETS:
-            print(f"sizing: no target for {name}", file=sys.stderr)
-            return 2
         try:
             schematic = cdl.read(Path("cells") / f"{name}.cdl", name)
             result = size(TARGETS[name], schematic, Path(args.out) / name, args.seed, args.budget)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from evwell import rows
+from evwell import project
 
 RESULTS = Path("build/block/results/ihp-sg13g2/evwell_block/base")
 SYNTHESISED = RESULTS / "1_2_yosys.v"
@@ -42,7 +42,7 @@ def test_rows_are_all_on_our_site():
 
 
 def test_every_instance_is_a_library_cell():
-    library = set(rows.read_config(".")["library"]["cells"])
+    library = set(project.read_config(".")["library"]["cells"])
     masters = set(components(read(FINAL)).values())
     assert masters <= library, f"not ours: {sorted(masters - library)}"
 

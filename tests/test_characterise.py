@@ -2,18 +2,19 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from evwell import characterise, logic, ngspice, rows
+from evwell import characterise, logic, ngspice, project
 from evwell.characterise import Arc, CharacteriseError, Cell, Corner, Job
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = "tests/cases/characterise"
 TT = Corner("tt", "mos_tt", 1.2, 25.0)
-SMALL_GRID = {"SLEWS_NS": (0.0186, 0.0966), "LOADS_PF": (0.001, 0.0234)}
+SMALL_GRID = ((0.0186, 0.0966), (0.001, 0.0234))   # slews (ns), loads (pF)
 VIEWS = {"tt": "VNW = VDD", "ss": "VNW = VDD", "tt_vnw_low": "VNW = VDD - 0.3 V = 0.9 V",
          "tt_vnw_high": "VNW = VDD + 0.3 V = 1.5 V", "ss_vnw_low": "VNW = VDD - 0.3 V = 0.78 V",
          "ss_vnw_high": "VNW = VDD + 0.3 V = 1.38 V"}
@@ -22,8 +23,7 @@ WINDOW = "VNW must stay between VDD - 0.3 V and VDD + 0.3 V at all times, power-
 
 @pytest.fixture
 def small_grid(monkeypatch):
-    for name, values in SMALL_GRID.items():
-        monkeypatch.setattr(characterise, name, values)
+    monkeypatch.setattr(characterise, "delay_index", lambda: SMALL_GRID)
 
 
 def case_cell(name="ev_case_1", text="~A", inputs=("A",), drive=1):
@@ -39,20 +39,20 @@ def run(tmp_path, case, out=None):
 
 def supplied_for(energy_pj, cell, row, column, leakage_w, rising):
     """Energy (J) the supplies deliver at one point for an internal energy, the inverse of internal_energy."""
-    stop_s = characterise.stop_ns(cell, characterise.SLEWS_NS[row] / characterise.RAMP_SHARE, cell.loads[column]) * 1e-9
+    stop_s = characterise.stop_ns(cell, characterise.delay_index()[0][row] / characterise.RAMP_SHARE, cell.loads[column]) * 1e-9
     load_j = cell.loads[column] * 1e-12 * TT.vdd ** 2 if rising else 0.0
     return energy_pj * 1e-12 + leakage_w * stop_s + load_j, stop_s
 
 
 def energy_supplied(cell, energy_pj, rising):
     return [[supplied_for(energy_pj, cell, row, column, 50e-12, rising)[0] for column in range(len(cell.loads))]
-            for row in range(len(characterise.SLEWS_NS))]
+            for row in range(len(characterise.delay_index()[0]))]
 
 
 def finished(cell, supplied=None, capacitance=(0.002, 0.002)):
     """Jobs of an inverting one-input cell as the pool returns them: 40 and 60 pW of leakage, and 5 fJ of
     internal energy at every point unless supplied gives an edge's table."""
-    grid = [[0.05] * len(cell.loads) for _ in characterise.SLEWS_NS]
+    grid = [[0.05] * len(cell.loads) for _ in characterise.delay_index()[0]]
     results = {"leakage": [({"A": 0}, 40.0), ({"A": 1}, 60.0)], "A_capacitance": capacitance}
     for edge in ("rise", "fall"):
         energy = (supplied or {}).get(edge) or energy_supplied(cell, 0.005, edge == "rise")
@@ -64,8 +64,7 @@ def finished(cell, supplied=None, capacitance=(0.002, 0.002)):
 @pytest.fixture(scope="module")
 def schematic_library(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
-        for name, values in SMALL_GRID.items():
-            patch.setattr(characterise, name, values)
+        patch.setattr(characterise, "delay_index", lambda: SMALL_GRID)
         path, = run(tmp_path_factory.mktemp("schematic"), "schematic")
     return parse_liberty(path.read_text())
 
@@ -142,7 +141,7 @@ def test_output_off_its_rail_stops_the_cell(tmp_path):
 
 def test_unknown_corner_fails():
     with pytest.raises(CharacteriseError, match="no corner nokit"):
-        characterise.corners(rows.read_config(ROOT), ["nokit"])
+        characterise.corners(project.read_config(ROOT), ["nokit"])
 
 
 def test_run_folder_holds_ngspice_to_one_thread(tmp_path):
@@ -280,8 +279,8 @@ def test_library_without_max_capacitance_is_refused_unwritten(tmp_path, small_gr
 
 
 def test_loads_scale_with_drive(monkeypatch):
-    assert case_cell(drive=1).loads == characterise.LOADS_PF
-    monkeypatch.setattr(characterise, "LOADS_PF", characterise.KIT_LOADS_PF)
+    assert case_cell(drive=1).loads == characterise.delay_index()[1]
+    monkeypatch.setattr(characterise, "delay_index", lambda: (characterise.KIT_SLEWS_NS, characterise.KIT_LOADS_PF))
     assert case_cell(drive=4).loads == (0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2)
 
 
@@ -308,7 +307,7 @@ def test_table_of_the_wrong_size_is_refused(tmp_path):
               "rise_transition": table, "fall_transition": table, "rise_power": table, "fall_power": table}
     figures = {"name": "ev_inv_1", "area": 1.0, "footprint": "inv", "cell_leakage": 1.0, "leakage": [],
                "physical": False, "filler": False, "inputs": [],
-               "outputs": [{"name": "Y", "function": "!A", "max_capacitance": 0.3, "loads": characterise.LOADS_PF,
+               "outputs": [{"name": "Y", "function": "!A", "max_capacitance": 0.3, "loads": characterise.delay_index()[1],
                             "timings": [timing]}]}
     path = tmp_path / "evwell_tt.lib"
     with pytest.raises(CharacteriseError, match="cell_rise reads back as 2 x 2"):
@@ -363,9 +362,10 @@ def index_text(slews=characterise.KIT_SLEWS_NS, loads=characterise.KIT_LOADS_PF)
 
 
 def test_committed_index_holds_the_kit_grid(tmp_path):
-    assert characterise.read_index() == (characterise.SLEWS_NS, characterise.LOADS_PF)
-    assert set(characterise.KIT_SLEWS_NS) <= set(characterise.SLEWS_NS)
-    assert set(characterise.KIT_LOADS_PF) <= set(characterise.LOADS_PF)
+    slews, loads = characterise.delay_index()
+    assert characterise.read_index(characterise.INDEX_FILE) == (slews, loads)
+    assert set(characterise.KIT_SLEWS_NS) <= set(slews)
+    assert set(characterise.KIT_LOADS_PF) <= set(loads)
     path = tmp_path / "index.toml"
     path.write_text(index_text())
     assert characterise.read_index(path) == (characterise.KIT_SLEWS_NS, characterise.KIT_LOADS_PF)
@@ -377,13 +377,14 @@ KIT_SLEWS, KIT_LOADS = list(characterise.KIT_SLEWS_NS), list(characterise.KIT_LO
 @pytest.mark.parametrize("text, message", [
     (None, "no delay index"),
     (index_text()[:30], "cannot read the delay index"),
-    (index_text().replace("loads_pf", "load_pf"), "cannot read the delay index"),
+    (index_text().replace("loads_pf", "load_pf"), "loads_pf is None, not a list of numbers"),
+    (index_text().replace("0.0966", '"0.0966"'), "slews_ns holds '0.0966', which is not a number"),
     (index_text(loads=KIT_LOADS[:2] + KIT_LOADS[3:]), "loads_pf lacks the kit's 0.039"),
     (index_text(slews=KIT_SLEWS[:1] + [0.05] + KIT_SLEWS[2:]), "slews_ns lacks the kit's 0.0966"),
     (index_text(slews=KIT_SLEWS[:1] + KIT_SLEWS[2:3] + KIT_SLEWS[1:2] + KIT_SLEWS[3:]),
-     "slews_ns is not in strictly rising order"),
-    (index_text(loads=KIT_LOADS[:2] + KIT_LOADS[1:]), "loads_pf is not in strictly rising order"),
-], ids=["missing", "garbled", "no_loads", "kit_load_lacking", "kit_slew_lacking", "slews_unordered",
+     "slews_ns is not in strictly rising order at 0.0966"),
+    (index_text(loads=KIT_LOADS[:2] + KIT_LOADS[1:]), "loads_pf is not in strictly rising order at 0.0234"),
+], ids=["missing", "garbled", "no_loads", "slew_quoted", "kit_load_lacking", "kit_slew_lacking", "slews_unordered",
         "loads_repeated"])
 def test_bad_index_is_refused(tmp_path, text, message):
     path = tmp_path / "delay_index.toml"
@@ -391,6 +392,35 @@ def test_bad_index_is_refused(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(CharacteriseError, match=message):
         characterise.read_index(path)
+
+
+# A bad index stops each command that reads it with one line, and no import reads it.
+@pytest.fixture
+def copied(tmp_path):
+    for folder in ("evwell", "cells", "signoff"):
+        shutil.copytree(folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return tmp_path
+
+
+@pytest.mark.parametrize("command", [["evwell.characterise", "tt"], ["evwell.sizing", "ev_inv_1"],
+                                     ["evwell.studies.step"]], ids=["characterise", "sizing", "step_study"])
+@pytest.mark.parametrize("text, bad", [
+    (None, "no delay index"),
+    (index_text().replace("0.0966", '"0.0966"'), "slews_ns holds '0.0966'"),
+], ids=["missing", "garbled"])
+def test_bad_index_stops_the_command(copied, command, text, bad):
+    index = copied / "evwell" / "delay_index.toml"
+    if text is None:
+        index.unlink()
+    else:
+        index.write_text(text)
+    imported = subprocess.run([sys.executable, "-c", f"import {command[0]}"], cwd=copied, capture_output=True,
+                              text=True)
+    assert imported.returncode == 0, imported.stderr
+    done = subprocess.run([sys.executable, "-m", *command], cwd=copied, capture_output=True, text=True)
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and f"{index}: " in lines[0] and bad in lines[0], done.stderr
 
 
 # LEAKAGE AT A TRIMMED VNW
@@ -473,8 +503,9 @@ def make_lib(folder, *options):
     planned = subprocess.run([*command, "--dry-run"], cwd=ROOT, capture_output=True, text=True, env=env)
     assert planned.returncode == 0, planned.stderr
     steps = planned.stdout.splitlines()
-    checks = len(steps) == 2 and " --check " in steps[0] and " -m evwell.matching " in steps[1]
-    assert checks, f"make would do more than the two checks:\n{planned.stdout}"
+    checks = (len(steps) == 3 and " --check " in steps[0] and " -m evwell.matching " in steps[1]
+              and " -m evwell.capacitance " in steps[2])
+    assert checks, f"make would do more than the three checks:\n{planned.stdout}"
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
 
 
@@ -513,7 +544,7 @@ def test_committed_library_holds_every_cell(corner):
     text = (ROOT / "lib" / f"evwell_{corner}.lib").read_text()
     library = parse_liberty(text)
     names = [group.args[0] for group in library.get_groups("cell")]
-    assert names == rows.read_config(ROOT)["library"]["cells"]
+    assert names == project.read_config(ROOT)["library"]["cells"]
     assert "VDD - 0.3 V and VDD + 0.3 V" in text
 
 
@@ -547,7 +578,7 @@ def test_committed_max_capacitance_is_the_last_load_of_each_table(corner):
 def test_verilog_delays_are_the_tt_table_point():
     """The point the Verilog names, 96.6 ps and the kit grid's second load times the drive."""
     library = parse_liberty((ROOT / "lib" / "evwell_tt.lib").read_text())
-    column = characterise.LOADS_PF.index(characterise.KIT_LOADS_PF[1])
+    column = characterise.delay_index()[1].index(characterise.KIT_LOADS_PF[1])
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 from liberty.parser import parse_liberty
 
-from evwell import characterise, datasheet, matching, rows, template
+from evwell import characterise, datasheet, matching, project, template
 from evwell.characterise import CharacteriseError
 from evwell.datasheet import DatasheetError
 from evwell.kit_table import KitTableError
@@ -14,13 +14,13 @@ from evwell.kit_table import KitTableError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
 KIT = ROOT / "build" / "kit"
-CELLS = rows.read_config(ROOT)["library"]["cells"]
+CELLS = project.read_config(ROOT)["library"]["cells"]
 BENCH = "## Testbench figures"
 
 
 @pytest.fixture(scope="module")
 def config():
-    return rows.read_config(ROOT)
+    return project.read_config(ROOT)
 
 
 @pytest.fixture(scope="module")
@@ -291,6 +291,11 @@ def test_schematic_without_title_line_fails(tmp_path):
     with pytest.raises(DatasheetError, match="the first line must read"):
         datasheet.summary(path, "ev_inv_1")
     assert datasheet.summary(ROOT / "cells" / "ev_tiehi.cdl", "ev_tiehi") == "L_HI = 1"
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(DatasheetError, match=r"ev_inv_1\.cdl: no schematic"):
+        datasheet.summary(tmp_path / "ev_inv_1.cdl", "ev_inv_1")
 
 
 @pytest.mark.parametrize("off,ok", [(0.5e-6, True), (1.5e-6, False), (-1.5e-6, False)])

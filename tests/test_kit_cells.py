@@ -65,8 +65,7 @@ def test_kit_delay_against_a_plain_transient(tmp_path):
 
 # KIT CELLS AS THE KIT SHIPS THEM
 def test_kit_cell_run_on_a_small_grid(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "SLEWS_NS", (0.0186, 0.0966))
-    monkeypatch.setattr(characterise, "LOADS_PF", (0.001, 0.0234))
+    monkeypatch.setattr(characterise, "delay_index", lambda: ((0.0186, 0.0966), (0.001, 0.0234)))
     built(NETLIST)
     path, = characterise.characterise(["sg13g2_inv_1"], ["tt"], tmp_path / "kit", run_folder=tmp_path / "run",
                                       library="kit")

@@ -177,3 +177,9 @@ def test_report_columns_are_the_three_libraries(report_tt, cell, kit_cell, load)
 def test_unknown_corner_fails():
     with pytest.raises(KitTableError, match="no kit Liberty for corner nokit"):
         kit_table.report(["nokit"], ROOT / "lib", ROOT / "build" / "kit")
+
+
+# COMMAND LINE
+def test_command_reads_the_project_folders_by_default(report_tt, capsys):
+    assert kit_table.main(["tt"]) == 0
+    assert capsys.readouterr().out.splitlines() == report_tt

@@ -53,6 +53,11 @@ def test_project_models():
     assert logic.read_model(ROOT / "cells" / "ev_fill_1.v", "ev_fill_1") == ([], [], {})
 
 
+def test_model_path_as_text():
+    inputs, outputs, functions = logic.read_model(str(ROOT / "cells" / "ev_inv_1.v"), "ev_inv_1")
+    assert (inputs, outputs, logic.liberty(functions["Y"])) == (["A"], ["Y"], "!A")
+
+
 def test_specify_and_directives_are_skipped(tmp_path):
     path = tmp_path / "ev_case_1.v"
     path.write_text("`timescale 1ns/1ps\nmodule ev_case_1 (A, Y);\n  input A;\n  output Y;\n  assign Y = A;\n"

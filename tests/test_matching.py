@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from evwell import matching, rows
+from evwell import matching, project, rows
 
 CASES = Path("tests/cases/matching")
 ROW = "match:ev_case_1:edge_match       edges {pct} at {view}, past the library's limit\n"
@@ -136,7 +136,7 @@ def test_project_rows_follow_the_committed_views(tmp_path):
     end = text.index(");", start)
     scaled = re.sub(r"\d+\.\d+", lambda found: f"{float(found.group()) * 1.3:.6f}", text[start:end])
     path.write_text(text[:start] + scaled + text[end:])
-    problems = rows.edge_match_problems(root, rows.read_config(root), rows.read_pending(root / "signoff/pending"))
+    problems = rows.edge_match_problems(root, project.read_config(root), project.read_pending(root / "signoff/pending"))
     assert len(problems) == 1 and problems[0].endswith("match:ev_inv_1:edge_match must give 28.1 % at evwell_tt"), \
         problems
 
@@ -144,5 +144,5 @@ def test_project_rows_follow_the_committed_views(tmp_path):
 def test_project_without_views_fails(tmp_path):
     root = tmp_path / "project"
     shutil.copytree("signoff", root / "signoff")
-    problems = rows.edge_match_problems(root, rows.read_config(root), [])
+    problems = rows.edge_match_problems(root, project.read_config(root), [])
     assert problems == [f"{root / 'lib'}: no Liberty view to hold the edge_match rows against"]

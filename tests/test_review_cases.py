@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from evwell.rows import read_config
+from evwell.project import read_config
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
 ALPHA = 1.3   # alpha-power law exponent of a 130 nm device

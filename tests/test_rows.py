@@ -4,19 +4,19 @@ from pathlib import Path
 
 import pytest
 
-from evwell import rows
+from evwell import project, rows
 
 CASES = Path("tests/cases/rows")
 
 
 def copy_pending(tmp_path, extra, keep="all"):
-    """extra after the project's pending rows: all of them, only the edge_match rows that the committed views
+    """extra after the project's pending rows: all of them, only the match rows that the committed views
     need, or none."""
-    assert keep in ("all", "edge_match", "none")
+    assert keep in ("all", "views", "none")
     text = Path("signoff/pending").read_text()
-    if keep == "edge_match":
+    if keep == "views":
         text = "".join(line + "\n" for line in text.splitlines()
-                       if line.startswith("match:") and ":edge_match " in line)
+                       if line.startswith("match:") and (":edge_match " in line or ":input_capacitance " in line))
     elif keep == "none":
         text = ""
     path = tmp_path / "pending"
@@ -34,7 +34,9 @@ def built_root(tmp_path):
     root = tmp_path / "project"
     for folder in ("signoff", "rules", "doc", "lib"):
         shutil.copytree(folder, root / folder)
-    if "routed" not in rows.read_config(root):
+    (root / "build").mkdir()
+    (root / "build" / "kit").symlink_to(Path("build/kit").resolve())
+    if "routed" not in project.read_config(root):
         with (root / "signoff" / "evwell.toml").open("a") as config:
             config.write((CASES / "routed.toml").read_text())
     (root / "doc" / "cells").mkdir(exist_ok=True)
@@ -48,7 +50,7 @@ STALE = [line for line in (CASES / "stale_row").read_text().splitlines() if line
 @pytest.mark.parametrize("row", STALE, ids=[row.split()[0] for row in STALE])
 def test_planted_stale_row_fails(tmp_path, built_root, row):
     key = row.split()[0]
-    pending = copy_pending(tmp_path, row + "\n", keep="edge_match")
+    pending = copy_pending(tmp_path, row + "\n", keep="views")
     problems = rows.stale(built_root, pending=pending, tests=CASES / "unmarked")
     last = len(pending.read_text().splitlines())
     assert problems == [f"{pending}:{last}: {key} names a {key.split(':')[2]} that is built"]
@@ -68,7 +70,7 @@ def test_row_stands_in_an_empty_project(tmp_path, row):
 
 
 def test_failing_case_without_row_fails(tmp_path):
-    pending = copy_pending(tmp_path, "", keep="edge_match")
+    pending = copy_pending(tmp_path, "", keep="views")
     problems = rows.stale(".", pending=pending, tests=CASES / "marked")
     assert problems == ["tests/cases/rows/marked/case_marked.py: the failing case listed_case has no miss:listed_case row"]
 
@@ -80,7 +82,7 @@ def test_miss_row_without_case_fails(tmp_path):
 
 
 def test_miss_row_with_case_passes(tmp_path):
-    pending = copy_pending(tmp_path, "miss:listed_case                a case kept in the suite\n", keep="edge_match")
+    pending = copy_pending(tmp_path, "miss:listed_case                a case kept in the suite\n", keep="views")
     assert rows.stale(".", pending=pending, tests=CASES / "marked") == []
 
 
@@ -93,12 +95,12 @@ def test_garbled_row_fails(tmp_path, row):
 
 def test_short_reason_fails(tmp_path):
     pending = copy_pending(tmp_path, "todo:0.1:cell:ev_inv_9          two words\n")
-    with pytest.raises(rows.RowError, match="three words or more"):
+    with pytest.raises(project.ProjectError, match="three words or more"):
         rows.stale(".", pending=pending)
 
 
 def test_missing_pending_list_fails(tmp_path):
-    with pytest.raises(rows.RowError, match="no pending list"):
+    with pytest.raises(project.ProjectError, match="no pending list"):
         rows.stale(".", pending=tmp_path / "none")
 
 
@@ -125,7 +127,7 @@ def test_match_row_reads_a_signoff_report():
 
 
 def rows_stretch():
-    config = rows.read_config(".")
+    config = project.read_config(".")
     return {(spec.get("cell"), spec.get("figure")): spec for spec in config["spec"] if spec.get("stretch")}
 
 
@@ -144,5 +146,5 @@ def test_match_row_without_report_fails(tmp_path):
 
 
 def test_missing_configuration_fails(tmp_path):
-    with pytest.raises(rows.RowError, match="no signoff configuration"):
+    with pytest.raises(project.ProjectError, match="no signoff configuration"):
         rows.stale(tmp_path)

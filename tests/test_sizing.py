@@ -11,6 +11,12 @@ from evwell.sizing import Bounds, Figures, SizingError
 
 CASES = Path("tests/cases/sizing")
 BOUNDS = Bounds(delay=70e-12, match_pct=5.0, power=5e-6)
+# A twin of 3 fF at 1.3 times allows 3.9 fF extracted, so with 0.3 fF of wiring the schematic may take 3.6 fF.
+LOADED = Bounds(delay=70e-12, match_pct=5.0, power=5e-6, capacitance={("tt", "A"): 3.0, ("ss", "A"): 3.0},
+                wiring={"tt": 0.3, "ss": 0.3})
+VIEWS = ("tt", "ss", "tt_vnw_low", "tt_vnw_high", "ss_vnw_low", "ss_vnw_high")
+EVERY_VIEW = Bounds(delay=70e-12, match_pct=5.0, power=5e-6, capacitance={(view, "A"): 3.0 for view in VIEWS},
+                    wiring={view: 0.3 for view in VIEWS})
 
 
 def figures(power, rise, fall):
@@ -124,11 +130,107 @@ def test_median_over_the_points(order):
 
 
 def test_table_points_hold_the_index_corners():
-    rows = {row for row, _ in sizing.TABLE_POINTS}
-    columns = {column for _, column in sizing.TABLE_POINTS}
-    last = len(characterise.SLEWS_NS) - 1
-    assert {0, last} <= rows and {0, last} <= columns
-    assert len(sizing.TABLE_POINTS) == len(rows) * len(columns)
+    points = sizing.table_points()
+    rows = {row for row, _ in points}
+    columns = {column for _, column in points}
+    slews, loads = characterise.delay_index()
+    assert {0, len(slews) - 1} <= rows and {0, len(loads) - 1} <= columns
+    assert len(points) == len(rows) * len(columns)
+
+
+# INPUT CAPACITANCE BOUND
+def loaded(power, tt_ff, ss_ff=3.0):
+    found = figures(power, 60e-12, 60e-12)
+    found.capacitance = {("tt", "A"): tt_ff, ("ss", "A"): ss_ff}
+    return found
+
+
+@pytest.mark.parametrize("tt_ff, misses", [(3.605, True), (3.595, False)])
+def test_input_capacitance_just_past_and_under_the_bound(tt_ff, misses):
+    found = loaded(5e-6, tt_ff)
+    assert sizing.loading(found, LOADED)[("tt", "A")] == pytest.approx((tt_ff + 0.3) / 3.9, rel=1e-12)
+    assert bool(sizing.violations(found, LOADED)) == misses
+    assert (sizing.cost(found, LOADED) >= sizing.STRONG) == misses
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_loaded_input_loses_to_a_costlier_sizing_within_the_bound(order):
+    heavy, light = loaded(4e-6, 3.7), loaded(6e-6, 3.5)
+    pair = (heavy, light) if order == 0 else (light, heavy)
+    assert sizing.best(pair, LOADED) is light
+
+
+def test_input_bound_is_held_at_every_corner():
+    found = loaded(5e-6, 3.0, ss_ff=3.61)
+    assert list(sizing.violations(found, LOADED)) == ["A at ss"]
+
+
+def test_missing_pin_capacitance_is_an_error():
+    found = loaded(5e-6, 3.0)
+    del found.capacitance[("ss", "A")]
+    with pytest.raises(SizingError, match="no capacitance measured for A at ss"):
+        sizing.cost(found, LOADED)
+    with pytest.raises(SizingError, match="no capacitance bound for A at tt"):
+        sizing.cost(loaded(5e-6, 3.0), BOUNDS)
+
+
+def test_kit_twin_capacitance_from_make_kit_lib():
+    found = sizing.kit_capacitance(sizing.TARGETS["ev_buf_2"], ["A"])
+    assert set(found) == {(view, "A") for view in VIEWS}
+    for view in VIEWS:
+        library = parse_liberty(Path(f"build/kit/kit_{view[:2]}.lib").read_text())
+        cell = next(group for group in library.get_groups("cell") if group.args[0] == "sg13g2_buf_2")
+        pin = next(group for group in cell.get_groups("pin") if group.args[0] == "A")
+        assert found[(view, "A")] == pytest.approx(float(pin["capacitance"]) * 1e3, rel=1e-12)
+
+
+@pytest.mark.parametrize("case, inputs, message", [
+    (None, ["A"], "no kit view; run make kit-lib"),
+    ("no_twin", ["A"], "no cell sg13g2_buf_2"),
+    ("no_pin", ["A", "B"], "sg13g2_buf_2 has no input B"),
+])
+def test_missing_kit_twin_is_an_error(tmp_path, case, inputs, message):
+    if case:
+        text = Path("build/kit/kit_tt.lib").read_text()
+        if case == "no_twin":
+            text = text.replace("cell (sg13g2_buf_2)", "cell (sg13g2_other_2)")
+        for corner in sizing.TABLE_CORNERS:
+            (tmp_path / f"kit_{corner}.lib").write_text(text)
+    with pytest.raises(SizingError, match=message):
+        sizing.kit_capacitance(sizing.TARGETS["ev_buf_2"], inputs, tmp_path)
+
+
+# The sizer's estimate, the schematic on the characteriser's deck plus the template's wiring, against the
+# characteriser's figure for the extracted cell in every committed view. The wiring is 7 to 15 % of the
+# figure, so an estimate without it falls below the extracted cell, and the estimate may never do so. The
+# wiring is ev_buf_2's larger one, so ev_inv_1's estimate lies up to 5 % high, and twice the wiring would
+# put either cell 14 % or more high.
+@pytest.mark.parametrize("name", ["ev_inv_1", "ev_buf_2"])
+def test_sizer_estimate_against_the_extracted_cell(tmp_path, name):
+    schematic = cdl.read(f"cells/{name}.cdl", name)
+    found = sizing.measure_capacitance(sizing.TARGETS[name], schematic, tmp_path)
+    assert set(found) == {(view, "A") for view in VIEWS}
+    for corner in VIEWS:
+        library = parse_liberty(Path(f"lib/evwell_{corner}.lib").read_text())
+        cell = next(group for group in library.get_groups("cell") if group.args[0] == name)
+        extracted = float(next(group for group in cell.get_groups("pin") if group.args[0] == "A")["capacitance"]) * 1e3
+        estimate = found[(corner, "A")] + sizing.TEMPLATE_WIRING_FF[corner]
+        assert extracted * (1 - 1e-3) <= estimate <= extracted * 1.1, corner
+
+
+def test_wiring_is_the_largest_measured_on_the_inverter_and_buffer(tmp_path):
+    found = sizing.wiring(["ev_inv_1", "ev_buf_2"], tmp_path)
+    assert set(sizing.TEMPLATE_WIRING_FF) == set(VIEWS)
+    for corner in VIEWS:
+        largest = max(extracted - ours for (_, place, _), (ours, extracted) in found.items() if place == corner)
+        assert sizing.TEMPLATE_WIRING_FF[corner] == pytest.approx(largest, abs=0.002)
+
+
+def test_evaluate_measures_every_input_in_every_view(tmp_path):
+    schematic = cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")
+    found = sizing.evaluate(sizing.TARGETS["ev_inv_1"], schematic, {"MN1": 0.6, "MP1": 1.085}, tmp_path, EVERY_VIEW)
+    assert set(found.capacitance) == {(view, "A") for view in VIEWS}
+    assert all(2.5 < value < 4.5 for value in found.capacitance.values())
 
 
 # STAGES
@@ -148,25 +250,25 @@ def test_stage_driven_from_two_nets_is_an_error():
 # Crossing times in, n1, out after the rising and the falling input: the output's delays are 100 and 90 ps,
 # the first stage's 30 and 40 ps and the second's 70 and 50 ps.
 def test_stage_mismatch_is_over_the_output_delay():
-    rising = {(str(number),): [0.0, 30e-12, 100e-12] for number in range(len(sizing.TABLE_POINTS))}
-    falling = {(str(number),): [0.0, 40e-12, 90e-12] for number in range(len(sizing.TABLE_POINTS))}
+    rising = {(str(number),): [0.0, 30e-12, 100e-12] for number in range(len(sizing.table_points()))}
+    falling = {(str(number),): [0.0, 40e-12, 90e-12] for number in range(len(sizing.table_points()))}
     found = sizing.table_matches("tt", ["n1"], rising, falling)
     assert found[("tt", "out", 0)] == pytest.approx(100 * 10 / 95)
     assert found[("tt", "stage n1", 0)] == pytest.approx(100 * 10 / 95)
     assert found[("tt", "stage out", 0)] == pytest.approx(100 * 20 / 95)
-    assert len(found) == 3 * len(sizing.TABLE_POINTS)
+    assert len(found) == 3 * len(sizing.table_points())
 
 
 def test_output_delays_without_positive_mean_are_an_error():
-    rising = {(str(number),): [0.0, 10e-12] for number in range(len(sizing.TABLE_POINTS))}
-    falling = {(str(number),): [0.0, -20e-12] for number in range(len(sizing.TABLE_POINTS))}
+    rising = {(str(number),): [0.0, 10e-12] for number in range(len(sizing.table_points()))}
+    falling = {(str(number),): [0.0, -20e-12] for number in range(len(sizing.table_points()))}
     with pytest.raises(SizingError, match="no positive mean"):
         sizing.table_matches("ss", [], rising, falling)
 
 
 def test_missing_table_point_is_an_error(tmp_path):
-    text = "".join(f"point {number} 1e-10 2e-10\n" for number in range(len(sizing.TABLE_POINTS) - 1))
-    with pytest.raises(SizingError, match=f"no crossing times for table point {len(sizing.TABLE_POINTS) - 1}"):
+    text = "".join(f"point {number} 1e-10 2e-10\n" for number in range(len(sizing.table_points()) - 1))
+    with pytest.raises(SizingError, match=f"no crossing times for table point {len(sizing.table_points()) - 1}"):
         sizing.crossings(text, 0, tmp_path / "log", 2)
 
 
@@ -180,9 +282,8 @@ def test_table_needs_no_run_past_the_delay_bound(tmp_path, monkeypatch):
     """A sizing that misses the delay bound runs its bench alone."""
     schematic = cdl.read("cells/ev_inv_1.cdl", "ev_inv_1")
     monkeypatch.setattr(sizing, "table_jobs", lambda *args: pytest.fail("the table ran"))
-    slow = sizing.evaluate(sizing.TARGETS["ev_inv_1"], schematic, {"MN1": 0.15, "MP1": 0.15}, tmp_path,
-                           Bounds(delay=70e-12, match_pct=5.0, power=5e-6))
-    assert sizing.violations(slow, BOUNDS) and slow.matches == {}
+    slow = sizing.evaluate(sizing.TARGETS["ev_inv_1"], schematic, {"MN1": 0.15, "MP1": 0.15}, tmp_path, EVERY_VIEW)
+    assert sizing.violations(slow, EVERY_VIEW) and slow.matches == {}
 
 
 # SECOND SIMULATION OF A TABLE POINT
@@ -196,7 +297,7 @@ def test_table_point_against_the_characteriser(tmp_path):
     corner = characterise.corners(characterise.read_corners(), ["tt"])[0]
     cell = characterise.Cell("ev_inv_1", schematic.ports, ["A"], ["Y"], {}, 1.0, 1, netlist)
     arc = characterise.Arc("A", "Y", {}, False)
-    numbers = [0, len(sizing.TABLE_POINTS) - 1]
+    numbers = [0, len(sizing.table_points()) - 1]
     ours = {}
     for rises in (True, False):
         deck = sizing.table_deck("ev_inv_1", schematic.ports, "A", "Y", [], corner, rises, 1,
@@ -205,8 +306,9 @@ def test_table_point_against_the_characteriser(tmp_path):
         for number, (t_in, t_out) in sizing.crossings(text, returncode, log, 2).items():
             ours[("fall" if rises else "rise", int(number[0]))] = (t_out - t_in) * 1e9
     for edge in ("rise", "fall"):
-        points = [(str(number), characterise.SLEWS_NS[sizing.TABLE_POINTS[number][0]],
-                   characterise.LOADS_PF[sizing.TABLE_POINTS[number][1]]) for number in numbers]
+        slews, loads = characterise.delay_index()
+        points = [(str(number), slews[sizing.table_points()[number][0]], loads[sizing.table_points()[number][1]])
+                  for number in numbers]
         deck = characterise.table_deck(cell, corner, arc, edge, points)
         text, returncode, log = ngspice.run(deck, tmp_path / f"theirs_{edge}", SizingError)
         assert returncode == 0, log

@@ -228,8 +228,8 @@ def slowest(folder):
     output slew (ns) of the slew before it."""
     assert NETLIST.is_file(), f"{NETLIST}: run make extract first"
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterise, "SLEWS_NS", characterise.SLEWS_NS[-2:])
-        patch.setattr(characterise, "LOADS_PF", characterise.LOADS_PF[:2])
+        slews, loads = characterise.delay_index()
+        patch.setattr(characterise, "delay_index", lambda: (slews[-2:], loads[:2]))
         path, = characterise.characterise(["ev_buf_2"], ["tt"], folder / "lib", run_folder=folder / "run", pool=2)
         library = parse_liberty(path.read_text())
     cell = next(group for group in library.get_groups("cell") if group.args[0] == "ev_buf_2")
@@ -251,13 +251,13 @@ def plain_transient(folder, edge, step_s):
     found = re.search(r"^\.subckt\s+ev_buf_2\s+(.*)$", NETLIST.read_text(), re.M | re.I)
     assert found, f"{NETLIST}: no .subckt ev_buf_2"
     nets = {"A": "a", "X": "x", "VDD": "vdd", "VNW": "vdd", "VSS": "0"}
-    vdd, ramp = TT.vdd, characterise.SLEWS_NS[-1] / 0.6
+    vdd, ramp = TT.vdd, characterise.delay_index()[0][-1] / 0.6
     begin, end = (0, vdd) if edge == "rise" else (vdd, 0)
     low, high = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
     deck = (f"* ev_buf_2 {edge}, slowest slew, least load\n.lib cornerMOSlv.lib mos_tt\n.include {NETLIST}\n"
             f".temp 25\nvvdd vdd 0 {vdd}\nva a 0 pwl(0 {begin} 0.1n {begin} {0.1 + ramp:.6f}n {end})\n"
             f"xdut {' '.join(nets[port] for port in found.group(1).split())} ev_buf_2\n"
-            f"cload x 0 {characterise.LOADS_PF[0]}p\n"
+            f"cload x 0 {characterise.delay_index()[1][0]}p\n"
             f".tran {step_s:.6e} {0.1 + ramp + 1.0:.6f}n 0 {step_s:.6e}\n"
             f".meas tran delay trig v(a) val={vdd / 2:g} {edge}=1 targ v(x) val={vdd / 2:g} {edge}=1\n"
             f".meas tran slew trig v(x) val={low:g} {edge}=1 targ v(x) val={high:g} {edge}=1\n.end\n")
@@ -282,11 +282,11 @@ def test_slowest_point_against_a_plain_transient(slowest_point, edge):
 def test_slowest_point_takes_the_rules_step(slowest_point, edge):
     found, _ = slowest_point
     rule = characterise.read_step_rule()
-    ramp_ns = characterise.SLEWS_NS[-1] / 0.6
-    largest = characterise.LOADS_PF[1] * characterise.drive_of("ev_buf_2")
+    ramp_ns = characterise.delay_index()[0][-1] / 0.6
+    largest = characterise.delay_index()[1][1] * characterise.drive_of("ev_buf_2")
     limits = [rule.most_ps]
     if rule.span_ps is not None:
-        limits.append(rule.span_ps * (ramp_ns + characterise.TAIL_NS * characterise.LOADS_PF[0] / largest))
+        limits.append(rule.span_ps * (ramp_ns + characterise.TAIL_NS * characterise.delay_index()[1][0] / largest))
     if rule.ramp_share is not None:
         limits.append(rule.ramp_share * ramp_ns * 1e3)
     if rule.edge_share is not None:
@@ -323,8 +323,8 @@ def plain_capacitance(folder):
 def test_pin_capacitance_against_a_plain_transient(tmp_path):
     assert INVERTER.is_file(), f"{INVERTER}: run make extract first"
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterise, "SLEWS_NS", characterise.SLEWS_NS[:1])
-        patch.setattr(characterise, "LOADS_PF", characterise.LOADS_PF[:1])
+        slews, loads = characterise.delay_index()
+        patch.setattr(characterise, "delay_index", lambda: (slews[:1], loads[:1]))
         path, = characterise.characterise(["ev_inv_1"], ["ss"], tmp_path / "lib", run_folder=tmp_path / "run", pool=2)
     cell = next(group for group in parse_liberty(path.read_text()).get_groups("cell") if group.args[0] == "ev_inv_1")
     pin = next(group for group in cell.get_groups("pin") if group.args[0] == "A")

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import RegularGridInterpolator
 
-from evwell import kit_table, rows, thesis
+from evwell import kit_table, project, thesis
 
 CASES = Path("tests/cases/thesis")
 EXTRACTED = Path("build/extracted")
@@ -19,7 +19,7 @@ FREQUENCY = 10e6
 
 
 def spec_row(name):
-    return next(spec for spec in rows.read_config(".")["spec"] if spec["name"] == name)
+    return next(spec for spec in project.read_config(".")["spec"] if spec["name"] == name)
 
 
 @pytest.fixture(scope="module")

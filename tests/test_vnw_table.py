@@ -20,7 +20,7 @@ def test_rising_delay_moves_with_the_trim():
 def test_point_is_taken_by_value():
     load = round(0.0234 * 2, 6)
     value = vnw_views.delay_at(LIB / "evwell_ss.lib", "ev_buf_2", "cell_rise", 0.0966, load)
-    assert value == pytest.approx(0.208, abs=0.002)
+    assert value == pytest.approx(0.235, abs=0.002)
 
 
 def test_missing_view_fails(tmp_path):

@@ -18,7 +18,7 @@ TEMP = 125
 TRIM = 0.3
 SLEW_NS = 0.0966           # 20-80 %, an inner point of the kit's grid
 LOAD_PF = 0.0234
-SMALL_INDEX = {"SLEWS_NS": (0.0186, SLEW_NS), "LOADS_PF": (0.001, LOAD_PF)}
+SMALL_INDEX = ((0.0186, SLEW_NS), (0.001, LOAD_PF))
 TOLERANCE = 0.05
 
 
@@ -79,8 +79,7 @@ def plain(tmp_path_factory):
 def fresh(tmp_path_factory):
     folder = tmp_path_factory.mktemp("fresh")
     with pytest.MonkeyPatch.context() as patch:
-        for name, values in SMALL_INDEX.items():
-            patch.setattr(characterise, name, values)
+        patch.setattr(characterise, "delay_index", lambda: SMALL_INDEX)
         written = characterise.characterise(["ev_inv_1"], ["ss", "ss_vnw_high"], folder / "lib",
                                             run_folder=folder / "run", pool=2)
     return {re.sub(r"^evwell_", "", path.stem): path for path in written}

@@ -45,8 +45,9 @@ def draw(schematic, generated):
 
     # INTERNAL NET ALONG BOTH PAD BANDS
     # The first stage's output strap already joins the halves, so the second stage needs no input strap.
-    for band, pad in zip((STACK.npad, STACK.ppad), two["pads"]):
-        cell.rect("Metal1", one["reach"], band.bottom, pad[2], band.top)
+    # Both bands run to the far edge of the second stage's gate column, which its two pads share.
+    for band in (STACK.npad, STACK.ppad):
+        cell.rect("Metal1", one["reach"], band.bottom, two["input"][2], band.top)
     inv.check_edges(cell)
 
     crossings = {side: one["crossings"][side] + two["crossings"][side] for side in one["crossings"]}

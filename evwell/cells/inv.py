@@ -81,7 +81,6 @@ def _pad_wiring(cell, n, p, own_input):
     if own_input:
         middle.insert(0, (a_left, a_right))
     return {
-        "pads": (n["pad"], p["pad"]),
         "input": (a_left, n["pad"][1], a_right, p["pad"][3]),
         "output": (y_left, n_drain[1], y_right, p_drain[3]),
         "reach": y_left,
@@ -126,7 +125,6 @@ def _bar_wiring(cell, n, p, own_input):
     if own_input:
         middle.insert(0, (input_strap[0], input_strap[2]))
     return {
-        "pads": (n_pad, p_pad),
         "input": input_strap,
         "output": output,
         "reach": n_drains[0][0],

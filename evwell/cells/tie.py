@@ -74,7 +74,8 @@ def draw(schematic, generated):
     lt.draw_template(cell, {"ptap_high": [crossing], "ntap_low": [crossing], "ntap_high": vdd_straps})
 
     # PINS
-    cell.pin(output, "Metal1", *strap, whole_net=True)
+    # The strap holds all of the output's Metal1, so the pin needs no whole-net search.
+    cell.pin(output, "Metal1", *strap)
     return cell
 
 

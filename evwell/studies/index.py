@@ -4,7 +4,7 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from evwell import characterise, rows
+from evwell import characterise, project
 from evwell.characterise import CharacteriseError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -205,7 +205,7 @@ def main(argv=None):
     began = time.monotonic()
     try:
         result = study(workers=args.workers)
-    except (CharacteriseError, rows.RowError) as error:
+    except (CharacteriseError, project.ProjectError) as error:
         print(f"index study: {error}", file=sys.stderr)
         return 1
     when = datetime.now(timezone.utc).strftime("%Y-%m-%d")

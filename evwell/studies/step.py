@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from evwell import characterise, rows
+from evwell import characterise, project
 from evwell.characterise import CharacteriseError, Job, StepRule
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -257,8 +257,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     began = time.monotonic()
     try:
+        characterise.delay_index()
         result = study(workers=args.workers)
-    except (CharacteriseError, StudyError, rows.RowError) as error:
+    except (CharacteriseError, StudyError, project.ProjectError) as error:
         print(f"step study: {error}", file=sys.stderr)
         return 1
     when = datetime.now(timezone.utc).strftime("%Y-%m-%d")

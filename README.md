@@ -17,12 +17,12 @@ make test     # runs the tests
 |---|---|---|
 | `make cells` | GDS and LEF of every cell under `build/` | CDL schematics, generator |
 | `make extract` | `signoff extract`, netlists under `build/extracted/` | GDS |
-| `make lib` | Liberty in `build/lib/` at tt and ss, each at VNW = VDD and VDD ∓ 0.3 V, then a check of all six views and of their edge matching against the `match:` rows of `signoff/pending` (`doc/characterisation.md`) | extracted netlists, Verilog models, committed LEF, `evwell/delay_index.toml` |
+| `make lib` | Liberty in `build/lib/` at tt and ss, each at VNW = VDD and VDD ∓ 0.3 V, then a check of all six views, of their edge matching and of every input's capacitance against 1.3 times the kit cell's, both against the `match:` rows of `signoff/pending` (`doc/characterisation.md`) | extracted netlists, Verilog models, committed LEF, `evwell/delay_index.toml`, the kit cells on our characteriser |
 | `make block` | the routed block, ORFS on our copy of the kit's platform, under `build/block/` (`doc/block.md`) | GDS, LEF, Liberty, `block/` |
 | `make rules` | our own rule deck on the cells and their rows (`doc/rules.md`) | GDS |
 | `make kit-lib` | the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 on our characteriser, in `build/kit/` | the kit cells' netlists from `signoff extract` |
 | `make kit-table` | prints the comparison with the kit of `doc/characterisation.md` | committed and kit-cell Liberty, the kit's Liberty |
-| `make size CELL=ev_inv_1` | sizes one cell and prints its CDL device lines; not part of CI | schematic benches at tt and ss |
+| `make size CELL=ev_inv_1` | sizes one cell and prints its CDL device lines; not part of CI | schematic benches at tt and ss, the kit cells on our characteriser |
 | `make index-study` | chooses the delay index from ev_inv_1 and ev_inv_4 at ss, into `evwell/delay_index.toml` and `doc/results/delay_index.md`; not part of CI | extracted netlists |
 | `make step-study` | chooses the time step rule of the characteriser's decks from ev_inv_1 and ev_buf_2 at tt and ss, into `evwell/step_rule.toml` and `doc/results/step_study.md`; not part of CI | extracted netlists |
 | `make vnw-table` | prints the delays at the three VNW values of `doc/characterisation.md` | committed Liberty |

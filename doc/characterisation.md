@@ -114,20 +114,20 @@ A user may trim VNW anywhere in its window, and a trim of +0.3 V raises the PMOS
 
 A block whose VNW moves at run time must be analysed in all three views of its corner as separate analysis corners, with setup taken at the slowest view and hold at the fastest (design review V3). A trim of −0.3 V shortens every rising edge, and a hold failure cannot be mended with a slower clock. The header of every view and every datasheet state this rule.
 
-The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of 7b4e3bb (2026-12-21), at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
+The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of the change that sized ev_buf_2 under the input bound (2026-12-21), at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
 
 | corner | cell | delay | VNW = VDD − 0.3 V | VNW = VDD | VNW = VDD + 0.3 V | change at − 0.3 V | change at + 0.3 V |
 |---|---|---|---|---|---|---|---|
-| tt | ev_inv_1 | cell_rise | 109.3 ps | 119.9 ps | 129.9 ps | -8.8% | +8.3% |
-| tt | ev_inv_1 | cell_fall | 120.3 ps | 120.2 ps | 120.3 ps | +0.0% | +0.0% |
-| tt | ev_buf_2 | cell_rise | 133.3 ps | 142.4 ps | 151.6 ps | -6.4% | +6.4% |
-| tt | ev_buf_2 | cell_fall | 139.7 ps | 146.5 ps | 152.2 ps | -4.6% | +3.9% |
+| tt | ev_inv_1 | cell_rise | 109.4 ps | 119.9 ps | 129.9 ps | -8.8% | +8.3% |
+| tt | ev_inv_1 | cell_fall | 120.3 ps | 120.3 ps | 120.3 ps | +0.0% | +0.0% |
+| tt | ev_buf_2 | cell_rise | 152.5 ps | 162.0 ps | 171.5 ps | -5.9% | +5.8% |
+| tt | ev_buf_2 | cell_fall | 152.7 ps | 159.9 ps | 166.0 ps | -4.5% | +3.8% |
 | ss | ev_inv_1 | cell_rise | 148.6 ps | 166.5 ps | 184.1 ps | -10.8% | +10.5% |
-| ss | ev_inv_1 | cell_fall | 173.6 ps | 173.5 ps | 173.4 ps | +0.1% | -0.0% |
-| ss | ev_buf_2 | cell_rise | 190.9 ps | 208.0 ps | 225.4 ps | -8.2% | +8.4% |
-| ss | ev_buf_2 | cell_fall | 212.3 ps | 220.5 ps | 227.7 ps | -3.7% | +3.3% |
+| ss | ev_inv_1 | cell_fall | 173.7 ps | 173.5 ps | 173.5 ps | +0.1% | -0.0% |
+| ss | ev_buf_2 | cell_rise | 217.2 ps | 235.0 ps | 252.9 ps | -7.6% | +7.6% |
+| ss | ev_buf_2 | cell_fall | 229.6 ps | 239.1 ps | 247.8 ps | -3.9% | +3.7% |
 
-The PMOS drives ev_inv_1's rising output, so its rise delay moves by 8 to 11 % and its fall delay not at all. ev_buf_2's second stage rises when its first stage falls, so both of its edges move, by 3 to 8 %. At ss the rise of ev_inv_1 moves by +10.5 %, as the review deck gave (+10 %).
+The PMOS drives ev_inv_1's rising output, so its rise delay moves by 8 to 11 % and its fall delay not at all. ev_buf_2's second stage rises when its first stage falls, so both of its edges move, by 4 to 8 %. At ss the rise of ev_inv_1 moves by +10.5 %, as the review deck gave (+10 %).
 
 `tests/test_vnw_views.py` holds ev_inv_1's rising delay at ss with VNW = VDD + 0.3 V, from the built Liberty, against a plain ngspice transient of the same netlist at the same slew and load. At 96.6 ps and 23.4 fF the view gives 184.07 ps and the transient 184.08 ps, and at VNW = VDD 166.53 ps both. The test allows 5 % and asks that the trimmed view be the slower one in the Liberty and in the transient alike. A characteriser that swapped the trim's sign would write 148.6 ps, 19 % off, and `tests/mutants/vnw_trim_swapped.patch` shows that the test catches it.
 
@@ -145,17 +145,44 @@ The figures at VNW = VDD, before and after the sizing of 2026-12-21 (`doc/sizing
 
 "Before" is `python -m evwell.matching` on the committed `lib/` of cdcdc3a, "after" on that of 7b4e3bb, and the kit cells are the `make kit-lib` run of 2026-12-21. ev_inv_1 kept its sizes, so its views did not change. ev_buf_2 was the one cell past the limit at VNW = VDD, and it now matches better than ev_inv_1.
 
-The trimmed views of 7b4e3bb:
+The trimmed views of 7b4e3bb, and ev_buf_2's of its sizing under the input bound (next section):
 
 | cell | tt, VDD − 0.3 V | tt, VDD + 0.3 V | ss, VDD − 0.3 V | ss, VDD + 0.3 V |
 |---|---|---|---|---|
 | ev_inv_1 | 11.84 % | 6.64 % | 17.20 % | 6.08 % |
 | ev_inv_4 | 11.62 % | 7.91 % | 15.49 % | 7.40 % |
-| ev_buf_2 | 8.59 % | 11.77 % | 13.34 % | 9.22 % |
+| ev_buf_2 | 6.44 % | 4.50 % | 10.83 % | 3.72 % |
 
 Every gate cell misses the limit in every trimmed view, worst at ss with VNW = VDD − 0.3 V, so all three have a `match:` row. A trim of 0.3 V moves the PMOS drive by 8 to 11 % (previous section), which is what it is for, and the sizer matches the edges at VNW = VDD. The VNW that matches best at each corner is left to the trim study of the plan, which is not built yet.
 
 `tests/test_matching.py` holds one figure against a hand computation from two table values, runs tables just past and just under 5 %, names the worst view with the views in both orders, and fails a table with a missing edge, a ragged table, a timing group without its related pin or given twice, a garbled or missing Liberty and a view given twice. The row agreement is tested in both directions, on cases and on a copy of the committed views. `tests/mutants/matching_best_view.patch` and `matching_limit_eased.patch` are caught.
+
+## Input capacitance
+
+A cell that matches its edges by loading its input moves the mismatch into the stage that drives it, so every input of every view is held within 1.3 times the same input of the kit cell of the same function and drive, both extracted and both on our characteriser. `evwell/capacitance.py` does this in `make lib` on the six built views. A trimmed view is held to the kit cell's view of its process corner (`build/kit/kit_tt.lib` or `kit_ss.lib`), because the kit cell has no VNW of its own. A cell past the bound stays in the library with a `match:<cell>:input_capacitance` row that gives its worst ratio and view, and the row of a cell within the bound must go. The project's row test does the same on the committed views. A cell with inputs and no kit twin, a twin or pin missing from the kit's view, an input without a capacitance and a garbled or missing view each stop the check.
+
+The worst input of each cell over the six views of this change:
+
+| cell | kit cell | worst view | ours (fF) | kit cell (fF) | ratio |
+|---|---|---|---|---|---|
+| ev_inv_1 | sg13g2_inv_1 | ss, VNW = VDD − 0.3 V | 3.552 | 2.977 | 1.19 |
+| ev_inv_4 | sg13g2_inv_4 | ss, VNW = VDD − 0.3 V | 11.395 | 11.743 | 0.97 |
+| ev_buf_2 | sg13g2_buf_2 | ss, VNW = VDD − 0.3 V | 3.617 | 2.931 | 1.23 |
+
+ev_buf_2 had matched its edges over its table by growing its first stage, and it was sized again under the bound (`doc/sizing.md`). Before is the committed `lib/` of d8fc246 and after that of this change, with sg13g2_buf_2 from `make kit-lib` on the same day:
+
+| figure | ev_buf_2 before | ev_buf_2 after | sg13g2_buf_2 on our characteriser |
+|---|---|---|---|
+| input capacitance at tt | 5.955 fF, 1.96 times | 3.709 fF, 1.22 times | 3.035 fF |
+| input capacitance at ss | 5.753 fF, 1.96 times | 3.600 fF, 1.23 times | 2.931 fF |
+| area | 20.97 µm² (8 sites), 2.31 times | 20.97 µm² (8 sites), 2.31 times | 9.072 µm² |
+| edge matching at tt | 3.21 % | 4.01 % | 7.61 % |
+| edge matching at ss | 2.95 % | 2.61 % | 5.94 % |
+| edge matching, worst view | 13.34 % (ss, VDD − 0.3 V) | 10.83 % (ss, VDD − 0.3 V) | |
+
+The first stage is about half as wide as before (0.60 and 1.13 µm against 1.30 and 1.84 µm), and the output stage is unchanged within 10 nm. The cell still matches its edges within the limit at VNW = VDD, and now also in both views at VDD + 0.3 V. It misses in the two views at VDD − 0.3 V (6.44 and 10.83 %), and its `match:ev_buf_2:edge_match` row gives the worse. The area did not shrink, because the first stage's PMOS of 1.13 µm takes two fingers. In a one-off evaluation on the sizer's bench, one finger of 1.12 µm missed the delay bound (104.36 ps against 102.79 ps) and raised the input's estimate from 0.94 to 0.98 of its bound, so the two fingers and the eighth site stay.
+
+`tests/test_capacitance.py` holds one ratio against a hand division, runs inputs just past and just under 1.3 times, names the worst input with two unequal pins in both orders and both file orders, names the worst view with the views in both orders, and fails each missing or garbled input above. It also checks the rows in both directions, on cases and on the committed views. `tests/mutants/capacitance_best_input.patch` and `capacitance_bound_eased.patch` are caught.
 
 ## Runs and time
 
@@ -189,69 +216,69 @@ The kit cells are characterised on our own index, which holds the kit's grid, so
 
 ### Our cells against the kit cells
 
-The table is the output of `make kit-table` on 2026-12-21, on the committed `lib/` of 7b4e3bb and the `make kit-lib` run above. It is the same as on the kit's 7 × 7 grid, because the kit's points are the same simulations. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
+The table is the output of `make kit-table` on 2026-12-21, on the committed `lib/` of the change that sized ev_buf_2 under the input bound and on a `make kit-lib` run of the same day at the chosen step rule. It is the same as on the kit's 7 × 7 grid, because the kit's points are the same simulations. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
 
-| corner | figure | ours | kit cell, our characteriser | kit's Liberty | ratio |
+| corner | figure | ours | kit cell, our characteriser | kit's Liberty | ours over kit cell, our characteriser |
 |---|---|---|---|---|---|
 | tt | **ev_inv_1** against sg13g2_inv_1 | | | | |
-| tt | cell_rise | 119.9 ps | 115.4 ps | 127.4 ps | 1.04 |
-| tt | cell_fall | 120.2 ps | 103 ps | 117.8 ps | 1.17 |
-| tt | rise_transition | 106.2 ps | 101.9 ps | 110.2 ps | 1.04 |
-| tt | fall_transition | 96.24 ps | 76.77 ps | 88.91 ps | 1.25 |
-| tt | input capacitance | 3.641 fF | 3.095 fF | 2.867 fF | 1.18 |
-| tt | rise plus fall internal energy | 4.463 fJ | 3.543 fJ | 3.464 fJ | 1.26 |
+| tt | cell_rise | 119.9 ps | 115.5 ps | 127.4 ps | 1.04 |
+| tt | cell_fall | 120.3 ps | 103 ps | 117.8 ps | 1.17 |
+| tt | rise_transition | 106.3 ps | 102 ps | 110.2 ps | 1.04 |
+| tt | fall_transition | 96.34 ps | 76.82 ps | 88.91 ps | 1.25 |
+| tt | input capacitance | 3.642 fF | 3.095 fF | 2.867 fF | 1.18 |
+| tt | rise plus fall internal energy | 4.464 fJ | 3.544 fJ | 3.464 fJ | 1.26 |
 | tt | leakage, mean of the states | 52 pW | 58 pW | 63 pW | 0.90 |
 | tt | area | 10.48 µm² | 5.443 µm² | 5.443 µm² | 1.93 |
 | tt | **ev_inv_4** against sg13g2_inv_4 | | | | |
-| tt | cell_rise | 115.2 ps | 114.7 ps | 126.8 ps | 1.00 |
-| tt | cell_fall | 114.4 ps | 102.4 ps | 117.7 ps | 1.12 |
-| tt | rise_transition | 101.6 ps | 100.6 ps | 109.6 ps | 1.01 |
-| tt | fall_transition | 90.55 ps | 75.82 ps | 88.91 ps | 1.19 |
+| tt | cell_rise | 115.3 ps | 114.7 ps | 126.8 ps | 1.00 |
+| tt | cell_fall | 114.5 ps | 102.4 ps | 117.7 ps | 1.12 |
+| tt | rise_transition | 101.8 ps | 100.7 ps | 109.6 ps | 1.01 |
+| tt | fall_transition | 90.65 ps | 75.88 ps | 88.91 ps | 1.19 |
 | tt | input capacitance | 11.76 fF | 12.22 fF | 11.22 fF | 0.96 |
 | tt | rise plus fall internal energy | 12.42 fJ | 12.3 fJ | 12.18 fJ | 1.01 |
 | tt | leakage, mean of the states | 213.2 pW | 232 pW | 251.9 pW | 0.92 |
 | tt | area | 18.35 µm² | 10.89 µm² | 10.89 µm² | 1.69 |
 | tt | **ev_buf_2** against sg13g2_buf_2 | | | | |
-| tt | cell_rise | 142.4 ps | 153.5 ps | 164.7 ps | 0.93 |
-| tt | cell_fall | 146.5 ps | 149 ps | 160.1 ps | 0.98 |
-| tt | rise_transition | 116.1 ps | 103 ps | 104.5 ps | 1.13 |
-| tt | fall_transition | 103.7 ps | 81.15 ps | 82.59 ps | 1.28 |
-| tt | input capacitance | 5.955 fF | 3.035 fF | 2.619 fF | 1.96 |
-| tt | rise plus fall internal energy | 18.83 fJ | 19.93 fJ | 20.23 fJ | 0.94 |
-| tt | leakage, mean of the states | 190.7 pW | 166.8 pW | 181.5 pW | 1.14 |
+| tt | cell_rise | 162 ps | 153.5 ps | 164.7 ps | 1.06 |
+| tt | cell_fall | 159.9 ps | 149 ps | 160.1 ps | 1.07 |
+| tt | rise_transition | 117.5 ps | 103.1 ps | 104.5 ps | 1.14 |
+| tt | fall_transition | 107.2 ps | 81.18 ps | 82.59 ps | 1.32 |
+| tt | input capacitance | 3.709 fF | 3.035 fF | 2.619 fF | 1.22 |
+| tt | rise plus fall internal energy | 16.93 fJ | 19.94 fJ | 20.23 fJ | 0.85 |
+| tt | leakage, mean of the states | 148.5 pW | 166.8 pW | 181.5 pW | 0.89 |
 | tt | area | 20.97 µm² | 9.072 µm² | 9.072 µm² | 2.31 |
 | ss | **ev_inv_1** against sg13g2_inv_1 | | | | |
 | ss | cell_rise | 166.5 ps | 159.5 ps | 172.2 ps | 1.04 |
 | ss | cell_fall | 173.5 ps | 143.9 ps | 162.2 ps | 1.21 |
-| ss | rise_transition | 163.5 ps | 156.4 ps | 159.3 ps | 1.05 |
-| ss | fall_transition | 160.1 ps | 124.6 ps | 131.6 ps | 1.29 |
-| ss | input capacitance | 3.535 fF | 2.976 fF | 2.703 fF | 1.19 |
-| ss | rise plus fall internal energy | 3.787 fJ | 3.007 fJ | 2.973 fJ | 1.26 |
+| ss | rise_transition | 163.6 ps | 156.5 ps | 159.3 ps | 1.04 |
+| ss | fall_transition | 160.2 ps | 124.7 ps | 131.6 ps | 1.28 |
+| ss | input capacitance | 3.536 fF | 2.977 fF | 2.703 fF | 1.19 |
+| ss | rise plus fall internal energy | 3.787 fJ | 3.008 fJ | 2.973 fJ | 1.26 |
 | ss | leakage, mean of the states | 280.9 pW | 303.5 pW | 306.5 pW | 0.93 |
 | ss | area | 10.48 µm² | 5.443 µm² | 5.443 µm² | 1.93 |
 | ss | **ev_inv_4** against sg13g2_inv_4 | | | | |
-| ss | cell_rise | 158.9 ps | 158.1 ps | 171.1 ps | 1.01 |
-| ss | cell_fall | 163.3 ps | 142.7 ps | 161.6 ps | 1.14 |
-| ss | rise_transition | 155.7 ps | 154 ps | 157.9 ps | 1.01 |
-| ss | fall_transition | 149.6 ps | 122.7 ps | 131.1 ps | 1.22 |
+| ss | cell_rise | 159 ps | 158.2 ps | 171.1 ps | 1.01 |
+| ss | cell_fall | 163.4 ps | 142.7 ps | 161.6 ps | 1.14 |
+| ss | rise_transition | 155.9 ps | 154.1 ps | 157.9 ps | 1.01 |
+| ss | fall_transition | 149.7 ps | 122.8 ps | 131.1 ps | 1.22 |
 | ss | input capacitance | 11.33 fF | 11.74 fF | 10.55 fF | 0.96 |
-| ss | rise plus fall internal energy | 10.41 fJ | 10.35 fJ | 10.32 fJ | 1.01 |
+| ss | rise plus fall internal energy | 10.41 fJ | 10.36 fJ | 10.32 fJ | 1.01 |
 | ss | leakage, mean of the states | 1149 pW | 1214 pW | 1226 pW | 0.95 |
 | ss | area | 18.35 µm² | 10.89 µm² | 10.89 µm² | 1.69 |
 | ss | **ev_buf_2** against sg13g2_buf_2 | | | | |
-| ss | cell_rise | 208 ps | 221.8 ps | 238 ps | 0.94 |
-| ss | cell_fall | 220.5 ps | 217.6 ps | 231.7 ps | 1.01 |
-| ss | rise_transition | 179.6 ps | 159.7 ps | 160.8 ps | 1.12 |
-| ss | fall_transition | 172.9 ps | 133.4 ps | 134 ps | 1.30 |
-| ss | input capacitance | 5.753 fF | 2.931 fF | 2.453 fF | 1.96 |
-| ss | rise plus fall internal energy | 15.08 fJ | 16.15 fJ | 16.21 fJ | 0.93 |
-| ss | leakage, mean of the states | 997.1 pW | 873.3 pW | 882.3 pW | 1.14 |
+| ss | cell_rise | 235 ps | 221.8 ps | 238 ps | 1.06 |
+| ss | cell_fall | 239.1 ps | 217.6 ps | 231.7 ps | 1.10 |
+| ss | rise_transition | 182 ps | 159.8 ps | 160.8 ps | 1.14 |
+| ss | fall_transition | 178.5 ps | 133.5 ps | 134 ps | 1.34 |
+| ss | input capacitance | 3.6 fF | 2.931 fF | 2.453 fF | 1.23 |
+| ss | rise plus fall internal energy | 13.67 fJ | 16.15 fJ | 16.21 fJ | 0.85 |
+| ss | leakage, mean of the states | 781.1 pW | 873.3 pW | 882.3 pW | 0.89 |
 | ss | area | 20.97 µm² | 9.072 µm² | 9.072 µm² | 2.31 |
 
 On the same characteriser our inverters are slower than the kit's, which the earlier comparison with the kit's Liberty hid:
 
 - The inverters rise 0 to 4 % slower than the kit's and fall 12 to 21 % slower. The kit's inverters fall 11 % faster than they rise at tt, and our sizing met the slower edge with both, so our edges lie within 1 % of each other at tt and 4 % at ss.
-- ev_buf_2, sized again over its whole table, is between 7 % faster and 1 % slower than sg13g2_buf_2 at this point, with 12 to 30 % slower output edges, 6 to 7 % less internal energy and 14 % more leakage. Its first stage has two fingers in each half, so its input capacitance is 1.96 times the kit cell's and its area 2.31 times.
+- ev_buf_2, sized under the input bound, is 6 to 10 % slower than sg13g2_buf_2 at this point, with 14 to 34 % slower output edges, 15 % less internal energy and 11 % less leakage. Its input capacitance is 1.22 times the kit cell's at tt and 1.23 times at ss, and its area 2.31 times.
 - ev_inv_1 loads its input with 18 to 19 % more capacitance than the kit's, and ev_inv_4 with 4 % less. The inverters leak 5 to 10 % less.
 - The area is 1.69 to 2.31 times the kit's, mostly from the rings and the VNW track (`doc/template.md`).
 
@@ -261,30 +288,30 @@ Each whole table of a kit cell on our characteriser, divided point by point by t
 
 | corner | kit cell | table | median | least | greatest |
 |---|---|---|---|---|---|
-| tt | sg13g2_inv_1 | cell_rise | 0.966 | 0.906 | 1.063 |
-| tt | sg13g2_inv_1 | cell_fall | 0.953 | 0.874 | 1.085 |
-| tt | sg13g2_inv_1 | rise_transition | 0.967 | 0.866 | 1.083 |
-| tt | sg13g2_inv_1 | fall_transition | 0.955 | 0.813 | 1.118 |
-| tt | sg13g2_inv_4 | cell_rise | 0.962 | 0.904 | 1.066 |
-| tt | sg13g2_inv_4 | cell_fall | 0.946 | 0.870 | 1.085 |
-| tt | sg13g2_inv_4 | rise_transition | 0.965 | 0.863 | 1.093 |
-| tt | sg13g2_inv_4 | fall_transition | 0.945 | 0.808 | 1.129 |
-| tt | sg13g2_buf_2 | cell_rise | 0.982 | 0.911 | 1.027 |
+| tt | sg13g2_inv_1 | cell_rise | 0.966 | 0.906 | 1.062 |
+| tt | sg13g2_inv_1 | cell_fall | 0.954 | 0.874 | 1.085 |
+| tt | sg13g2_inv_1 | rise_transition | 0.968 | 0.868 | 1.085 |
+| tt | sg13g2_inv_1 | fall_transition | 0.956 | 0.814 | 1.120 |
+| tt | sg13g2_inv_4 | cell_rise | 0.963 | 0.904 | 1.066 |
+| tt | sg13g2_inv_4 | cell_fall | 0.947 | 0.870 | 1.085 |
+| tt | sg13g2_inv_4 | rise_transition | 0.965 | 0.864 | 1.095 |
+| tt | sg13g2_inv_4 | fall_transition | 0.946 | 0.809 | 1.130 |
+| tt | sg13g2_buf_2 | cell_rise | 0.983 | 0.911 | 1.027 |
 | tt | sg13g2_buf_2 | cell_fall | 0.975 | 0.916 | 0.985 |
-| tt | sg13g2_buf_2 | rise_transition | 0.987 | 0.851 | 1.009 |
-| tt | sg13g2_buf_2 | fall_transition | 0.987 | 0.893 | 1.026 |
+| tt | sg13g2_buf_2 | rise_transition | 0.988 | 0.851 | 1.009 |
+| tt | sg13g2_buf_2 | fall_transition | 0.988 | 0.893 | 1.025 |
 | ss | sg13g2_inv_1 | cell_rise | 0.969 | 0.904 | 1.053 |
 | ss | sg13g2_inv_1 | cell_fall | 0.951 | 0.878 | 1.051 |
-| ss | sg13g2_inv_1 | rise_transition | 0.987 | 0.858 | 1.034 |
-| ss | sg13g2_inv_1 | fall_transition | 0.964 | 0.805 | 1.052 |
+| ss | sg13g2_inv_1 | rise_transition | 0.987 | 0.859 | 1.035 |
+| ss | sg13g2_inv_1 | fall_transition | 0.964 | 0.805 | 1.053 |
 | ss | sg13g2_inv_4 | cell_rise | 0.967 | 0.903 | 1.066 |
-| ss | sg13g2_inv_4 | cell_fall | 0.948 | 0.875 | 1.057 |
-| ss | sg13g2_inv_4 | rise_transition | 0.989 | 0.857 | 1.035 |
-| ss | sg13g2_inv_4 | fall_transition | 0.968 | 0.801 | 1.056 |
+| ss | sg13g2_inv_4 | cell_fall | 0.948 | 0.876 | 1.056 |
+| ss | sg13g2_inv_4 | rise_transition | 0.990 | 0.858 | 1.036 |
+| ss | sg13g2_inv_4 | fall_transition | 0.968 | 0.802 | 1.057 |
 | ss | sg13g2_buf_2 | cell_rise | 0.982 | 0.894 | 1.020 |
 | ss | sg13g2_buf_2 | cell_fall | 0.978 | 0.912 | 0.997 |
-| ss | sg13g2_buf_2 | rise_transition | 0.990 | 0.846 | 1.041 |
-| ss | sg13g2_buf_2 | fall_transition | 0.993 | 0.900 | 1.053 |
+| ss | sg13g2_buf_2 | rise_transition | 0.991 | 0.847 | 1.042 |
+| ss | sg13g2_buf_2 | fall_transition | 0.993 | 0.901 | 1.053 |
 
 Our characteriser reads the kit cells 1 to 5 % faster at the median, up to 20 % faster at single points, and up to 13 % slower at the largest input slew with the least load. In the inverters the largest differences lie along the diagonal of each table, where the input and output slews are alike and the shape of the input edge counts most. Ours is a straight ramp, the waveform that signoff's arcs check also uses, and the kit's Liberty does not state its own. A comparison of our cells with the kit's Liberty therefore mixes this difference into the result, and we no longer make one.
 
@@ -296,4 +323,3 @@ Our characteriser reads the kit cells 1 to 5 % faster at the median, up to 20 % 
 - The characteriser takes one side state per arc. A pin that reaches an output in more than one side state, as in the mux, stops it with an error until the 0.2 cells need it.
 - Tie cells have no timing arc, as in the kit.
 - Every gate cell misses the edge matching limit in its trimmed views and is listed with its worst view. No view matches at a trim chosen per corner yet.
-- The sizer bounds delay and power on its bench but not input capacitance, and ev_buf_2's input capacitance came out at 1.96 times sg13g2_buf_2's.

@@ -42,11 +42,33 @@ The positions are taken from our own index, because the library's figure is the 
 
 The cost follows the statistical sizing paper's split of strong bounds, weak bounds and objectives (section 3):
 
-- Strong: every output edge on the bench is no slower than the kit cell's slower edge on the same bench. A sizing that misses costs 100 plus the sum of log(delay / bound) over the edges that miss. Its table decks are not run, because they cannot change its cost.
+- Strong: every output edge on the bench is no slower than the kit cell's slower edge on the same bench, and every input's capacitance is within 1.3 times the kit cell's (next section). A sizing that misses costs 100 plus the sum of log(figure / bound) over the figures that miss. Its table decks are not run, because they cannot change its cost.
 - Weak: the rise and fall delays on the bench differ by at most 5 % of their mean, and every table median (output and stages, tt and ss) is at most 3 %. A sizing that misses costs 10 plus the sum of log(figure / bound) over the figures that miss, plus its power term. Tie cells have one edge and no weak bound.
 - Objective: log(P / P_kit), where P_kit is the kit cell's power on the bench.
 
 A sizing that misses a strong bound therefore always loses to one that meets it, whatever the power. Between two sizings that both miss a match, a factor in mismatch weighs as much as the same factor in power. Without the power term the widths could drift up unchecked, because matching hardly depends on a cell's scale. The table aim of 3 % sits below the library's 5 % to leave room for extraction. Inverters cannot reach it at tt and ss at once, so they stay in the weak tier.
+
+## Input capacitance bound
+
+A cell that matches its own edges by loading its driver moves the mismatch upstream, so every input is held within 1.3 times the capacitance of the same input of the kit cell of the same function and drive. The bound is defined on extracted cells, both measured by our characteriser, in every view that `make lib` builds. The sizer measures the schematic, so it adds the wiring that our template puts on an input:
+
+(C_schematic + C_wiring) / C_kit,extracted ≤ 1.3, in each of the six views' corners
+
+- C_schematic is the characteriser's pin capacitance deck (`characterise.capacitance_jobs`, the mean of the rising and falling ramp) on the sizing's schematic netlist, at tt and ss with VNW = VDD and with each trim. The six runs go beside the bench deck in every evaluation and add about a second.
+- C_kit,extracted is the kit cell's `capacitance` in `build/kit/kit_tt.lib` or `kit_ss.lib` from `make kit-lib`, the view of the corner's process. The sizer stops when they are missing.
+- C_wiring is `TEMPLATE_WIRING_FF` in `evwell/sizing.py`, the larger of the two cells' figures below in each view.
+
+We measured the wiring with `python -m evwell.sizing --wiring ev_inv_1 ev_buf_2` on 2026-12-21, the extracted figure from the views of `make lib` less the schematic figure on the same deck. The committed constant is the last measurement, on the cells as committed:
+
+| cell | first stage | tt | ss | tt, VDD − 0.3 V | tt, VDD + 0.3 V | ss, VDD − 0.3 V | ss, VDD + 0.3 V |
+|---|---|---|---|---|---|---|---|
+| ev_inv_1 | one finger each | 0.272 | 0.339 | 0.255 | 0.286 | 0.319 | 0.354 |
+| ev_buf_2, as committed | NMOS one finger, PMOS two | 0.448 | 0.516 | 0.431 | 0.463 | 0.496 | 0.532 |
+| ev_buf_2, second run below | NMOS one finger, PMOS two | 0.373 | 0.447 | 0.355 | 0.388 | 0.426 | 0.463 |
+| ev_buf_2, first run below | one finger each | 0.273 | 0.341 | | | | |
+| ev_buf_2, before the bound | two fingers each | 0.274 | 0.398 | | | | |
+
+All figures are in fF. The wiring is 0.26 to 0.53 fF and grows with the first stage's fingers and the straps between them. It is less than the extracted capacitors alone suggest (0.46 fF from A to the rails and 0.40 fF from A to Y in ev_inv_1, which the Miller effect doubles). The schematic's devices take the kit model's default `pre_layout=1`, which lengthens the gate overlap and adds a fringe term as an estimate of the layout, while the extracted devices carry `pre_layout=0` beside the drawn capacitors. The difference of the two, on the same deck, is what the bound needs. Because the wiring depends on the drawing, a sizing that changes a stage's fingers must be measured again once drawn, and `make lib` holds the drawn cell to the bound in every view (`doc/characterisation.md`).
 
 ## Search
 
@@ -56,13 +78,13 @@ The search starts at the schematic's sizes. scipy's `dual_annealing` with a fixe
 
 ## Results
 
-The gate cells were sized again on 2026-12-21 with the table points, seed 1 and the default budget (200 calls, 800 for ev_buf_2). The three sizings ran side by side on the 8-core machine, and ev_buf_2 ran alone for most of its time. The tie cells have no table and keep their sizing of 2026-12-20.
+The gate cells were sized again on 2026-12-21 with the table points, seed 1 and the default budget (200 calls, 800 for ev_buf_2). The three sizings ran side by side on the 8-core machine. ev_buf_2 was then sized again under the input capacitance bound, alone on the same machine, and its row gives the last of those runs (below). The tie cells have no table and keep their sizing of 2026-12-20.
 
 | cell | kit cell | bound (ps) | kit: power, rise, fall | sized: power, rise, fall | runs | calls | time (s) |
 |---|---|---|---|---|---|---|---|
 | ev_inv_1 | sg13g2_inv_1 | 70.35 | 5.804 µW, 70.35 ps, 63.01 ps | 5.592 µW, 70.26 ps, 70.29 ps | 134 | 141 | 126 |
 | ev_inv_4 | sg13g2_inv_4 | 67.30 | 21.52 µW, 67.30 ps, 60.47 ps | 20.99 µW, 66.96 ps, 66.66 ps | 135 | 145 | 142 |
-| ev_buf_2 | sg13g2_buf_2 | 102.79 | 12.93 µW, 100.56 ps, 102.79 ps | 13.38 µW, 89.75 ps, 95.43 ps | 508 | 529 | 1242 |
+| ev_buf_2 | sg13g2_buf_2 | 102.79 | 12.93 µW, 100.56 ps, 102.79 ps | 12.12 µW, 101.67 ps, 102.44 ps | 512 | 529 | 663 |
 | ev_tiehi | sg13g2_tiehi | 69.82 | 58.0 pW, 69.82 ps | 28.6 pW, 69.78 ps | 133 | 149 | 80 |
 | ev_tielo | sg13g2_tielo | 44.54 | 57.8 pW, 44.54 ps | 34.4 pW, 44.49 ps | 135 | 145 | 81 |
 
@@ -72,15 +94,15 @@ The sizer printed these medians over the 16 table points, on the schematic. The 
 |---|---|---|---|---|
 | ev_inv_1 | 10.57 / 8.42 % | 3.01 / 4.29 % | 3.01 / 4.29 % | |
 | ev_inv_4 | 10.72 / 9.33 % | 3.39 / 4.21 % | 3.63 / 3.62 % | |
-| ev_buf_2 | 11.67 / 8.52 % | 13.14 / 8.96 % | 3.25 / 2.99 % | n1 1.60 / 1.10 %, X 3.16 / 3.06 % |
+| ev_buf_2 | 11.68 / 8.53 % | 3.28 / 3.00 % | 4.70 / 3.01 % | n1 2.87 / 2.69 %, X 2.16 / 3.09 % |
 
 The library's own figure, read from the Liberty of every view, is in `doc/characterisation.md`.
 
 - ev_inv_1 kept its sizes. No sizing that the search tried had a lower cost than the one it started from.
 - ev_inv_4 moved by 40 nm in each device, trading 0.6 points at ss for 0.2 at tt.
-- ev_buf_2 changed most. Its old sizing matched its edges at the bench point only. Over the table its stages were skewed by 3.5 and 5.0 % of the cell's delay at the median at tt, and the output by 13.1 %. The sizer now gives the first stage two fingers in each device and matches each stage on its own. The cell's bench edges differ by 6.1 %, past the 5 % weak bound, which the sizer traded for the table. The first stage is larger and the output NMOS smaller than before, so the input capacitance rises and the cell draws 3.5 % more power than sg13g2_buf_2 on the bench, while both edges stay faster than the kit's.
+- ev_buf_2 was sized again under the input bound (below). The first stage is about half as wide as before, one NMOS finger of 0.60 µm and two PMOS fingers of 1.13 µm in all, and the output stage is as before within 10 nm. Its input is at 0.92 to 0.93 of the bound in the six views with the wiring of that run, and at 0.94 to 0.95 with the committed wiring. The table medians are 4.70 % at tt and 3.01 % at ss, against 3.25 and 2.99 % without the bound. The cell draws 6.3 % less power than sg13g2_buf_2 on the bench.
 
-The first stage of ev_buf_2 was allowed two fingers after a first run with one, in which both first-stage devices ended at their one-finger limit and the table median stayed at 8.3 % at tt. That run still took its points from the kit's grid. The budget was raised from 400 to 800 calls after a run of 400 calls stopped at a cost of 10.92, which another sizing evaluated in a one-off probe undercut at 10.65, both in the cost of that time, before the power term was added. The run of 800 calls then gave the sizes above both with and without the power term in the weak tier.
+The first stage of ev_buf_2 was allowed two fingers after a first run with one, in which both first-stage devices ended at their one-finger limit and the table median stayed at 8.3 % at tt. That run still took its points from the kit's grid. The budget was raised from 400 to 800 calls after a run of 400 calls stopped at a cost of 10.92, which another sizing evaluated in a one-off probe undercut at 10.65, both in the cost of that time, before the power term was added. The run of 800 calls then gave the two-finger sizing both with and without the power term in the weak tier. Under the input bound the target still allows two fingers in each first-stage device.
 
 The sized devices, as written into the CDLs:
 
@@ -90,14 +112,27 @@ The sized devices, as written into the CDLs:
 | ev_inv_1 | MP1 | pull-up | 1.085 | 1 |
 | ev_inv_4 | MN1 | pull-down | 2.46 | 4 |
 | ev_inv_4 | MP1 | pull-up | 4.42 | 4 |
-| ev_buf_2 | MN1, MP1 | first stage | 1.30, 1.84 | 2, 2 |
-| ev_buf_2 | MN2, MP2 | output stage | 1.09, 1.92 | 2, 2 |
+| ev_buf_2 | MN1, MP1 | first stage | 0.60, 1.13 | 1, 2 |
+| ev_buf_2 | MN2, MP2 | output stage | 1.08, 1.92 | 2, 2 |
 | ev_tiehi | MN1 | diode that holds n1 low | 0.525 | 1 |
 | ev_tiehi | MP1 | output | 2.00 | 2 |
 | ev_tielo | MP1 | diode that holds n1 high | 0.905 | 1 |
 | ev_tielo | MN1 | output | 1.35 | 2 |
 
-ev_inv_4 was redrawn in its 7 sites. ev_buf_2 was redrawn in 8 sites, one more than before, because its first stage now has two fingers in each half.
+ev_inv_4 was redrawn in its 7 sites. ev_buf_2 grew to 8 sites with its two-finger first stage, and it keeps them under the bound, because the first stage's PMOS still takes two fingers.
+
+### ev_buf_2 under the input bound
+
+The search depends on its start, so ev_buf_2 took four runs of seed 1 and 800 calls on the 8-core machine, each started from the schematic that the run before left:
+
+| run | start | bound checked in | wiring used (tt, ss) | runs | calls | time (s) | cost | medians, tt / ss | first stage (µm, fingers) |
+|---|---|---|---|---|---|---|---|---|---|
+| first | the sizing without the bound | tt, ss | 0.274, 0.398 | 536 | 553 | 488 | 12.94 | 9.52 / 7.16 % | 0.69 / 1, 1.03 / 1 |
+| second | the first run's result | tt, ss | 0.273, 0.341 | 513 | 531 | 727 | 10.49 | 3.28 / 3.00 % | 0.72 / 1, 1.14 / 2 |
+| third | the second's, PMOS cut to 1.12 µm, one finger allowed | tt, ss | 0.273, 0.341 | 497 | 521 | 505 | 11.96 | 7.84 / 5.12 % | 0.70 / 1, 1.06 / 1 |
+| fourth, committed | the second run's result | all six views | 0.373, 0.447 | 512 | 529 | 663 | 10.42 | 4.70 / 3.01 % | 0.60 / 1, 1.13 / 2 |
+
+Each run's wiring was the last measurement at its start. The second run's cell, once drawn, came to 1.303 times sg13g2_buf_2's input at ss with VNW = VDD − 0.3 V, because its two-finger PMOS adds wiring and the bound was then checked at VNW = VDD only. The sizer has since checked all six views, and the fourth run, with that cell's wiring, gives 1.22 to 1.23 times once drawn. The third run tried to keep the cell in 7 sites and gave up more match than the site is worth. The committed wiring is measured on the fourth run's drawing, and no run has been made with it.
 
 The tie cells need a two-finger output device to recover as fast as the kit's. The kit's tie cells drive their output from a chain of four devices whose gates are all actively driven. Ours use one diode-connected device and one output device, so that every internal node already sits at the level towards which a particle strike pushes it. The diode node is weakly held, so the output device is wider than the kit's.
 

@@ -134,7 +134,7 @@ VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up includ
 
 ## Results
 
-The areas come from signoff's figures `<cell>.area_um2` in the run `signoff run signoff/evwell.toml` of 2026-12-20 on the sized schematics, ev_buf_2's from the run of 2026-12-21 after it was sized again over its delay table (`doc/sizing.md`), and the kit's from its LEF. Every kit cell is 3.78 µm tall, so the height alone gives a ratio of 1.44.
+The areas come from signoff's figures `<cell>.area_um2` in the run `signoff run signoff/evwell.toml` of 2026-12-20 on the sized schematics, ev_buf_2's from the run of 2026-12-21 after it was sized again under the input capacitance bound (`doc/sizing.md`), and the kit's from its LEF. Every kit cell is 3.78 µm tall, so the height alone gives a ratio of 1.44.
 
 | cell | sites | size (µm) | area (µm²) | kit cell | kit area (µm²) | ratio |
 |---|---|---|---|---|---|---|
