@@ -52,8 +52,8 @@ The views of each corner are written by `make lib`:
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 91fb907 of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 91fb907 of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 2a8173a of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 2a8173a of 2026-12-21
 
 sg13g2_buf_2 is the kit's cell characterised by our own characteriser and extraction, so the two columns compare like with like:
 
@@ -66,8 +66,8 @@ Corners: tt is mos_tt at 1.20 V and 25 °C, ss is mos_ss at 1.08 V and 125 °C, 
 
 | corner | pin | ev_buf_2 (fF) | sg13g2_buf_2, our characteriser (fF) |
 |---|---|---|---|
-| tt | A | 5.955 | 3.035 |
-| ss | A | 5.753 | 2.931 |
+| tt | A | 3.709 | 3.035 |
+| ss | A | 3.6 | 2.931 |
 
 ### Leakage
 
@@ -75,12 +75,12 @@ The cell's figure is its `cell_leakage_power`, the largest of its states.
 
 | corner | state | ev_buf_2 (pW) | sg13g2_buf_2, our characteriser (pW) |
 |---|---|---|---|
-| tt | `!A` | 190.6 | 189.1 |
-| tt | `A` | 190.7 | 144.6 |
-| tt | cell | 190.7 | 189.1 |
-| ss | `!A` | 1035 | 1058 |
-| ss | `A` | 959.5 | 688.1 |
-| ss | cell | 1035 | 1058 |
+| tt | `!A` | 159.4 | 189.1 |
+| tt | `A` | 137.7 | 144.6 |
+| tt | cell | 159.4 | 189.1 |
+| ss | `!A` | 914.1 | 1058 |
+| ss | `A` | 648.2 | 688.1 |
+| ss | cell | 914.1 | 1058 |
 
 ### Timing
 
@@ -88,14 +88,14 @@ Delay is taken from input 50 % to output 50 % and slew from 20 % to 80 %, at inp
 
 | corner | arc | figure | ev_buf_2 (ps) | sg13g2_buf_2, our characteriser (ps) | ours over kit |
 |---|---|---|---|---|---|
-| tt | A to X | delay, X rising | 142.5 | 153.5 | 0.93 |
-| tt | A to X | delay, X falling | 146.5 | 149 | 0.98 |
-| tt | A to X | slew, X rising | 116.2 | 103.1 | 1.13 |
-| tt | A to X | slew, X falling | 103.8 | 81.18 | 1.28 |
-| ss | A to X | delay, X rising | 208 | 221.8 | 0.94 |
-| ss | A to X | delay, X falling | 220.6 | 217.6 | 1.01 |
-| ss | A to X | slew, X rising | 179.7 | 159.8 | 1.12 |
-| ss | A to X | slew, X falling | 173 | 133.5 | 1.30 |
+| tt | A to X | delay, X rising | 162 | 153.5 | 1.06 |
+| tt | A to X | delay, X falling | 159.9 | 149 | 1.07 |
+| tt | A to X | slew, X rising | 117.5 | 103.1 | 1.14 |
+| tt | A to X | slew, X falling | 107.2 | 81.18 | 1.32 |
+| ss | A to X | delay, X rising | 235 | 221.8 | 1.06 |
+| ss | A to X | delay, X falling | 239.1 | 217.6 | 1.10 |
+| ss | A to X | slew, X rising | 182 | 159.8 | 1.14 |
+| ss | A to X | slew, X falling | 178.5 | 133.5 | 1.34 |
 
 ### Edge matching
 
@@ -103,12 +103,12 @@ The figure is the median over the whole delay table of the difference of cell_ri
 
 | corner | VNW | arc | ev_buf_2 (%) | sg13g2_buf_2, our characteriser (%) |
 |---|---|---|---|---|
-| tt | VDD − 0.3 V = 0.9 V | X from A | 8.59 |  |
-| tt | VDD = 1.2 V | X from A | 3.21 | 7.61 |
-| tt | VDD + 0.3 V = 1.5 V | X from A | 11.76 |  |
-| ss | VDD − 0.3 V = 0.78 V | X from A | 13.31 |  |
-| ss | VDD = 1.08 V | X from A | 2.95 | 5.94 |
-| ss | VDD + 0.3 V = 1.38 V | X from A | 9.22 |  |
+| tt | VDD − 0.3 V = 0.9 V | X from A | 6.44 |  |
+| tt | VDD = 1.2 V | X from A | 4.01 | 7.61 |
+| tt | VDD + 0.3 V = 1.5 V | X from A | 4.50 |  |
+| ss | VDD − 0.3 V = 0.78 V | X from A | 10.83 |  |
+| ss | VDD = 1.08 V | X from A | 2.61 | 5.94 |
+| ss | VDD + 0.3 V = 1.38 V | X from A | 3.72 |  |
 
 ## Testbench figures
 

@@ -50,8 +50,8 @@ The views of each corner are written by `make lib`:
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 91fb907 of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 91fb907 of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 2a8173a of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 2a8173a of 2026-12-21
 
 sg13g2_fill_1 was not run on our characteriser, so no kit figures are given.
 
@@ -70,7 +70,7 @@ ev_fill_1 has no timing arcs.
 
 ## Testbench figures
 
-These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 12:08 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
+These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 14:36 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
 
 | row | measures | limit | where | value | status |
 |---|---|---|---|---|---|

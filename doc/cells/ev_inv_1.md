@@ -54,8 +54,8 @@ The body-bias trial at VNW = 0 and VDD = 0.5 V (the body_bias rows below) is a s
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 91fb907 of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 91fb907 of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 2a8173a of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 2a8173a of 2026-12-21
 
 sg13g2_inv_1 is the kit's cell characterised by our own characteriser and extraction, so the two columns compare like with like:
 
@@ -114,7 +114,7 @@ The figure is the median over the whole delay table of the difference of cell_ri
 
 ## Testbench figures
 
-These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 12:08 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
+These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 14:36 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
 
 | row | measures | limit | where | value | status |
 |---|---|---|---|---|---|

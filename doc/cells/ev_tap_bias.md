@@ -43,8 +43,8 @@ The views of each corner are written by `make lib`:
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 91fb907 of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 91fb907 of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 2a8173a of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 2a8173a of 2026-12-21
 
 Corners: tt is mos_tt at 1.20 V and 25 °C, ss is mos_ss at 1.08 V and 125 °C, with VNW = VDD.
 
@@ -61,7 +61,7 @@ ev_tap_bias has no timing arcs.
 
 ## Testbench figures
 
-These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 12:08 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
+These figures come from signoff's spec table in `build/signoff/evwell`, a report of signoff 1.6c with the verdict OPEN, written at 2026-12-21 14:36 UTC. The report gives no time of its own, so that is the time of its `report.json`. Stretch rows are goals and gate nothing.
 
 | row | measures | limit | where | value | status |
 |---|---|---|---|---|---|

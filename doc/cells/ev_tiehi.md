@@ -51,8 +51,8 @@ The views of each corner are written by `make lib`:
 
 Our figures are read from the committed Liberty, written by `make lib`:
 
-- `lib/evwell_tt.lib`, last changed in commit 91fb907 of 2026-12-21
-- `lib/evwell_ss.lib`, last changed in commit 91fb907 of 2026-12-21
+- `lib/evwell_tt.lib`, last changed in commit 2a8173a of 2026-12-21
+- `lib/evwell_ss.lib`, last changed in commit 2a8173a of 2026-12-21
 
 sg13g2_tiehi was not run on our characteriser, so no kit figures are given.
 
