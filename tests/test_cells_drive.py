@@ -49,11 +49,14 @@ def test_fingered_gates_have_no_magic_pad():
         script = magic_devices.render(schematic, f"{cell}_devices.gds")
         lines = {line.split()[4]: line for line in script.splitlines()
                  if line.startswith("set instance [magic::gencell")}
+        # a single finger on the gate net of a fingered device is joined on the same poly bar
+        fingered = {device.gate for device in schematic.devices if device.ng > 1}
         for device in schematic.devices:
-            pad = "topc 0 botc 0" if device.ng > 1 else "topc 1 botc 0" if device.kind == "nmos" else "topc 0 botc 1"
+            bare = device.gate in fingered
+            pad = "topc 0 botc 0" if bare else "topc 1 botc 0" if device.kind == "nmos" else "topc 0 botc 1"
             assert pad in lines[device.name.lower()], device.name
-            fingers.add(device.ng > 1)
-    assert fingers == {True, False}
+            fingers.add((device.ng > 1, bare))
+    assert fingers == {(True, True), (False, True), (False, False)}
 
 
 def test_equal_stages_share_one_magic_cell(tmp_path):

@@ -70,7 +70,7 @@ pdngen cannot draw VNW. We tried it on the block's `2_3_floorplan_tapcell.odb` w
 | detailed route | 0 violations |
 | flow time on 2 cores | 1 min 14 s for `make block` after the platform copy, of which the ORFS step logs add up to 33 s (global route 13 s, detailed route 15 s) |
 
-The figures come from `make` on the 8-core machine on 2026-12-21, in the change that sized ev_buf_2 again under the input capacitance bound (`doc/sizing.md`). The cell kept its 8 sites, and the figures are those of 7b4e3bb. The flow time is from the clean-clone CI run of afe8034 on 2026-12-20, held to 2 cores with `taskset -c 0,1`, a second `make block` in that clone once `build/block` was removed.
+The figures come from `make` on the 8-core machine on 2026-12-21, at 2a8173a, where ev_buf_2 was sized again under the input capacitance bound (`doc/sizing.md`). The cell kept its 8 sites, and the figures are those of 7b4e3bb. The flow time is from the clean-clone CI run of afe8034 on 2026-12-20, held to 2 cores with `taskset -c 0,1`, a second `make block` in that clone once `build/block` was removed.
 
 ## Checks
 

@@ -114,7 +114,7 @@ A user may trim VNW anywhere in its window, and a trim of +0.3 V raises the PMOS
 
 A block whose VNW moves at run time must be analysed in all three views of its corner as separate analysis corners, with setup taken at the slowest view and hold at the fastest (design review V3). A trim of −0.3 V shortens every rising edge, and a hold failure cannot be mended with a slower clock. The header of every view and every datasheet state this rule.
 
-The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of the change that sized ev_buf_2 under the input bound (2026-12-21), at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
+The table is the output of `make vnw-table` (`evwell/studies/vnw_views.py`) on the committed `lib/` of 2a8173a (2026-12-21), at input slew 96.6 ps and the second kit load (23.4 fF for ev_inv_1, 46.8 fF for ev_buf_2).
 
 | corner | cell | delay | VNW = VDD − 0.3 V | VNW = VDD | VNW = VDD + 0.3 V | change at − 0.3 V | change at + 0.3 V |
 |---|---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ The figures at VNW = VDD, before and after the sizing of 2026-12-21 (`doc/sizing
 
 "Before" is `python -m evwell.matching` on the committed `lib/` of cdcdc3a, "after" on that of 7b4e3bb, and the kit cells are the `make kit-lib` run of 2026-12-21. ev_inv_1 kept its sizes, so its views did not change. ev_buf_2 was the one cell past the limit at VNW = VDD, and it now matches better than ev_inv_1.
 
-The trimmed views of 7b4e3bb, and ev_buf_2's of its sizing under the input bound (next section):
+The trimmed views of 7b4e3bb, and ev_buf_2's of 2a8173a, sized under the input bound (next section):
 
 | cell | tt, VDD − 0.3 V | tt, VDD + 0.3 V | ss, VDD − 0.3 V | ss, VDD + 0.3 V |
 |---|---|---|---|---|
@@ -161,7 +161,7 @@ Every gate cell misses the limit in every trimmed view, worst at ss with VNW = V
 
 A cell that matches its edges by loading its input moves the mismatch into the stage that drives it, so every input of every view is held within 1.3 times the same input of the kit cell of the same function and drive, both extracted and both on our characteriser. `evwell/capacitance.py` does this in `make lib` on the six built views. A trimmed view is held to the kit cell's view of its process corner (`build/kit/kit_tt.lib` or `kit_ss.lib`), because the kit cell has no VNW of its own. A cell past the bound stays in the library with a `match:<cell>:input_capacitance` row that gives its worst ratio and view, and the row of a cell within the bound must go. The project's row test does the same on the committed views. A cell with inputs and no kit twin, a twin or pin missing from the kit's view, an input without a capacitance and a garbled or missing view each stop the check.
 
-The worst input of each cell over the six views of this change:
+The worst input of each cell over the six views of 2a8173a, from its `make lib`:
 
 | cell | kit cell | worst view | ours (fF) | kit cell (fF) | ratio |
 |---|---|---|---|---|---|
@@ -169,7 +169,7 @@ The worst input of each cell over the six views of this change:
 | ev_inv_4 | sg13g2_inv_4 | ss, VNW = VDD − 0.3 V | 11.395 | 11.743 | 0.97 |
 | ev_buf_2 | sg13g2_buf_2 | ss, VNW = VDD − 0.3 V | 3.617 | 2.931 | 1.23 |
 
-ev_buf_2 had matched its edges over its table by growing its first stage, and it was sized again under the bound (`doc/sizing.md`). Before is the committed `lib/` of d8fc246 and after that of this change, with sg13g2_buf_2 from `make kit-lib` on the same day:
+ev_buf_2 had matched its edges over its table by growing its first stage, and it was sized again under the bound (`doc/sizing.md`). Before is the committed `lib/` of d8fc246 and after that of 2a8173a, with sg13g2_buf_2 from `make kit-lib` on the same day:
 
 | figure | ev_buf_2 before | ev_buf_2 after | sg13g2_buf_2 on our characteriser |
 |---|---|---|---|
@@ -216,7 +216,7 @@ The kit cells are characterised on our own index, which holds the kit's grid, so
 
 ### Our cells against the kit cells
 
-The table is the output of `make kit-table` on 2026-12-21, on the committed `lib/` of the change that sized ev_buf_2 under the input bound and on a `make kit-lib` run of the same day at the chosen step rule. It is the same as on the kit's 7 × 7 grid, because the kit's points are the same simulations. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
+The table is the output of `make kit-table` on 2026-12-21, on the committed `lib/` of 2a8173a and on a `make kit-lib` run of the same day at the chosen step rule. It is the same as on the kit's 7 × 7 grid, because the kit's points are the same simulations. Every figure is taken at input slew 96.6 ps and the second load of each table (23.4 fF for the size-1 cells, 46.8 fF for ev_buf_2, 93.6 fF for ev_inv_4). Leakage is the mean of the states in every column, because the kit's `cell_leakage_power` is a mean and ours is the largest state. The last column is our cell over the kit cell on our characteriser.
 
 | corner | figure | ours | kit cell, our characteriser | kit's Liberty | ours over kit cell, our characteriser |
 |---|---|---|---|---|---|
