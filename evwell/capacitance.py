@@ -105,12 +105,8 @@ def figures(views, kit_folder, known, twins=kit_table.PAIRS):
 def row_problems(worst, pending_rows, twins=kit_table.PAIRS):
     """Each input_capacitance row agrees with the views: a cell past the bound has a row that gives its
     figure and view, and a row names a cell that is past it."""
-    listed = {}
+    listed = project.match_rows(pending_rows, FIGURE)
     problems = []
-    for key, reason, where in pending_rows:
-        parts = key.split(":")
-        if len(parts) == 3 and parts[0] == "match" and parts[2] == FIGURE:
-            listed[parts[1]] = (reason, where)
     for cell, (ratio, view, pin, ours, theirs) in worst.items():
         if ratio <= BOUND:
             continue

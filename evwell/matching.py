@@ -115,12 +115,8 @@ def figures(paths):
 def row_problems(worst, pending_rows):
     """Each match row of this figure agrees with the views: a cell past the limit has a row that gives its
     figure and view, and a row names a cell that is past it."""
-    listed = {}
+    listed = project.match_rows(pending_rows, FIGURE)
     problems = []
-    for key, reason, where in pending_rows:
-        parts = key.split(":")
-        if len(parts) == 3 and parts[0] == "match" and parts[2] == FIGURE:
-            listed[parts[1]] = (reason, where)
     for cell, (pct, view, arc) in worst.items():
         if pct <= LIMIT_PCT:
             continue

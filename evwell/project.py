@@ -24,6 +24,16 @@ def read_pending(path):
     return found
 
 
+def match_rows(pending_rows, figure):
+    """The match:<cell>:<figure> rows of one figure as cell -> (reason, where)."""
+    found = {}
+    for key, reason, where in pending_rows:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == "match" and parts[2] == figure:
+            found[parts[1]] = (reason, where)
+    return found
+
+
 # SIGNOFF CONFIGURATION, its includes joined
 def read_config(root, config="signoff/evwell.toml"):
     path = Path(root) / config
