@@ -1,5 +1,7 @@
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -146,3 +148,13 @@ def test_project_without_views_fails(tmp_path):
     shutil.copytree("signoff", root / "signoff")
     problems = rows.edge_match_problems(root, project.read_config(root), [])
     assert problems == [f"{root / 'lib'}: no Liberty view to hold the edge_match rows against"]
+
+
+# IMPORTS
+# The row check reads the match figures, and no figure's module reads the row check.
+@pytest.mark.parametrize("module", ["evwell.matching", "evwell.capacitance", "evwell.characterise"])
+def test_figure_module_does_not_import_the_row_check(module):
+    code = f"import sys, {module}; print('evwell.rows' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "False"
