@@ -196,6 +196,7 @@ Each cell with an arc takes four processes a view: one table for each output edg
 | `make lib` at 8a90db9, the earlier step rule, 2026-12-21 | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers, beside the next run | 818.2 s | 409.2 s |
 | `make lib` at 91fb907, the chosen step rule, 2026-12-21 | the same machine held to 2 cores with `taskset -c 2,3`, 2 workers, beside the run above | 307.9 s | 154.0 s |
 | `make lib` in `.ci/run` on a clean clone of aa7e89f, 2026-12-21, the chosen step rule | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers, other work on the remaining cores | 381.3 s | 190.7 s |
+| `make lib` in `.ci/run` on a clean clone of 8d7f16d, 2026-12-21, ev_buf_2 sized under the input bound | the same machine held to 2 cores with `taskset -c 0,1`, 2 workers, the rest of the machine idle | 578.0 s | 289.1 s |
 
 | cell | ngspice time a view, 2 workers (566f4c7) | 8 workers (7b4e3bb) | 2 workers, chosen step rule (91fb907) |
 |---|---|---|---|
@@ -206,7 +207,7 @@ Each cell with an arc takes four processes a view: one table for each output edg
 
 The two runs of 8a90db9 and 91fb907 ran side by side in one session, each on two cores of its own, so that both saw the same load on the machine. At the chosen step rule the six views take 0.38 of the ngspice time of the earlier rule, where the plan's budget assumed 0.4 (2.5 times today's speed). The whole views gain less than the study's two cells (0.34 of the time and 0.28 of the iterations), because the pin capacitance runs keep the least step. An earlier run of 8a90db9 in the same session, with other work on the remaining cores, took 938.0 s. On the 8-core machine `make lib` at 91fb907 took 352.5 s of ngspice and 45.9 s with 8 workers, and `make kit-lib` 83.0 s and 11.6 s, against 360.8 s and 61.0 s before.
 
-ev_buf_2 now costs about as much as ev_inv_4, about 10 s a view more than before its second sizing. In the run of 803ab2b the four trimmed views took 750 s of the 1,136 s of ngspice on 2 cores, about 6 min 15 s of wall time, inside the budget of 8 min that they may add. The two main views took about 3 min 10 s, against 78 s on the kit's 7 × 7 grid. Two earlier 2-core runs on an 11 × 12 index took 493 and 557 s for all six views.
+In the run of 8d7f16d `make kit-lib`, whose cells and decks did not change, took 78.5 s of wall time on 2 workers against 41.8 s in the clean-clone run of ec247d1, so the machine itself ran slower during that run, and its `make lib` time does not compare with the rows above. ev_buf_2 now costs about as much as ev_inv_4, about 10 s a view more than before its second sizing. In the run of 803ab2b the four trimmed views took 750 s of the 1,136 s of ngspice on 2 cores, about 6 min 15 s of wall time, inside the budget of 8 min that they may add. The two main views took about 3 min 10 s, against 78 s on the kit's 7 × 7 grid. Two earlier 2-core runs on an 11 × 12 index took 493 and 557 s for all six views.
 
 ## Against the kit
 
