@@ -3,8 +3,6 @@ import re
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from evwell import characterise, kit_table, project
 
 BOUND = 1.3           # times the kit twin's input capacitance
@@ -16,29 +14,22 @@ class CapacitanceError(Exception):
 
 
 # READING LIBERTY
-def text(value):
-    return str(value).strip('"')
-
-
 def read_view(path):
     """The library's name and each cell's input pins with their capacitance (pF)."""
-    path = Path(path)
-    if not path.is_file():
-        raise CapacitanceError(f"{path}: no such Liberty file")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise CapacitanceError(f"{path}: liberty-parser cannot read it: {error}") from error
+        library = kit_table.read_library(path)
+    except kit_table.KitTableError as error:
+        raise CapacitanceError(str(error)) from error
     if not library.args:
         raise CapacitanceError(f"{path}: the library has no name")
     cells = {}
     for cell in library.get_groups("cell"):
-        name = text(cell.args[0])
+        name = kit_table.text(cell.args[0])
         cells[name] = {}
         for pin in cell.get_groups("pin"):
-            if text(pin["direction"]) != "input":
+            if kit_table.text(pin["direction"]) != "input":
                 continue
-            where = f"{path}: {name} {text(pin.args[0])}"
+            where = f"{path}: {name} {kit_table.text(pin.args[0])}"
             if pin["capacitance"] is None:
                 raise CapacitanceError(f"{where}: no capacitance")
             try:
@@ -47,8 +38,8 @@ def read_view(path):
                 raise CapacitanceError(f"{where}: cannot read the capacitance {pin['capacitance']}") from error
             if not value > 0:
                 raise CapacitanceError(f"{where}: a capacitance of {value:g} pF")
-            cells[name][text(pin.args[0])] = value
-    return text(library.args[0]), cells
+            cells[name][kit_table.text(pin.args[0])] = value
+    return kit_table.text(library.args[0]), cells
 
 
 # KIT VIEW OF EACH CORNER
