@@ -1,7 +1,7 @@
 PYTHON_VERSION ?= 3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := ev_inv_1 ev_inv_4 ev_buf_2 ev_tiehi ev_tielo ev_tap_bias ev_fill_1
+CELLS := ev_inv_1 ev_inv_4 ev_buf_2 ev_tiehi ev_tielo ev_tap_bias ev_fill_1 ev_dff_qqn
 KIT_CELLS := sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_2
 CORNERS := tt ss
 TRIMMED := tt_vnw_low tt_vnw_high ss_vnw_low ss_vnw_high
@@ -63,8 +63,9 @@ $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
 extract: $(NETLISTS)
 
 # LIBERTY, on the extracted netlists, at VNW = VDD and trimmed
+# a cell with a pending liberty row is left out of every view
 $(LIBS) $(TRIMMED_LIBS) &: $(NETLISTS) $(CELLS:%=cells/%.v) $(CELLS:%=lef/%.lef) $(CHARACTERISER) $(VNW_CONFIG) \
-		| $(VENV)/done
+		signoff/pending | $(VENV)/done
 	$(PY) -m evwell.characterise $(CORNERS) $(TRIMMED) --out $(LIBDIR)
 
 # every view checked again, whether or not it was remade; the input bound needs the kit cells on our characteriser

@@ -7,6 +7,7 @@ from evwell import cdl, lef, magic_devices
 from evwell.layout import LayoutError
 
 FAMILIES = {"ev_inv_1": "inv", "ev_inv_4": "inv", "ev_buf_2": "buf", "ev_tiehi": "tie", "ev_tielo": "tie",
+            "ev_dff_qqn": "dff",
             "ev_tap_bias": "bias", "ev_fill_1": "bias"}
 
 

@@ -786,11 +786,17 @@ def compare_cell(group, figures, path):
                             raise CharacteriseError(f"{where}: {table} reads back {got} for {want}")
 
 
+def library_cells(root=ROOT):
+    """The cells that our views hold, as the signoff configuration and the pending list give them."""
+    return project.liberty_cells(project.read_config(root), project.read_pending(Path(root) / "signoff" / "pending"))
+
+
 # WRITTEN VIEWS, as make lib leaves them
-def check_views(paths, root=ROOT, library="evwell"):
-    """Each view exists, reads back, states its corner's VNW and holds every cell of the library."""
+def check_views(paths, root=ROOT, library="evwell", names=None):
+    """Each view exists, reads back, states its corner's VNW and holds every cell named, by default every cell
+    of the library."""
     known = read_corners(root)
-    names = project.read_config(root).get("library", {}).get("cells", [])
+    names = library_cells(root) if names is None else names
     for path in map(Path, paths):
         found = re.fullmatch(rf"{library}_(\w+)\.lib", path.name)
         if not found:
@@ -888,15 +894,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.kit and args.cells:
         parser.error("--cells and --kit go into different libraries; give one")
+    if args.check and args.kit:
+        parser.error("--check reads our own views; --kit has none")
     try:
         delay_index()
         if args.check:
-            check_views(args.corners)
+            check_views(args.corners, names=args.cells)
         elif args.kit:
             characterise(args.kit, args.corners, ROOT / (args.out or "build/kit"), library="kit")
         else:
-            names = args.cells or project.read_config(ROOT).get("library", {}).get("cells", [])
-            characterise(names, args.corners, ROOT / (args.out or "build/lib"))
+            characterise(args.cells or library_cells(ROOT), args.corners, ROOT / (args.out or "build/lib"))
     except (CharacteriseError, cdl.CdlError, logic.LogicError, project.ProjectError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

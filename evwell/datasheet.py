@@ -577,7 +577,7 @@ def write(cells, root, config, name, report, out, kit_folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m evwell.datasheet")
-    parser.add_argument("cells", nargs="*", help="default: every cell of [library] cells")
+    parser.add_argument("cells", nargs="*", help="default: every cell of [library] cells that the Liberty holds")
     parser.add_argument("--report", default=REPORT, help="signoff's report folder")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--out", default=OUT)
@@ -585,10 +585,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         config = project.read_config(ROOT, args.config)
-        library = config.get("library", {}).get("cells", [])
+        library = project.liberty_cells(config, project.read_pending(ROOT / "signoff" / "pending"))
         unknown = [cell for cell in args.cells if cell not in library]
         if unknown:
-            raise DatasheetError(f"{', '.join(unknown)} not in [library] cells of {args.config}")
+            raise DatasheetError(f"{', '.join(unknown)} not among the cells that the Liberty of {args.config} holds")
         report = write(args.cells or library, ROOT, config, config.get("name", Path(args.config).stem), args.report,
                        ROOT / args.out, ROOT / args.kit)
     except (DatasheetError, KitTableError, CharacteriseError, CdlError, LogicError, ProjectError, MatchError,

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -32,6 +33,17 @@ def match_rows(pending_rows, figure):
         if len(parts) == 3 and parts[0] == "match" and parts[2] == figure:
             found[parts[1]] = (reason, where)
     return found
+
+
+# a cell of the library whose views do not hold it yet, named by its pending liberty row
+LIBERTY_LATER = re.compile(r"evwell:liberty:([^/*]+)/\*/present")
+
+
+def liberty_cells(config, pending_rows):
+    """The library's cells that its Liberty holds: all but those whose absence from every view the pending list
+    states."""
+    later = {found.group(1) for key, _, _ in pending_rows if (found := LIBERTY_LATER.fullmatch(key))}
+    return [cell for cell in config.get("library", {}).get("cells", []) if cell not in later]
 
 
 # SIGNOFF CONFIGURATION, its includes joined

@@ -544,7 +544,7 @@ def test_committed_library_holds_every_cell(corner):
     text = (ROOT / "lib" / f"evwell_{corner}.lib").read_text()
     library = parse_liberty(text)
     names = [group.args[0] for group in library.get_groups("cell")]
-    assert names == project.read_config(ROOT)["library"]["cells"]
+    assert names == characterise.library_cells(ROOT)
     assert "VDD - 0.3 V and VDD + 0.3 V" in text
 
 

@@ -14,7 +14,7 @@ from evwell.kit_table import KitTableError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
 KIT = ROOT / "build" / "kit"
-CELLS = project.read_config(ROOT)["library"]["cells"]
+CELLS = characterise.library_cells(ROOT)
 BENCH = "## Testbench figures"
 
 

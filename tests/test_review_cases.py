@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from evwell.project import read_config
+from evwell import characterise
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
 ALPHA = 1.3   # alpha-power law exponent of a 130 nm device
@@ -95,7 +95,7 @@ def test_flip_flop_clk_to_q_against_kit_liberty(review):
 
 # CASES OF THE SECOND PLAN REVIEW
 def test_timing_covers_trimmed_vnw(review):
-    cells = read_config(".")["library"]["cells"]
+    cells = characterise.library_cells(Path("."))
     for folder in ("lib", "build/lib"):
         for process in ("tt", "ss"):
             for side, sign in (("low", "-"), ("high", "+")):

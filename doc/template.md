@@ -61,7 +61,7 @@ The lower ptap side lies under the VSS rail and is shared with the row below, wh
 
 `evwell/rings.py` measures the distance inside the tie Activ from every point to the nearest contact. The test suite draws a 13.44 µm (28-site) template with crossings at every site outside the slots and finds no point beyond 6.00 µm. The same width drawn without slots and with one long crossing fails the measurement, as does a straight bar 6.01 µm long.
 
-We drew the same 28-site template once with `python -m evwell.studies.wide_ring` and ran the kit's KLayout deck with the maximal rules on it (`run_drc.py --path=build/study/ev_wide_ring.gds --topcell=ev_wide_ring --mp=2 --no_density`, 2026-12-20). It found no violation, LU.d and LU.d1 included. The same run with the density rules on reports only the density rules (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g), as any lone cell without fill does, and signoff runs those only on cells marked `density = true`. The kit's own LU.d verdict on a real wide cell comes from signoff's drc on the flip-flop.
+We drew the same 28-site template once with `python -m evwell.studies.wide_ring` and ran the kit's KLayout deck with the maximal rules on it (`run_drc.py --path=build/study/ev_wide_ring.gds --topcell=ev_wide_ring --mp=2 --no_density`, 2026-12-20). It found no violation, LU.d and LU.d1 included. The same run with the density rules on reports only the density rules (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g), as any lone cell without fill does, and signoff runs those only on cells marked `density = true`. The kit's own LU.d verdict on a real wide cell comes from signoff's drc on the flip-flop, which passes it.
 
 ## Fingered devices
 
@@ -104,27 +104,36 @@ ev_fill_1 and ev_tap_bias have no devices. They continue the rails, the VNW trac
 
 Neither cell has logic, so signoff runs a stated bench in place of logic and arcs (`benches/rows/`). Each bench steps VNW from one edge of its window to the other and measures the largest DC current of any supply and the capacitance on VNW. Magic extracts no well junction, so the bench sees the wiring between the supplies only. signoff's original check leaves out cells without devices, and `tests/test_cells_bias.py` compares the two cells with every kit cell in Activ, GatPoly and Metal1 instead.
 
-## Column sketch of the flip-flop and the mux
+## Flip-flop
 
-No layout of these cells is drawn yet. We checked on paper that their densest column fits the same 13-track stack, with the kit's sg13g2_dfrbp_1 and sg13g2_mux2_1 netlists as the guide. Their latch devices are 0.42 µm wide and their drivers at most 0.74 µm (NMOS) and 1.12 µm (PMOS), so every device fits its band.
+ev_dff_qqn (`evwell/cells/dff.py`) keeps the 13-track stack. Its 32 devices are single fingers in 16 columns, one NMOS below one PMOS, in signal order from CLK's inverter at the left to Q's driver at the right. Every device has Activ of its own, so that the drains of each storage node can be placed apart from those of its complement. Magic draws every device bare, and the generator joins the gates itself.
 
-The densest column of the flip-flop is the master latch: the input transmission gate and the clocked feedback inverter share node M, and the clock pair CLK and CLKB drives one gate in each half of each stage. Read from the bottom:
+Gates cannot cross the rings, so the nets that many gates share run along the cell on GatPoly lines, and a gate reaches its line straight up or down:
 
-| band | what the column holds |
-|---|---|
-| VSS rail | feedback inverter source strap |
-| below the NMOS (0.40 to 0.56 µm, free for devices of 0.55 µm or less) | node M from the transmission gate to its crossing |
-| NMOS row | one diffusion strip: VSS, FB gate, CLK gate, M, CLKB gate, D' |
-| NMOS pad band | pads FB, CLK, CLKB; CLK and CLKB arrive along the band from the strip ends |
-| upper ptap side | crossings of FB and M, no contacts there |
-| middle track (2.14 to 2.30 µm) | one horizontal net between crossings |
-| lower ntap side, VNW track | crossings of FB and M, Via1 only outside them |
-| PMOS pad band | pads FB, CLKB, CLK |
-| PMOS row | VDD, FB gate, CLKB gate, M, CLK gate, D' |
-| above the PMOS (4.35 to 4.51 µm, free for devices of 1.02 µm or less) | node D' to its crossing |
-| VDD rail | source strap |
+| line | y (µm) | nets, left to right |
+|---|---|---|
+| N outer, below the NMOS | 0.22 to 0.41 | CLKBB to the transmission gates, then CLKB to the slave's keeper |
+| N inner, on the NMOS pad band | 1.48 to 1.61 | CLKB, MB, S |
+| middle, between the two ring sides | 2.05 to 2.39 | M, SB |
+| P inner, on the PMOS pad band | 2.83 to 2.96 | CLKBB |
+| P outer, above the PMOS | 4.41 to 4.60 | CLKB, then S |
 
-The column needs five horizontal Metal1 channels (below the NMOS, both pad bands, the middle track and above the PMOS), two crossings and two pads for each clock net. All of them lie within the bands above, so the height does not grow. The cost is width: a node that rises between two gates of one strip needs a gate pitch of 0.88 µm instead of 0.48 µm, because its strap must clear both pads by M1.b. The mux has the same structure with S and its complement in place of the clock pair and no feedback, so it fits the same column. We expect the flip-flop near 28 sites (13.4 µm), which is the width that the ring-contact check above covers.
+- A gate whose net is on no line beside it jogs sideways on a short poly run between its Activ and the inner line, to a contact head in the gap beside its column. The clock input and Q's driver take a contact head over the gate, as in ev_inv_1.
+- Each gap between columns holds at most one vertical Metal1 wall, which joins a net's terminals, heads and lines in both halves. Facing terminals of one net are bridged across the gap instead.
+- CLKB reaches the N outer line through a transfer wall from the P outer line, where the CLKBB part of that line ends.
+- The middle line is GatPoly on field oxide. Its Metal1 walls cross the upper ptap side and the lower ntap side between the contacts, which the template places only where no wall crosses.
+- A Metal1 notch narrower than M1.b, left where a wide terminal meets a head of its own net, is filled (`close_notches`).
+- The NMOS of a column sits at the top of its band, at the middle (0.77 µm) where an outer line of another net passes below, or lower where an inner line passes above. Each column's widest device is what `dff.widest()` gives, and the sizer searches within it.
+
+The drains of M and MB, and of S and SB, are at least 1.50 µm (`NODE_SPACE`) apart in each half, the spacing that our rule table will hold them to, and the generator places them 0.05 µm further. It refuses a layout that would bring them closer.
+
+Every ring side carries contacts at both cell edges and at least every 4.80 µm outside the wall crossings, and `evwell/rings.py` finds no point of tie Activ beyond LU.d's 6.00 µm (`tests/test_cells_dff.py`).
+
+The cell is 47 sites wide (22.56 × 5.46 µm, 123.18 µm²), 2.34 times sg13g2_dfrbp_1 (13.92 × 3.78 µm, 52.62 µm²), which holds a reset as well. The width did not change between the first sizing and the final one. The column sketch of the plan expected about 28 sites with two clock gates and a node in one strip; separate Activ for each device, the spaced storage drains and one wall a gap cost the rest.
+
+## Mux sketch
+
+No mux layout is drawn yet. It has the flip-flop's transmission-gate structure with S and its complement in place of the clock pair and no feedback, so its columns fit the same stack.
 
 The height is frozen at 13 tracks.
 
@@ -134,7 +143,7 @@ VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up includ
 
 ## Results
 
-The areas come from signoff's figures `<cell>.area_um2` in the run `signoff run signoff/evwell.toml` of 2026-12-20 on the sized schematics, ev_buf_2's from the run of 2026-12-21 after it was sized again under the input capacitance bound (`doc/sizing.md`), and the kit's from its LEF. Every kit cell is 3.78 µm tall, so the height alone gives a ratio of 1.44.
+The areas come from signoff's figures `<cell>.area_um2` in the run `signoff run signoff/evwell.toml` of 2026-12-20 on the sized schematics, ev_buf_2's from the run of 2026-12-21 after it was sized again under the input capacitance bound (`doc/sizing.md`), ev_dff_qqn's from the whole run of 2026-12-21 on its final widths, and the kit's from its LEF. Every kit cell is 3.78 µm tall, so the height alone gives a ratio of 1.44.
 
 | cell | sites | size (µm) | area (µm²) | kit cell | kit area (µm²) | ratio |
 |---|---|---|---|---|---|---|
@@ -145,6 +154,7 @@ The areas come from signoff's figures `<cell>.area_um2` in the run `signoff run 
 | ev_tielo | 5 | 2.40 × 5.46 | 13.104 | sg13g2_tielo | 7.258 | 1.81 |
 | ev_tap_bias | 2 | 0.96 × 5.46 | 5.242 | sg13g2_fill_2, the kit has no tap cell | 3.629 | 1.44 |
 | ev_fill_1 | 1 | 0.48 × 5.46 | 2.621 | sg13g2_fill_1 | 1.814 | 1.44 |
+| ev_dff_qqn | 47 | 22.56 × 5.46 | 123.18 | sg13g2_dfrbp_1, which has a reset as well | 52.618 | 2.34 |
 
 | figure | value | run |
 |---|---|---|
