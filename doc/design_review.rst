@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``). V1 to V4 come from the review of the trimmed views, D5 from the review of release 0.2, E4, F1, F3 and F5 from the review of the characterisation budget on the 12 × 12 index, and E5 and F4 from the review of the sizer's bounds. The other D findings belong to the flip-flop and get their rows with it.
+Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``). V1 to V4 come from the review of the trimmed views, D5 from the review of release 0.2, E4, F1, F3 and F5 from the review of the characterisation budget on the 12 × 12 index, E5 and F4 from the review of the sizer's bounds, and D4, D6 and G1 from the review and the schematic trials of the flip-flop. The other D findings belong to the flip-flop's Liberty and get their rows with it.
 
 .. list-table::
    :header-rows: 1
@@ -145,5 +145,20 @@ Each finding of the plan's design review is listed with the case that fails, its
    * - F4
      - The input-capacitance bound is defined on extracted cells but the sizer works on schematics. ev_inv_1 is 0.90 times sg13g2_inv_1 on schematics and 1.18 times extracted, ev_buf_2 1.72 and 1.96 times, because the ring template adds wiring to each input. A D that fed the flip-flop's input transmission gate directly could not meet the bound.
      - medium
-     - The sizer adds the template's measured wiring to its schematic figure, measured on the characteriser's own pin capacitance deck, and divides by the kit twin's extracted figure from ``make kit-lib``. The wiring is measured by ``python -m evwell.sizing --wiring`` on the extracted ev_inv_1 and ev_buf_2 in every view (0.43 to 0.53 fF, set by ev_buf_2's two-finger first stage), less than the drawn capacitors suggest because the schematic's devices carry the kit model's pre-layout estimate. A first sizing checked at VNW = VDD alone came to 1.303 times at ss with VNW = VDD − 0.3 V once drawn, so the sizer holds the bound in every view. ``make lib`` checks every input of the six built views against 1.3 times the kit twin's in the same process corner and holds a cell past it to a ``match:<cell>:input_capacitance`` row. The flip-flop's input inverter on D comes with its layout.
-     - ``tests/test_sizing.py::test_sizer_estimate_against_the_extracted_cell`` (ev_inv_1's and ev_buf_2's schematic figure plus the wiring never below their extracted figure and within 5 % of it in every view), ``test_wiring_is_the_largest_measured_on_the_inverter_and_buffer``, ``test_missing_kit_twin_is_an_error`` and ``test_missing_pin_capacitance_is_an_error``; ``tests/test_capacitance.py`` on the Liberty check, its worst input with unequal pins in both orders, its rows and its missing or garbled inputs, which catches ``tests/mutants/capacitance_best_input.patch`` and ``capacitance_bound_eased.patch``; ``make lib`` in CI.
+     - The sizer adds the template's measured wiring to its schematic figure, measured on the characteriser's own pin capacitance deck, and divides by the kit twin's extracted figure from ``make kit-lib``. The wiring is measured by ``python -m evwell.sizing --wiring`` on the extracted ev_inv_1 and ev_buf_2 in every view (0.43 to 0.53 fF, set by ev_buf_2's two-finger first stage), less than the drawn capacitors suggest because the schematic's devices carry the kit model's pre-layout estimate. A first sizing checked at VNW = VDD alone came to 1.303 times at ss with VNW = VDD − 0.3 V once drawn, so the sizer holds the bound in every view. ``make lib`` checks every input of the six built views against 1.3 times the kit twin's in the same process corner and holds a cell past it to a ``match:<cell>:input_capacitance`` row. D of ev_dff_qqn drives an input inverter (MN3 and MP3), and the sizer holds D and CLK within 1.3 times sg13g2_dfrbp_1's extracted figure in all six views; the check of the flip-flop's built Liberty comes with that Liberty.
+     - ``tests/test_sizing.py::test_sizer_estimate_against_the_extracted_cell`` (ev_inv_1's and ev_buf_2's schematic figure plus the wiring never below their extracted figure and within 5 % of it in every view), ``test_wiring_is_the_largest_measured_on_the_inverter_and_buffer``, ``test_missing_kit_twin_is_an_error`` and ``test_missing_pin_capacitance_is_an_error``; ``tests/test_capacitance.py`` on the Liberty check, its worst input with unequal pins in both orders, its rows and its missing or garbled inputs, which catches ``tests/mutants/capacitance_best_input.patch`` and ``capacitance_bound_eased.patch``; ``make lib`` in CI; for the flip-flop, ``tests/test_sizing_dff.py::test_capacitance_decks_hold_the_other_input`` and ``test_pin_capacitance_is_kept_by_the_devices_the_pin_gates``, and the sizing run's D and CLK figures in ``doc/sizing.md``.
+   * - D4
+     - With one transmission gate writing the slave, SB follows S one inverter later and Q lags QN: the kit's flip-flop at ss gives CLK to Q rising at 313 ps against CLK to QN falling at 245 ps. The sizer matches each output's rise to its own fall and would not see it.
+     - medium
+     - The slave is written from both sides: MN10 and MP10 write S from MBB, MN11 and MP11 write SB from MBD (``cells/ev_dff_qqn.cdl``). The sizer pulls Q's and QN's delays together at each clock edge as a weak bound of 5 %. The thesis_dff bench's qqn_skew_ps and the dff_qqn_skew row come with the flip-flop's measurement set.
+     - ``tests/test_sizing_dff.py::test_skew_at_each_clock_edge`` and ``test_pair_just_past_its_match_is_weak``; the skews of the sizing runs and of the extracted cell beside sg13g2_dfrbp_1's in ``doc/sizing.md``; signoff's lvs of ev_dff_qqn in CI, which holds the two slave gates in the layout. Issue: the flip-flop's measurement set.
+   * - D6
+     - With the slave's S written from M, S is driven while CLK is high only through the master's least-width keeper. The slave's charge pulls M by 0.46 V at tt; with a larger slave inverter or twice the output drive the master flips back and Q stays at 0 at tt and ss.
+     - high
+     - A third master inverter (MN8, MP8) makes MBB from MB, and S is written from MBB. The sizer checks every capture at tt and at ss, with D at the kit flip-flop's setup at ss, as a strong bound.
+     - ``tests/test_sizing_dff.py::test_capture_that_fails_is_a_strong_violation`` and ``test_capture_just_past_and_within_ten_percent_of_the_rail``; every capture of the sizing runs and of the extracted cell (``test_extracted_cell_captures``); signoff's logic check of ev_dff_qqn at tt and ss in CI. signoff's arcs on the extracted cell come with the flip-flop's Liberty.
+   * - G1
+     - With D's input inverter writing MB, MB is the node that the keeper holds while CLK is high, so writing SB from MB loads it from the slave: at ss MB moved by 31 to 33 % of VDD at every capture that changed Q.
+     - high
+     - A fourth inverter (MN9, MP9) makes MBD from M, and SB is written from MBD, so both slave sides come from driven copies. The sizer bounds the held node's move at 20 % of VDD at tt and at ss as a strong bound.
+     - ``tests/test_sizing_dff.py::test_held_node_move_just_past_and_under_the_bound``, ``test_held_node_move_from_the_bench_measures`` and ``test_largest_move_over_two_captures``, which catch ``tests/mutants/sizing_held_node_dropped.patch`` and ``sizing_held_node_first_capture.patch``; the held node's move of each sizing run and of the extracted cell in ``doc/sizing.md``. The final sizing's held node moves by 24.9 % of VDD at ss on its bench and the extracted cell's by 28.9 %, past the bound, with D at the kit's setup; ``test_extracted_held_node_within_the_bound`` stays listed as ``miss:dff_extracted_held_node``.

@@ -38,6 +38,7 @@ RULES = {
 }
 
 GRID = 0.005
+FINGER_GRID = 0.01   # Magic's device generator draws each finger's width on this grid
 TRACK = 0.42        # Metal1 track pitch
 SITE_WIDTH = 0.48
 RAIL_WIDTH = 0.44   # the kit's rail, so abutted rows share one rail

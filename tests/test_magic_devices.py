@@ -88,3 +88,26 @@ def test_tie_cells_keep_magic_pads_on_fingered_driver():
     script = magic_devices.render(schematic, "ev_tiehi_devices.gds", ())
     assert "topc 1 botc 0" in gencell_line(script, "sg13_lv_nmos")
     assert "topc 0 botc 1" in gencell_line(script, "sg13_lv_pmos")
+
+
+# DRAWN WIDTHS
+# Magic's generator draws each finger's width on a 0.01 um grid, so a CDL finger off that grid is drawn wider than
+# its schematic. signoff's LVS passes them; the five cells below stay listed until their CDLs are on the grid.
+OFF_GRID = pytest.mark.miss("cdl_finger_grid")
+
+
+@pytest.mark.parametrize("cell", [pytest.param(name, marks=OFF_GRID)
+                                  for name in ("ev_inv_1", "ev_inv_4", "ev_buf_2", "ev_tiehi", "ev_tielo")] +
+                         ["ev_dff_qqn"])
+def test_cdl_fingers_are_what_magic_draws(cell):
+    schematic = cdl.read(f"cells/{cell}.cdl", cell)
+    drawn = {"nmos": [], "pmos": []}
+    for line in open(f"build/extracted/{cell}.spice"):
+        if line.startswith("X"):
+            fields = line.split()
+            width = next(float(item[2:].removesuffix("u")) for item in fields if item.startswith("w="))
+            drawn["nmos" if "nmos" in fields[5] else "pmos"].append(width)
+    for kind in drawn:
+        fingers = [round(device.w / device.ng, 4) for device in schematic.devices if device.kind == kind
+                   for _ in range(device.ng)]
+        assert sorted(fingers) == sorted(drawn[kind])

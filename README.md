@@ -2,7 +2,9 @@
 
 evwell is a radiation-tolerant, body-biased standard-cell library for IHP SG13G2. Every cell keeps its NMOS inside a closed ptap ring tied to VSS and its PMOS inside a closed ntap ring tied to VNW, an NWell bias on its own Metal2 track. A block can therefore trim the PMOS body voltage without touching VDD. VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up included.
 
-The library is built from source. Each cell is sized on its schematic first (`doc/sizing.md`). A Python generator then reads the cell's CDL, has Magic draw the transistors, and draws the template, rings and wiring in KLayout's database. The LEF abstract is written from the same drawing. Liberty comes from our own ngspice runs on the extracted cells, at tt and ss with VNW = VDD and with VNW trimmed to VDD − 0.3 V and VDD + 0.3 V. A block whose VNW moves at run time is analysed in all three views of its corner, with setup at the slowest and hold at the fastest.
+The library is built from source. Each cell is sized on its schematic first (`doc/sizing.md`), the flip-flop ev_dff_qqn with the wiring of its own drawn layout. A Python generator then reads the cell's CDL, has Magic draw the transistors, and draws the template, rings and wiring in KLayout's database. The LEF abstract is written from the same drawing. Liberty comes from our own ngspice runs on the extracted cells, at tt and ss with VNW = VDD and with VNW trimmed to VDD − 0.3 V and VDD + 0.3 V. A block whose VNW moves at run time is analysed in all three views of its corner, with setup at the slowest and hold at the fastest.
+
+The flip-flop ev_dff_qqn is drawn, extracted and checked by signoff, but has no Liberty yet: the sequential characteriser comes later, and until then the cell is left out of every view and of the routed block, with its rows in `signoff/pending`.
 
 ## Set-up
 
@@ -22,7 +24,7 @@ make test     # runs the tests
 | `make rules` | our own rule deck on the cells and their rows (`doc/rules.md`) | GDS |
 | `make kit-lib` | the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 on our characteriser, in `build/kit/` | the kit cells' netlists from `signoff extract` |
 | `make kit-table` | prints the comparison with the kit of `doc/characterisation.md` | committed and kit-cell Liberty, the kit's Liberty |
-| `make size CELL=ev_inv_1` | sizes one cell and prints its CDL device lines; not part of CI | schematic benches at tt and ss, the kit cells on our characteriser |
+| `make size CELL=ev_inv_1` | sizes one cell and prints its CDL device lines; not part of CI | schematic benches at tt and ss, the kit cells on our characteriser; for ev_dff_qqn also `cells/ev_dff_qqn.wiring`, which `python -m evwell.sizing ev_dff_qqn --layout` writes from the extracted cell |
 | `make index-study` | chooses the delay index from ev_inv_1 and ev_inv_4 at ss, into `evwell/delay_index.toml` and `doc/results/delay_index.md`; not part of CI | extracted netlists |
 | `make step-study` | chooses the time step rule of the characteriser's decks from ev_inv_1 and ev_buf_2 at tt and ss, into `evwell/step_rule.toml` and `doc/results/step_study.md`; not part of CI | extracted netlists |
 | `make vnw-table` | prints the delays at the three VNW values of `doc/characterisation.md` | committed Liberty |

@@ -148,9 +148,125 @@ ev_inv_1 was first drawn with sg13g2_inv_1's sizes (0.74 µm and 1.12 µm). Its 
 
 The second and third runs kept the sizes, so the sizing is a fixed point of the search. Every run stopped before its 200 calls, because the compass search ran out of step size. One ngspice run of the inverter bench takes about 0.55 s on its own, and the four table decks about 2.5 s side by side. The kit cell's reference runs come first.
 
+## ev_dff_qqn
+
+The flip-flop is sized on a clocked bench of its own instead of the gate bench, with the kit's sg13g2_dfrbp_1 (RESET_B held at VDD, its schematic from the kit's SPICE netlist) on the same bench as its reference. The cost is still power, bounded by strong and weak terms as for the gates, and the search is the same. Unlike the gates, its bench netlist carries the wiring of its own drawn layout (see Layout loads).
+
+### Clocked bench
+
+| item | value |
+|---|---|
+| corner | `mos_tt`, 1.2 V, 25 °C for every figure, and ss (`mos_ss`, 1.08 V, 125 °C) for the capture and held-node check |
+| clock | 100 ns period (the thesis's 10 MHz), high for half of it, rising at 25, 125 and 225 ns (50 % points) |
+| D | low at the start, rises before the second clock edge and falls before the third, so Q and QN change at both. It moves 12.5 ns ahead of each edge at tt and 198 ps ahead at ss |
+| edges | 60 ps from 20 to 80 % on CLK and D |
+| load | 5 fF on Q and on QN |
+| netlist | the schematic at the trial widths, each device with its drawn diffusion, and the wiring of `cells/ev_dff_qqn.wiring` on each net |
+| delays | CLK 50 % to output 50 %: Q rise and QN fall at the second edge, Q fall and QN rise at the third |
+| skew | t50(Q) − t50(QN), as a magnitude, at each of the two edges |
+| power | the cell's own source, with VNW tied to it, averaged over the second and third cycles (100 to 300 ns) |
+| capture | Q at D's level and QN at its complement, each within 10 % of VDD of its rail, 100 ps before the next clock ramp |
+| held node | the largest excursion of MB (net6 in sg13g2_dfrbp_1) from the rail that it should hold, while CLK is high after each capturing edge, over VDD |
+| time step | the characteriser's step rule, a 200 ps largest step with its tolerances |
+
+The first clock edge only sets the state, so it is neither timed nor checked. One bench run takes about 5 s at tt and 6 s at ss, against 0.55 s for the inverter bench.
+
+The ss check moves D ahead of each edge by exactly the kit flip-flop's lesser setup at ss on this bench, 198.0 ps for D falling (209.0 ps for D rising). A sizing that needs D earlier than that fails to capture there. The sizer measures the kit's setups again on every run and stops if the lesser one has moved from `CHECK_SETUP_NS` by more than the search's resolution of 1.4 ps.
+
+At ss the held node's move also includes MB's late arrival. With D only 198 ps ahead of the edge, MB has not reached its rail when CLK rises, so the move there measures setup margin as well as loading from the slave. The kit's own net6 moves by 33.6 % of VDD on this check. At tt, where D comes 12.5 ns ahead, the move is the slave's pull alone.
+
+### Layout loads
+
+The first sizing (run 1 below) ran on the bare schematic. Drawn and extracted, that cell was 1.8 times slower than its schematic on the same bench (CLK to Q 341.6 and 350.4 ps at tt against 181.8 and 190.1 ps), and its held node moved by 36.2 % of VDD at ss. The clock inverter at least width drove 5.5 fF of CLKB wiring, most of it the GatPoly lines that run along the cell (`doc/template.md`), and the other shared nets carry 2.4 to 5.0 fF each. So the flip-flop's bench netlist now carries its layout:
+
+- Each device's source and drain diffusion as Magic draws a single finger: 0.34 µm long, or a 0.30 µm contact square on a 0.07 µm neck below 0.30 µm of width (`sizing.diffusion`). The model's own pre-layout estimate is turned off (`pre_layout=0`), as in the extracted netlist.
+- The capacitance of every net but the supplies, D and CLK from the last extraction, to VSS, with every coupling capacitor counted on both of its nets. `python -m evwell.sizing ev_dff_qqn --layout` writes it to `cells/ev_dff_qqn.wiring` from `build/extracted/ev_dff_qqn.spice`. D and CLK keep the template's wiring of the capacitance bound.
+- Widths on a 0.01 µm grid, Magic's drawing grid, and each device no wider than its column of the layout holds (`dff.widest()`).
+
+On run 1's widths this bench gave 319 to 347 ps, 1 to 7 % faster than the extracted cell. On the final widths, with the final drawing's wiring, it gives 190.6 to 218.4 ps against the extracted cell's 202.3 to 218.7 ps, from 5.8 % faster to 1.5 % slower (`tests/test_sizing_dff.py::test_layout_loads_against_the_extracted_cell`, 2026-12-21).
+
+### Bounds and variables
+
+- Strong: each of the four delays at tt is no slower than sg13g2_dfrbp_1's slowest on the same bench (205.80 ps, its Q rise). Every capture passes at tt and at ss. The held node moves by less than 20 % of VDD at tt and at ss. D and CLK are within 1.3 times sg13g2_dfrbp_1's extracted capacitance in each of the six views, with the template's wiring added as for the gates.
+- Weak, at 5 %: Q rise against Q fall, QN rise against QN fall, and Q against QN at each clock edge (the skew over the mean of the two delays).
+- Objective: log(P / P_kit), with P_kit = 0.5473 µW on the same bench.
+
+The 32 devices give 18 variables. The eight keeper devices (MN6, MN7, MP6, MP7, MN13, MN14, MP13 and MP14) stay at 0.15 µm. MN9, MP9, MN11, MP11, MN16 and MP16 take the widths of MN8, MP8, MN10, MP10, MN15 and MP15, so that Q and QN stay alike, and each pair keeps to the narrower of its two columns. The columns allow 0.30 µm (NMOS) and 0.69 µm (PMOS) where a gate jogs to a head beside it, 0.45 µm for an NMOS below an outer line of another net, and up to the whole band, 0.74 and 1.12 µm, for the clock inverters and the outputs (`doc/template.md`). Every device keeps one finger and 0.13 µm. The sizer reads the CDL at run time and names the keepers only to hold them.
+
+The input capacitance comes from the characteriser's pin capacitance deck, with CLK held low while D is measured and D held low while CLK is measured. sg13g2_dfrbp_1 is measured on the same deck on its extracted netlist from `signoff extract signoff/evwell.toml sg13g2_dfrbp_1`, with RESET_B at VDD, at tt and ss. It has no VNW, so each view takes the figure of its process corner. The extracted kit cell gives 2.055 fF on D and 3.320 fF on CLK at tt, and 1.999 and 3.202 fF at ss. The twelve runs of our netlist cost more than the two benches, so the sizer keeps each result by the widths of the devices that the pin gates (MN3 and MP3 for D, MN1 and MP1 for CLK). The deck's charge is the difference of those gates' charges between two settled states, and a probe that changed seven other devices moved it by less than 1e-5 of its value.
+
+### Setup and hold
+
+Setup and hold at ss are reported, and are not a bound of the sizer. A point passes when Q and QN both capture and both CLK-to-output delays stay within 10 % of their values at 12.5 ns of margin (design review C3). Each of the four searches (setup and hold, D rising and falling) runs once at that margin, then at both ends of its bracket, which must span the limit, and then halves the bracket nine times, 12 runs in all with a resolution of 1.4 ps.
+
+| search | bracket | what the edge at 125 ns must capture |
+|---|---|---|
+| setup, D rising | −0.1 to 0.6 ns | D rises setup ahead of the edge, Q must rise |
+| setup, D falling | −0.1 to 0.6 ns | D falls setup ahead of the edge, Q must fall |
+| hold, D rising | −0.6 to 0.1 ns | D falls 12.5 ns ahead and rises hold after the edge, Q must fall |
+| hold, D falling | −0.6 to 0.1 ns | D rises 12.5 ns ahead and falls hold after the edge, Q must rise |
+
+The least passing setup and the least, most negative, passing hold are reported.
+
+### Runs
+
+Each run is `python -m evwell.sizing ev_dff_qqn --out build/sizing` with seed 1, on 2026-12-21 from this issue's working tree on top of e7d9981, at most four ngspice processes at once on the 8-core machine. The time includes the kit cell's reference runs and the setup and hold searches.
+
+| run | netlist | start | calls, runs | time | result |
+|---|---|---|---|---|---|
+| 1 | bare schematic | the CDL of the time, the kit flip-flop's widths in the main devices | 170, 149 | 1819.5 s | every bound met on the schematic, missed once drawn |
+| 2 | layout loads, run 1's drawing | run 1's widths | 170, 157 | 1486.7 s | slowest delay 228.4 ps, held node 27.2 % at ss |
+| 3 | layout loads, run 1's drawing | run 2's widths, `--budget 250` | 250, 241 | 2410.5 s | slowest delay 214.4 ps, held node 24.9 % at ss |
+
+Run 3's widths are the CDL's. Runs 2 and 3 read the wiring of run 1's drawing. Drawn at run 3's widths, the cell keeps its 47 sites, and its wiring grows by 5 % in all (4.5 % on CLKB, up to 30 % on MBB and MBD, whose PMOS grew to 0.69 µm). `cells/ev_dff_qqn.wiring` now holds that drawing's wiring, so a next run would start from it.
+
+| figure | run 1, schematic | run 1, extracted | run 3, layout loads | run 3, extracted | sg13g2_dfrbp_1, schematic | sg13g2_dfrbp_1, extracted | bound |
+|---|---|---|---|---|---|---|---|
+| CLK to Q rise at tt | 181.76 ps | 341.62 ps | 203.78 ps | 218.67 ps | 205.80 ps | 187.07 ps | 205.80 ps |
+| CLK to Q fall at tt | 190.09 ps | 350.39 ps | 206.86 ps | 209.59 ps | 186.49 ps | 186.60 ps | 205.80 ps |
+| CLK to QN rise at tt | 187.19 ps | 328.63 ps | 214.40 ps | 215.30 ps | 160.65 ps | 163.00 ps | 205.80 ps |
+| CLK to QN fall at tt | 190.41 ps | 342.85 ps | 186.74 ps | 202.34 ps | 178.77 ps | 161.69 ps | 205.80 ps |
+| Q to QN skew at tt, edge where Q rises | 8.65 ps | 1.23 ps | 17.04 ps | 16.33 ps | 27.03 ps | 25.38 ps | |
+| Q to QN skew at tt, edge where Q falls | 2.90 ps | 21.76 ps | 7.54 ps | 5.71 ps | 25.85 ps | 23.60 ps | |
+| setup at ss, D rising | 111.9 ps | not run | 311.5 ps | 325.2 ps | 209.0 ps | not run | |
+| setup at ss, D falling | 83.2 ps | not run | 207.6 ps | 226.8 ps | 198.0 ps | not run | |
+| hold at ss, D rising | −9.4 ps | not run | +33.0 ps | +20.7 ps | −66.8 ps | not run | |
+| hold at ss, D falling | +9.8 ps | no point passed | +16.6 ps | +23.4 ps | −29.9 ps | not run | |
+| held node's largest move at tt | 6.5 % of VDD | 4.1 % | 3.3 % | 5.3 % | 8.7 % | 7.4 % | less than 20 % |
+| held node's largest move at ss | 14.3 % of VDD | 36.2 % | 24.9 % | 28.9 % | 33.6 % | 42.9 % | less than 20 % |
+| D capacitance at tt, with 0.448 fF of template wiring | 1.849 fF | | 1.346 fF (0.671 of the bound) | | | 2.055 fF | 2.672 fF |
+| D capacitance at ss, with 0.516 fF of template wiring | 1.844 fF | | 1.285 fF (0.693 of the bound) | | | 1.999 fF | 2.599 fF |
+| CLK capacitance at tt, with 0.448 fF of template wiring | 1.059 fF | | 2.289 fF (0.634 of the bound) | | | 3.320 fF | 4.316 fF |
+| CLK capacitance at ss, with 0.516 fF of template wiring | 1.093 fF | | 2.187 fF (0.649 of the bound) | | | 3.202 fF | 4.163 fF |
+| average power at tt | 0.3101 µW | 0.5785 µW | 0.6490 µW | 0.6800 µW | 0.5473 µW | 0.6061 µW | |
+
+The extracted columns come from the sizer's own bench and searches run on `build/extracted/<cell>.spice` (`flop_figures` and `flop_constraints`) on 2026-12-21, and the extracted kit cell's from the same bench without the searches. Run 1's hold search for D falling on its extracted cell found no passing point at the bracket's end of +0.1 ns, so it stopped there.
+
+The run 3 devices:
+
+| devices | role | w (µm), NMOS / PMOS |
+|---|---|---|
+| MN1, MP1 | CLK to CLKB | 0.74 / 0.82 |
+| MN2, MP2 | CLKB to CLKBB | 0.23 / 0.97 |
+| MN3, MP3 | D's input inverter | 0.30 / 0.67 |
+| MN4, MP4 | input transmission gate | 0.45 / 0.54 |
+| MN5, MP5 | master's forward inverter | 0.15 / 0.15 |
+| MN8, MP8 and MN9, MP9 | copies of the master | 0.15 / 0.69 |
+| MN10, MP10 and MN11, MP11 | slave transmission gates | 0.64 / 0.98 |
+| MN12, MP12 | slave inverter | 0.15 / 0.15 |
+| MN15, MP15 and MN16, MP16 | outputs | 0.44 / 0.75 |
+| MN6, MN7, MP6, MP7, MN13, MN14, MP13, MP14 | keepers | 0.15 |
+
+- The extracted cell misses two strong bounds, and both are listed as misses in `signoff/pending`: its slowest delay, Q rise at 218.67 ps, is 6.3 % past the kit schematic's 205.80 ps (`miss:dff_extracted_delay`), and its held node moves by 28.9 % of VDD at ss (`miss:dff_extracted_held_node`). Against the extracted kit cell on the same bench, the four delays sum to 1.21 times the kit's and the power is 1.12 times.
+- Six of the 18 variables end at their column's limit: MN1, MN3, MN4, MP8 (with MP9), MN10 (with MN11) and MP10 (with MP11). The D path to MB and the slave's transmission gates want more width than the columns hold, so the next gain is in the layout: shorter shared lines, or taller columns for these devices.
+- Both holds at ss are positive, +20.7 and +23.4 ps on the extracted cell, where the kit's are −66.8 and −29.9 ps. A flip-flop driving another directly, with CLK to Q of 200 ps or more, meets them, but a path with clock skew of that order does not have the kit's margin. The setups at ss are 1.56 and 1.15 times the kit's.
+- The Q-to-QN skew stays below the kit's at both edges, extracted as well (16.3 and 5.7 ps against 25.4 and 23.6 ps).
+
+Not run: the characterisation over the delay index and the constraint grid, and the captures and held-node move at ff, sf, fs or a trimmed VNW. The constraints above are at 60 ps slews only.
+
 ## Checks of the sizer's figures
 
-`tests/test_sizing.py` compares the sizer's figures with a second source at one point each:
+`tests/test_sizing.py` and `tests/test_sizing_dff.py` compare the sizer's figures with a second source at one point each:
 
 | figure | second source | ratio |
 |---|---|---|
@@ -159,7 +275,9 @@ The second and third runs kept the sizes, so the sizing is a fixed point of the 
 | ev_inv_1 delay at the first and last table points (18.6 ps and 1 fF, 2507.4 ps and 300 fF) at tt, both edges | the characteriser's table deck on the same schematic netlist | 1.000 (18.998 and 19.493 ps at the first point, 1952.2 and 1985.6 ps at the last) |
 | sg13g2_tiehi leakage on the tie bench | cell_leakage_power of the kit's typical Liberty | 1.00 (58.03 pW against 58.07 pW) |
 | sg13g2_tiehi recovery to 90 % on the tie bench | C·dV/I integrated from 0 to 90 % of VDD over a DC sweep of its output current | 1.12 (69.8 ps against 62.1 ps) |
+| ev_dff_qqn CLK to Q rise and fall, and average power, on the clocked bench at tt at the CDL's widths with the layout loads | a short transient of the same netlist at the same slew and load (`tests/cases/sizing/dff_clk_to_q.sp`), whose charge over two cycles with the bench's edges is spread over two 100 ns periods | 1.000 (207.22 against 207.22 ps, 210.33 against 210.28 ps), 1.003 in power (0.6622 against 0.6601 µW) |
+| ev_dff_qqn's four CLK-to-output delays on the layout-loaded netlist | the extracted cell on the same bench | 0.942 to 1.015 (Q rise 207.22 against 218.67 ps, QN fall 190.60 against 202.34 ps) |
 
-The power and recovery tests fail outside 0.75 to 1.25, the leakage test outside 0.9 to 1.1, the kit delay test outside 0.95 to 1.05 and the table point test outside 0.995 to 1.005. This catches a factor of 2 in power and swapped edges, whose tables differ by 8 to 12 % at the bench point and by 2.6 and 1.7 % at the two table points. The kit's tables come from another characteriser on its extracted layout, and ours from a schematic. Our characteriser reads the extracted sg13g2_inv_1 3 to 5 % faster than the kit's Liberty at the median (`doc/characterisation.md`), which is about the difference left here. The ratios above are from the pytest runs of 2026-12-20 and, for the table points, 2026-12-21.
+The power and recovery tests fail outside 0.75 to 1.25, the leakage test outside 0.9 to 1.1, the kit delay test outside 0.95 to 1.05, the table point test outside 0.995 to 1.005 and the flip-flop test outside 0.98 to 1.02. This catches a factor of 2 in power and swapped edges, whose tables differ by 8 to 12 % at the bench point and by 2.6 and 1.7 % at the two table points. The kit's tables come from another characteriser on its extracted layout, and ours from a schematic. Our characteriser reads the extracted sg13g2_inv_1 3 to 5 % faster than the kit's Liberty at the median (`doc/characterisation.md`), which is about the difference left here. The ratios above are from the pytest runs of 2026-12-20 and, for the table points and the flip-flop, 2026-12-21. The flip-flop's are at run 3's widths, with the wiring of their own drawing. The extracted cell test fails outside 0.85 to 1.15, which catches the bare schematic (47 % faster on run 1's widths) and a unit slip in the wiring.
 
 The same integral gives 40.7 ps for the sized ev_tiehi, whose bench recovery is 69.8 ps, 1.7 times longer. The output step kicks the diode-held node n1 through the output device's gate-drain capacitance, and the diode brings it back slowly, so the quasi-static integral does not hold for our tie cells. The kit cell drives every inner node, so its recovery is the one compared.
