@@ -1257,6 +1257,12 @@ def refine(objective, widths, space, calls, grid=tp.GRID):
 
 
 # REPORT
+def bound_lines(target, result):
+    return [f"bound on {pin} at {corner}: schematic plus {result.bounds.wiring[corner]:.3f} fF of wiring within "
+            f"{CAPACITANCE_BOUND:g} x {target.kit}'s extracted {value:.3f} fF"
+            for (corner, pin), value in result.bounds.capacitance.items()]
+
+
 def report(target, schematic, result):
     if target.kind == "flipflop":
         return flop_report(target, schematic, result)
@@ -1265,9 +1271,7 @@ def report(target, schematic, result):
     lines.append(f"runs {result.runs}, objective calls {result.calls}, {result.seconds:.1f} s")
     lines.append(f"bound on every edge {result.bounds.delay * 1e12:.2f} ps "
                  f"({target.delay_factor:g} x {target.kit}'s slower edge)")
-    for (corner, pin), value in result.bounds.capacitance.items():
-        lines.append(f"bound on {pin} at {corner}: schematic plus {result.bounds.wiring[corner]:.3f} fF of wiring "
-                     f"within {CAPACITANCE_BOUND:g} x {target.kit}'s extracted {value:.3f} fF")
+    lines += bound_lines(target, result)
     # the kit cell's inputs are held to nothing, as they set the bound
     unloaded = replace(result.bounds, capacitance={}, wiring={})
     for label, found, bounds in (("kit", result.kit, unloaded), ("start", result.start, result.bounds),
@@ -1301,9 +1305,7 @@ def flop_report(target, schematic, result):
                                    "the schematic alone"),
              f"bound on every CLK-to-output delay {result.bounds.delay * 1e12:.2f} ps "
              f"({target.delay_factor:g} x {target.kit}'s slowest)"]
-    for (corner, pin), value in result.bounds.capacitance.items():
-        lines.append(f"bound on {pin} at {corner}: schematic plus {result.bounds.wiring[corner]:.3f} fF of wiring "
-                     f"within {CAPACITANCE_BOUND:g} x {target.kit}'s extracted {value:.3f} fF")
+    lines += bound_lines(target, result)
     unloaded = replace(result.bounds, capacitance={}, wiring={})
     for label, found, bounds in (("kit", result.kit, unloaded), ("start", result.start, result.bounds),
                                  ("sized", result.figures, result.bounds)):

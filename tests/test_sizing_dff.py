@@ -385,7 +385,8 @@ def test_bench_netlist_carries_the_layout(tmp_path, monkeypatch):
     lines = seen["netlist"].splitlines()
     devices = [line for line in lines if line.startswith("XM")]
     assert len(devices) == 32 and all(" ad=" in line and " ps=" in line for line in devices)
-    assert "XMN1 CLKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u pre_layout=0" in lines
+    assert ("XMN1 CLKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u "
+            "pre_layout=0") in lines
     wiring = sizing.read_wiring(schematic(), TARGET.layout)
     assert [line for line in lines if line.startswith("Cwire_")] == [f"Cwire_{net} {net} VSS {value:g}f"
                                                                      for net, value in wiring.items()]
@@ -452,3 +453,33 @@ def test_extracted_cell_captures(extracted_bench):
     ours, _ = extracted_bench
     assert set(ours.delays) == set(sizing.FLOP_EDGES)
     assert max(ours.captures.values()) <= sizing.RAIL_SHARE
+
+
+# SECOND SIMULATION OF SETUP AND HOLD
+# The kit flip-flop's setup and hold for D falling at ss, as the sizer reports them (its setup is CHECK_SETUP_NS, which
+# every run measures again, and its hold -29.9 ps in doc/sizing.md), against a plain transient 4 ps either side. A point
+# passes when Q settles and both delays stay within 10 % of a run with 1 ns of margin. On 2026-12-21 QN's push-out was
+# about 7.1 and 11.6 % for the setup, and 8.7 and 12.1 % for the hold.
+KIT_HOLD_FALL_SS = -29.9e-12
+
+
+def plain_point(case, value, rising, folder):
+    deck = (CASES / case).read_text().replace("KIT_NETLIST", str(sizing.kit_netlist()))
+    time = f"{value * 1e9:.4f}n"
+    text, returncode, log = ngspice.run(deck.replace("SETUP", time).replace("HOLD", time), folder, SizingError)
+    assert returncode == 0, log
+    found = {name: float(number) for name, number in re.findall(rf"^(\w+)\s*=\s*({sizing.NUMBER})", text, re.M)}
+    return found["clk_to_q"], found["clk_to_qn"], abs(found["q_end"] - 1.08 * rising) <= 0.108
+
+
+@pytest.mark.parametrize("case, figure, ample, rising", [
+    ("kit_setup_ss.sp", sizing.CHECK_SETUP_NS * 1e-9, 1e-9, False),
+    ("kit_hold_ss.sp", KIT_HOLD_FALL_SS, 2e-9, True),
+])
+@pytest.mark.parametrize("offset, passes", [(4e-12, True), (-4e-12, False)])
+def test_kit_constraint_against_a_plain_transient(tmp_path, case, figure, ample, rising, offset, passes):
+    """4 ps more setup, or a D edge 4 ps later after the clock for the hold, leaves margin; 4 ps less does not."""
+    reference = plain_point(case, ample, rising, tmp_path / "ample")
+    point = plain_point(case, figure + offset, rising, tmp_path / "point")
+    settled = point[2] and all(late <= 1.1 * early for late, early in zip(point[:2], reference[:2]))
+    assert settled == passes

@@ -221,6 +221,14 @@ def bridge(cell, left, right):
     metal(cell, left[0], min(left[1], right[1]), right[2], max(left[3], right[3]))
 
 
+def join_across(cell, n, p, first, second):
+    """A node between two columns: its facing terminals bridged in each half, and a wall between the halves."""
+    bridge(cell, n[first]["right"], n[second]["left"])
+    bridge(cell, p[first]["right"], p[second]["left"])
+    x = tp.snap((n[first]["right"][2] + n[second]["left"][0]) / 2)
+    wall(cell, x, max(n[first]["right"][1], n[second]["left"][1]), min(p[first]["right"][3], p[second]["left"][3]))
+
+
 def to_wall(cell, terminal, x):
     """A terminal joined sideways to a wall or landing at x."""
     x1, y1, x2, y2 = terminal
@@ -518,11 +526,7 @@ def route(cell, x, at, placed, ntap_crossings):
     line(cell, MIDDLE, m_wall - HEAD / 2, m_copy + HEAD / 2)
 
     # MBD, bridged and joined across
-    bridge(cell, n["copy_d"]["right"], n["gate_sb"]["left"])
-    bridge(cell, p["copy_d"]["right"], p["gate_sb"]["left"])
-    mbd_wall = tp.snap((n["copy_d"]["right"][2] + n["gate_sb"]["left"][0]) / 2)
-    wall(cell, mbd_wall, max(n["copy_d"]["right"][1], n["gate_sb"]["left"][1]),
-         min(p["copy_d"]["right"][3], p["gate_sb"]["left"][3]))
+    join_across(cell, n, p, "copy_d", "gate_sb")
     join_gate(cell, n["gate_sb"], "down", "n")
     join_gate(cell, p["gate_sb"], "up", "p")
 
@@ -537,11 +541,7 @@ def route(cell, x, at, placed, ntap_crossings):
     join_gate(cell, n["copy_b"], "up", "n")
 
     # MBB, bridged and joined across
-    bridge(cell, n["copy_b"]["right"], n["gate_s"]["left"])
-    bridge(cell, p["copy_b"]["right"], p["gate_s"]["left"])
-    mbb_wall = tp.snap((n["copy_b"]["right"][2] + n["gate_s"]["left"][0]) / 2)
-    wall(cell, mbb_wall, max(n["copy_b"]["right"][1], n["gate_s"]["left"][1]),
-         min(p["copy_b"]["right"][3], p["gate_s"]["left"][3]))
+    join_across(cell, n, p, "copy_b", "gate_s")
     join_gate(cell, n["gate_s"], "down", "n")
     join_gate(cell, p["gate_s"], "up", "p")
 

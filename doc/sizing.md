@@ -276,6 +276,7 @@ Not run: the characterisation over the delay index and the constraint grid, and 
 | sg13g2_tiehi leakage on the tie bench | cell_leakage_power of the kit's typical Liberty | 1.00 (58.03 pW against 58.07 pW) |
 | sg13g2_tiehi recovery to 90 % on the tie bench | C·dV/I integrated from 0 to 90 % of VDD over a DC sweep of its output current | 1.12 (69.8 ps against 62.1 ps) |
 | ev_dff_qqn CLK to Q rise and fall, and average power, on the clocked bench at tt at the CDL's widths with the layout loads | a short transient of the same netlist at the same slew and load (`tests/cases/sizing/dff_clk_to_q.sp`), whose charge over two cycles with the bench's edges is spread over two 100 ns periods | 1.000 (207.22 against 207.22 ps, 210.33 against 210.28 ps), 1.003 in power (0.6622 against 0.6601 µW) |
+| sg13g2_dfrbp_1's setup and hold for D falling at ss (198.0 and −29.9 ps) | a plain transient of the kit's schematic 4 ps either side (`tests/cases/sizing/kit_setup_ss.sp`, `kit_hold_ss.sp`), against one with 1 ns of margin | passes 4 ps to the easy side and fails 4 ps to the other (QN's push-out 7.1 and 11.6 % for the setup, 8.7 and 12.1 % for the hold, against 10 %) |
 | ev_dff_qqn's four CLK-to-output delays on the layout-loaded netlist | the extracted cell on the same bench | 0.942 to 1.015 (Q rise 207.22 against 218.67 ps, QN fall 190.60 against 202.34 ps) |
 
 The power and recovery tests fail outside 0.75 to 1.25, the leakage test outside 0.9 to 1.1, the kit delay test outside 0.95 to 1.05, the table point test outside 0.995 to 1.005 and the flip-flop test outside 0.98 to 1.02. This catches a factor of 2 in power and swapped edges, whose tables differ by 8 to 12 % at the bench point and by 2.6 and 1.7 % at the two table points. The kit's tables come from another characteriser on its extracted layout, and ours from a schematic. Our characteriser reads the extracted sg13g2_inv_1 3 to 5 % faster than the kit's Liberty at the median (`doc/characterisation.md`), which is about the difference left here. The ratios above are from the pytest runs of 2026-12-20 and, for the table points and the flip-flop, 2026-12-21. The flip-flop's are at run 3's widths, with the wiring of their own drawing. The extracted cell test fails outside 0.85 to 1.15, which catches the bare schematic (47 % faster on run 1's widths) and a unit slip in the wiring.
