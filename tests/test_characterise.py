@@ -538,6 +538,32 @@ def test_make_lib_fails_on_a_missing_trimmed_view(tmp_path):
     assert f"{folder}/evwell_ss_vnw_high.lib: the view of corner ss_vnw_high is missing" in done.stderr
 
 
+# CELLS THAT THE VIEWS HOLD
+LIBRARY = {"library": {"cells": ["ev_inv_1", "ev_dff_qqn", "ev_buf_2"]}}
+
+
+@pytest.mark.parametrize("key, left_out", [
+    ("evwell:liberty:ev_dff_qqn/*/present", ["ev_dff_qqn"]),
+    ("evwell:liberty:ev_dff_qqn/tt/present", []),
+    ("evwell:arcs:ev_dff_qqn/*/run", []),
+    ("evwell:liberty:ev_nand2_1/*/present", []),
+])
+def test_cells_left_out_of_the_views(key, left_out):
+    rows = [(key, "the Liberty comes later", "pending:1")]
+    assert project.liberty_cells(LIBRARY, rows) == [cell for cell in LIBRARY["library"]["cells"]
+                                                    if cell not in left_out]
+
+
+def test_library_cells_follow_the_pending_list(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    for name in ("evwell.toml", "evwell.limits.toml"):
+        (tmp_path / "signoff" / name).write_text((ROOT / "signoff" / name).read_text())
+    (tmp_path / "signoff" / "pending").write_text("")
+    assert "ev_dff_qqn" in characterise.library_cells(tmp_path)
+    (tmp_path / "signoff" / "pending").write_text("evwell:liberty:ev_dff_qqn/*/present   its Liberty comes later\n")
+    assert "ev_dff_qqn" not in characterise.library_cells(tmp_path)
+
+
 # COMMITTED LIBRARIES
 @pytest.mark.parametrize("corner", list(VIEWS))
 def test_committed_library_holds_every_cell(corner):
