@@ -59,7 +59,7 @@ signoff runs our own benches at tt and ss on the extracted netlists and holds th
 
 ## CI
 
-`.ci/run` installs what it needs, runs `make` and `make test`, then `signoff run signoff/evwell.toml` and `signoff run signoff/evwell_vnw.toml` whole, and prints `signoff/pending`. It fails when either configuration fails. The clean-clone run of 8d7f16d on 2026-12-21, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 20 min 0 s, with nothing else running on the machine but one pytest run of 8 s. `make lib` took 4 min 49 s for the six views at the step rule of `doc/characterisation.md`, `make kit-lib` 79 s and pytest 7 min 29 s on two workers (690 passed, 3 xfailed). The kit cells did not change since the run of aa7e89f, whose `make kit-lib` took 51 s, so part of the longer time is the machine's. It ended SIGNOFF OPEN for `signoff/evwell.toml`, with spec alone open for the flip-flop's rows, and SIGNOFF PASS for `signoff/evwell_vnw.toml`.
+`.ci/run` installs what it needs, runs `make` and `make test`, then `signoff run signoff/evwell.toml` and `signoff run signoff/evwell_vnw.toml` whole, and prints `signoff/pending`. It fails when either configuration fails. The clean-clone run of 05d2c4b on 2026-12-21, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 22 min 49 s with nothing else running on the machine. The six views took 279.5 s on two workers (558.9 s of ngspice), the kit cells 87.6 s, and pytest 9 min 14 s on two workers (803 passed, 10 xfailed). pytest took 2 min 29 s longer than in the run of 12564ed, for 110 more tests, most of them the flip-flop's. It ended SIGNOFF OPEN for `signoff/evwell.toml`, with the flip-flop's liberty, arcs, routed and spec items open as `signoff/pending` lists them, and SIGNOFF PASS for `signoff/evwell_vnw.toml`.
 
 ## Layout of the repository
 
