@@ -315,18 +315,23 @@ def schematic_nets(schematic):
         set(schematic.ports)
 
 
+def wired_nets(schematic):
+    """The nets that carry layout wiring on the bench: all but the supplies and the inputs."""
+    inputs, _ = flop_pins(schematic)
+    return schematic_nets(schematic) - set(SUPPLIES) - set(inputs)
+
+
 def extracted_wiring(schematic, netlist):
     """Capacitance on each net but the supplies and the inputs in an extracted netlist, fF, a coupling capacitor
     counted on both of its nets. The inputs' wiring is the template's, which the capacitance bound adds."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SizingError(f"{netlist}: no extracted netlist, run make extract")
-    inputs, _ = flop_pins(schematic)
     by_name = {net.lower(): net for net in schematic_nets(schematic)}
-    found = dict.fromkeys(sorted(set(by_name.values()) - set(SUPPLIES) - set(inputs)), 0.0)
+    found = dict.fromkeys(sorted(wired_nets(schematic)), 0.0)
     units = {"a": 1e-3, "f": 1.0, "p": 1e3, "": 1e15}
     text = netlist.read_text()
-    if not re.search(rf"^\.subckt\s+{re.escape(schematic.name)}\s", text, re.M | re.I):
+    if subckt_ports(text, schematic.name) is None:
         raise SizingError(f"{netlist}: no subcircuit {schematic.name}")
     capacitors = 0
     for number, line in enumerate(text.splitlines(), 1):
@@ -363,8 +368,7 @@ def read_wiring(schematic, path):
         raise SizingError(f"{path}: no wiring, run python -m evwell.sizing --layout {schematic.name}") from error
     except (tomllib.TOMLDecodeError, KeyError) as error:
         raise SizingError(f"{path}: no [wiring_ff] table ({error})") from error
-    inputs, _ = flop_pins(schematic)
-    expected = schematic_nets(schematic) - set(SUPPLIES) - set(inputs)
+    expected = wired_nets(schematic)
     if set(table) != expected:
         wrong = sorted(set(table) ^ expected)
         raise SizingError(f"{path}: the wiring and the schematic's nets differ in {', '.join(wrong)}")
@@ -375,13 +379,18 @@ def read_wiring(schematic, path):
     return {net: float(value) for net, value in sorted(table.items())}
 
 
+def subckt_ports(text, name):
+    """Port order of a subcircuit in a SPICE netlist, or None when the netlist lacks it."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    return found.group(1).split() if found else None
+
+
 def kit_ports(name):
     """Port order of a kit cell, from the kit's SPICE netlist."""
-    text = kit_netlist().read_text()
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if not found:
+    ports = subckt_ports(kit_netlist().read_text(), name)
+    if ports is None:
         raise SizingError(f"the kit has no cell {name}")
-    return found.group(1).split()
+    return ports
 
 
 # BENCH DECKS
@@ -787,10 +796,9 @@ def kit_flop_capacitance(target, folder, extracted=characterise.ROOT / "build" /
     netlist = Path(extracted) / f"{target.kit}.spice"
     if not netlist.is_file():
         raise SizingError(f"{netlist}: no extracted kit cell; run signoff extract signoff/evwell.toml {target.kit}")
-    found = re.search(rf"^\.subckt\s+{re.escape(target.kit)}\s+(.*)$", netlist.read_text(), re.M | re.I)
-    if not found:
+    ports = subckt_ports(netlist.read_text(), target.kit)
+    if ports is None:
         raise SizingError(f"{netlist}: no .subckt {target.kit}")
-    ports = found.group(1).split()
     levels = {port: int(ours == "VDD") for port, ours in target.kit_nets.items() if ours in ("VDD", "VSS")}
     outputs = [port for port in ports if target.kit_nets.get(port, port) in ("Q", "QN")]
     try:

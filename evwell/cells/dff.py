@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -270,13 +271,14 @@ def draw(schematic, generated):
         geometry = lt.device_geometry(source, generated.cells[name])
         gate = geometry["gates"][0]
         centre = (gate[0] + gate[2]) / 2
-        reach[name] = {"left": round(centre - geometry["activ"][0], 4), "right": round(geometry["activ"][2] - centre, 4),
+        reach[name] = {"left": round(centre - geometry["activ"][0], 4),
+                       "right": round(geometry["activ"][2] - centre, 4),
                        "height": round(geometry["activ"][3] - geometry["activ"][1], 4),
                        "terminal": round((geometry["terminals"][1][0] + geometry["terminals"][1][2]) / 2 - centre, 4)}
     x, at = plan(reach)
 
-    sites = max(-(-round((at["q"] + WIRE / 2 + tp.METAL_EDGE) * 1000) // round(tp.SITE_WIDTH * 1000)),
-                -(-round((x["out_q"] + reach["MN15"]["right"] + tp.NMOS_EDGE) * 1000) // round(tp.SITE_WIDTH * 1000)))
+    need = max(at["q"] + WIRE / 2 + tp.METAL_EDGE, x["out_q"] + reach["MN15"]["right"] + tp.NMOS_EDGE)
+    sites = math.ceil(need / tp.SITE_WIDTH - 1e-6)
     cell = lt.Cell(schematic.name, sites)
     placed, ntap_crossings = {}, []
     for column in COLUMNS:
