@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``). V1 to V4 come from the review of the trimmed views, D5 from the review of release 0.2, E4, F1, F3 and F5 from the review of the characterisation budget on the 12 × 12 index, E5 and F4 from the review of the sizer's bounds, and D4, D6 and G1 from the review and the schematic trials of the flip-flop. The other D findings belong to the flip-flop's Liberty and get their rows with it.
+Each finding of the plan's design review is listed with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. A finding whose part is not built yet names the issue that builds it. The second set, C1 to C3, comes from a second reading of the plan and was checked with short ngspice runs (see ``doc/results/review_cases.md``). V1 to V4 come from the review of the trimmed views, V5 from a report on what the views cover, D5 from the review of release 0.2, E4, F1, F3 and F5 from the review of the characterisation budget on the 12 × 12 index, E5 and F4 from the review of the sizer's bounds, and D4, D6 and G1 from the review and the schematic trials of the flip-flop. The other D findings belong to the flip-flop's Liberty and get their rows with it.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,11 @@ Each finding of the plan's design review is listed with the case that fails, its
      - medium
      - ``signoff/evwell_vnw.toml`` includes the locked ``signoff/evwell_vnw.limits.toml`` (kind models, the four corners with their trim), and the characteriser takes the trims from it.
      - signoff's lock check in both configurations in CI; ``tests/test_characterise.py::test_trim_outside_the_window_is_refused`` (±0.31 V) and ``tests/test_vnw_views.py``, which holds the trimmed rising delay against a plain transient at VNW = VDD + 0.3 V.
+   * - V5
+     - A slow chip run cold is slower than the ss views, a fast chip faster than every view, and no document said so.
+     - medium
+     - The README and ``doc/characterisation.md`` say so.
+     - None, a documents change. Issue: the full corner set.
    * - D5
      - Power counted at VDD's voltage is wrong once VNW is trimmed. At ss with VNW = VDD − 0.3 V and the output high, VDD delivers current while VNW takes some back, so both currents at VDD's voltage miss the leakage by several times.
      - medium

@@ -2,7 +2,7 @@
 
 evwell is a radiation-tolerant, body-biased standard-cell library for IHP SG13G2. Every cell keeps its NMOS inside a closed ptap ring tied to VSS and its PMOS inside a closed ntap ring tied to VNW, an NWell bias on its own Metal2 track. A block can therefore trim the PMOS body voltage without touching VDD. VNW must stay within VDD − 0.3 V and VDD + 0.3 V at all times, power-up included.
 
-The library is built from source. Each cell is sized on its schematic first (`doc/sizing.md`), the flip-flop ev_dff_qqn with the wiring of its own drawn layout. A Python generator then reads the cell's CDL, has Magic draw the transistors, and draws the template, rings and wiring in KLayout's database. The LEF abstract is written from the same drawing. Liberty comes from our own ngspice runs on the extracted cells, at tt and ss with VNW = VDD and with VNW trimmed to VDD − 0.3 V and VDD + 0.3 V. A block whose VNW moves at run time is analysed in all three views of its corner, with setup at the slowest and hold at the fastest.
+The library is built from source. Each cell is sized on its schematic first (`doc/sizing.md`), the flip-flop ev_dff_qqn with the wiring of its own drawn layout. A Python generator then reads the cell's CDL, has Magic draw the transistors, and draws the template, rings and wiring in KLayout's database. The LEF abstract is written from the same drawing. Liberty comes from our own ngspice runs on the extracted cells, at tt and ss with VNW = VDD and with VNW trimmed to VDD − 0.3 V and VDD + 0.3 V. Each view holds at its own model section, supply and temperature only. No view is characterised on mos_ss below 125 °C or on mos_ff, mos_sf or mos_fs, so a block that runs there is not covered until the full corner set is characterised. A block whose VNW moves at run time is analysed in all three views of its corner, with setup at the slowest and hold at the fastest.
 
 The flip-flop ev_dff_qqn is drawn, extracted and checked by signoff, but has no Liberty yet: the sequential characteriser comes later, and until then the cell is left out of every view and of the routed block, with its rows in `signoff/pending`.
 

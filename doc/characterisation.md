@@ -15,6 +15,8 @@ We simulate the netlists that `signoff extract` writes to `build/extracted/`, th
 | ss_vnw_low | mos_ss | 1.08 V | 0.78 V | 125 °C |
 | ss_vnw_high | mos_ss | 1.08 V | 1.38 V | 125 °C |
 
+Each view holds at its own model section, supply and temperature only. No view is characterised on mos_ss below 125 °C or on mos_ff, mos_sf or mos_fs, so a block that runs there is not covered until the full corner set is characterised.
+
 The trimmed corners and their trims are locked in `signoff/evwell_vnw.limits.toml`, and the characteriser reads them from there. A trim outside the window of ±0.3 V stops it.
 
 The conventions are the kit's, so our tables can be read beside `sg13g2_stdcell`:
